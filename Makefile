@@ -1,0 +1,45 @@
+# Comla build and checks
+
+PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK PDK_ROOT
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := comla_drv comla_out
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BENCHES := sparam drive idle func bias_step
+CORNER ?= tt
+
+.PHONY: all setup netlists test results signoff device clean
+
+all: netlists
+
+# Install the Python packages that the scripts and tests import
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Netlist the leaf cells with the kit's xschemrc
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@
+
+test: setup
+	python3 -m pytest -q tests
+
+# Run every bench at one corner and print the results table
+results: setup netlists
+	python3 scripts/results.py --corner $(CORNER) $(BENCHES)
+
+signoff: netlists
+	signoff run signoff/comla.toml
+
+# Size the output emitter from one npn13G2 emitter
+device:
+	signoff sim signoff/comla.toml device --corner tt
+	signoff sim signoff/comla.toml device --corner slow_cold
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+Comla single-tone drive at the compression drive
+.include ../netlist/comla.spice
+.param iref_drv=1m iref_out=1m
+
+* supplies, and references with 100 kohm source resistance
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+iref1 0 iref1_source {iref_drv}
+rsource1 iref1_source 0 100k
+vmeter1 iref1_source iref1 0
+iref2 0 iref2_source {iref_out}
+rsource2 iref2_source 0 100k
+vmeter2 iref2_source iref2 0
+
+xdut rfin rfout iref1 iref2 vcc vddl 0 comla
+
+* 50 ohm source and load
+vsource source 0 dc 0 ac 1 sin(0 0 60g 0 0 0)
+rsource source rfin 50
+rload rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* take this corner's small-signal gain
+ac lin 1 60g 60g
+let s21_db = db(2*v(rfout))
+print s21_db
+set gain = "$&s21_db"
+
+* set the available power for 4 dBm linear output, then 6 dBm
+foreach target 4 6
+  let pav_dbm = $target - $gain
+  let emf = sqrt(8*50*1e-3*10^(pav_dbm/10))
+  alter @vsource[sin] = [ 0 $&emf 60g 0 0 0 ]
+  echo "pin_dbm $&pav_dbm" > drive{$target}.params
+  echo "s21_db $gain" >> drive{$target}.params
+
+  * run past the thermal settling of the emitters
+  save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.e1 xdut.c2 xdut.e2 xdut.xdrv.cref xdut.xout.cref
+  tran 0.25p 15n 0 0.25p
+
+  let p_vcc = -v(vcc)*i(vcc)
+  let p_vddl = -v(vddl)*i(vddl)
+  let p_iref1 = v(iref1)*i(vmeter1)
+  let p_iref2 = v(iref2)*i(vmeter2)
+  let vce_drv = v(xdut.d1) - v(xdut.e1)
+  let vce_out = v(xdut.c2) - v(xdut.e2)
+  let vce_drv_ref = v(xdut.xdrv.cref) - v(xdut.e1)
+  let vce_out_ref = v(xdut.xout.cref) - v(xdut.e2)
+
+  wrdata drive{$target}.txt v(rfout) p_vcc p_vddl p_iref1 p_iref2 vce_drv vce_out vce_drv_ref vce_out_ref
+  destroy
+end
+.endc
+.end

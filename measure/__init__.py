@@ -1,0 +1,1 @@
+"""Comla measurement scripts"""

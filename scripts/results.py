@@ -1,0 +1,51 @@
+"""Comla results table at one corner"""
+
+import argparse
+import re
+import subprocess
+import sys
+
+# Figures of the table, by bench: figure name, row label, unit
+TABLE = {
+    "sparam": [("s21_60g_db", "S21 at 60 GHz", "dB"), ("s11_band_db", "Worst S11, 57 to 64 GHz", "dB"),
+               ("k_min", "Least Rollett K, 1 to 150 GHz", ""), ("delta_max", "Largest |delta|, 1 to 150 GHz", "")],
+    "drive": [("pout_dbm", "Pout at 4 dBm linear drive", "dBm"), ("vce_max_v", "Peak VCE at that drive", "V"),
+              ("pae_pct", "PAE at that drive", "%"), ("pout_hi_dbm", "Pout at 6 dBm linear drive", "dBm")],
+    "idle": [("pdc_mw", "DC power without drive", "mW"), ("iout_ma", "Output-stage current", "mA")],
+    "func": [("gain_db", "Tone gain after power-up", "dB")],
+    "bias_step": [("overshoot_pct", "Bias loop overshoot", "%")],
+    "device": [("ipft_ma", "Peak-fT current per emitter", "mA"), ("knee_v", "Knee at 1 dB compression", "V"),
+               ("swing_ratio", "Swing ratio Ipp/Idc at 1 dB compression", "")],
+}
+
+
+def run(bench, corner):
+    """Run one bench through signoff sim and return its figures."""
+    print(f"results: {bench} at {corner}", file=sys.stderr, flush=True)
+    done = subprocess.run(["signoff", "sim", "signoff/comla.toml", bench, "--corner", corner],
+                          capture_output=True, text=True)
+    first = done.stdout.split("\n", 1)[0]
+    figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", first))
+    if done.returncode != 0 or not figures:
+        raise SystemExit(f"results: {bench} gave no figures: {first or done.stderr.strip()}")
+    return {name: float(value) for name, value in figures.items()}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("benches", nargs="+")
+    args = parser.parse_args()
+
+    print(f"| Figure ({args.corner}, schematic) | Value | Unit | Bench |")
+    print("|---|---|---|---|")
+    for bench in args.benches:
+        figures = run(bench, args.corner)
+        for name, label, unit in TABLE.get(bench, []):
+            if name not in figures:
+                raise SystemExit(f"results: {bench} did not print {name}")
+            print(f"| {label} | {figures[name]:.4g} | {unit} | {bench} |", flush=True)
+
+
+if __name__ == "__main__":
+    main()
