@@ -7,7 +7,7 @@ export PDK PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := comla_drv comla_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := sparam drive idle func bias_step
+BENCHES := sparam drive idle func bias_step interstage loadpull device
 CORNER ?= tt
 
 .PHONY: all setup netlists test results signoff device clean

@@ -38,17 +38,17 @@ foreach target 4 6
   echo "s21_db $gain" >> drive{$target}.params
 
   * run past the thermal settling of the emitters
-  save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.e1 xdut.c2 xdut.e2 xdut.xdrv.cref xdut.xout.cref
+  save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.c2 xdut.xback.e2 xdut.xfront.xdrv.cref xdut.xback.xout.cref
   tran 0.25p 15n 0 0.25p
 
   let p_vcc = -v(vcc)*i(vcc)
   let p_vddl = -v(vddl)*i(vddl)
   let p_iref1 = v(iref1)*i(vmeter1)
   let p_iref2 = v(iref2)*i(vmeter2)
-  let vce_drv = v(xdut.d1) - v(xdut.e1)
-  let vce_out = v(xdut.c2) - v(xdut.e2)
-  let vce_drv_ref = v(xdut.xdrv.cref) - v(xdut.e1)
-  let vce_out_ref = v(xdut.xout.cref) - v(xdut.e2)
+  let vce_drv = v(xdut.d1) - v(xdut.xfront.e1)
+  let vce_out = v(xdut.xback.c2) - v(xdut.xback.e2)
+  let vce_drv_ref = v(xdut.xfront.xdrv.cref) - v(xdut.xfront.e1)
+  let vce_out_ref = v(xdut.xback.xout.cref) - v(xdut.xback.e2)
 
   wrdata drive{$target}.txt v(rfout) p_vcc p_vddl p_iref1 p_iref2 vce_drv vce_out vce_drv_ref vce_out_ref
   destroy

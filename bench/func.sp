@@ -26,14 +26,14 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.e1 xdut.c2 xdut.e2
+save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.c2 xdut.xback.e2
 tran 0.25p 18.5n 0 0.25p
 
 let p_vcc = -v(vcc)*i(vcc)
 let p_vddl = -v(vddl)*i(vddl)
 let p_iref = v(iref1)*i(vmeter1) + v(iref2)*i(vmeter2)
-let vce_drv = v(xdut.d1) - v(xdut.e1)
-let vce_out = v(xdut.c2) - v(xdut.e2)
+let vce_drv = v(xdut.d1) - v(xdut.xfront.e1)
+let vce_out = v(xdut.xback.c2) - v(xdut.xback.e2)
 wrdata func.txt v(rfout) p_vcc p_vddl p_iref vce_drv vce_out
 echo "pin_dbm -20" > func.params
 .endc

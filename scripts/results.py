@@ -1,9 +1,11 @@
 """Comla results table at one corner"""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 # Figures of the table, by bench: figure name, row label, unit
 TABLE = {
@@ -14,6 +16,10 @@ TABLE = {
     "idle": [("pdc_mw", "DC power without drive", "mW"), ("iout_ma", "Output-stage current", "mA")],
     "func": [("gain_db", "Tone gain after power-up", "dB")],
     "bias_step": [("overshoot_pct", "Bias loop overshoot", "%")],
+    "interstage": [("g2_db", "Gain from the driver collector to the load", "dB"),
+                   ("zd1_re_ohm", "Resistance at the driver collector", "ohm")],
+    "loadpull": [("ropt_ohm", "Swept-load optimum of the output stage", "ohm"),
+                 ("rhand_ohm", "Hand-calculated optimum load", "ohm"), ("ropt_error_pct", "Optimum against hand value", "%")],
     "device": [("ipft_ma", "Peak-fT current per emitter", "mA"), ("knee_v", "Knee at 1 dB compression", "V"),
                ("swing_ratio", "Swing ratio Ipp/Idc at 1 dB compression", "")],
 }
@@ -37,10 +43,15 @@ def main():
     parser.add_argument("benches", nargs="+")
     args = parser.parse_args()
 
+    # run the benches side by side, one ngspice each
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        runs = {bench: pool.submit(run, bench, args.corner) for bench in args.benches}
+        results = {bench: future.result() for bench, future in runs.items()}
+
     print(f"| Figure ({args.corner}, schematic) | Value | Unit | Bench |")
     print("|---|---|---|---|")
     for bench in args.benches:
-        figures = run(bench, args.corner)
+        figures = results[bench]
         for name, label, unit in TABLE.get(bench, []):
             if name not in figures:
                 raise SystemExit(f"results: {bench} did not print {name}")

@@ -18,9 +18,26 @@ The coils are lumped models with a Q of 15 (netlist/comla_coil.spice) outside th
 
 ## Results
 
-The figures below come from the schematic (xschem cells with estimated port wire loads, no layout yet), from the run named in the last column. The typical column is `make results`; the range is over the five corners of `signoff run signoff/comla.toml`.
+The figures below come from the schematic (xschem cells with estimated port wire loads, no layout yet), from one run of `signoff run signoff/comla.toml` over the five corners of the specification. The last column names the bench.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst over the corners | Bench |
+|---|---|---|---|---|
+| S21 at 60 GHz | at least 10 dB | 16.6 dB | 12.5 dB (slow_hot) | sparam |
+| Pout at the drive for 4 dBm linear | at least 3 dBm | 3.55 dBm | 3.10 dBm (slow_hot) | drive |
+| Peak VCE of any HBT at that drive | at most 1.6 V | 1.39 V | 1.45 V (fast_cold) | drive |
+| Worst S11, 57 to 64 GHz | at most −8 dB | −11.1 dB | −9.3 dB (fast_hot) | sparam |
+| Least Rollett K, 1 to 150 GHz | above 1 | 2.02 | 1.79 (fast_cold) | sparam |
+| Largest \|Δ\|, 1 to 150 GHz | below 1 | 0.930 | 0.933 (fast_hot) | sparam |
+| PAE at that drive | at least 6% | 8.3% | 7.5% (slow_hot) | drive |
+| DC power without drive | at most 45 mW | 24.8 mW | tt only | idle |
+| Tone gain after power-up | at least 10 dB | 16.5 dB | 12.2 dB (slow_hot) | func |
+| Bias loop overshoot after a 10% step | at most 20% | 5.7% | 10.7% (fast_cold) | bias_step |
+| Load-pull optimum against the hand value | within 25% | 0.8% (25.6 against 25.8 ohm) | tt only | loadpull |
+| S21 at 60 GHz, stretch | at least 13 dB | 16.6 dB | tt only | sparam |
+| Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.33 dBm | tt only | drive |
+| Output-stage current under mismatch, sigma/mean | reported | 10.8% (16 samples) | tt only | idle |
+
+Every binding row above is met on the schematic. The model, the back-off controller and the layout are not built yet, so their rows stand in signoff/pending and the sign-off reads SIGNOFF OPEN.
 
 ## Set-up
 
@@ -33,7 +50,7 @@ make results    # install the Python packages, netlist the cells, run every benc
 make test       # run the tests of the measurement scripts
 ```
 
-Other targets: `make signoff` runs the whole sign-off at every corner (about 15 minutes on 8 cores), `make device` runs the one-emitter sizing bench at tt and slow_cold, and `make CORNER=slow_hot results` prints the table at another corner. CI runs .ci/run, which installs what it uses, builds from source, runs the tests and `signoff run` on each configuration in signoff/, and prints signoff/pending.
+Other targets: `make signoff` runs the whole sign-off at every corner (about 8 minutes on 8 cores), `make device` runs the one-emitter sizing bench at tt and slow_cold, and `make CORNER=slow_hot results` prints the table at another corner. CI runs .ci/run, which installs what it uses, builds from source, runs the tests and `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Files
 

@@ -1,6 +1,6 @@
 # Comla design notes
 
-Comla is sized by the load-line method of "Power Amplifier Design Methodology" (mmWave class-A PA Design Algorithm), run in its order: bias, collector swing, emitter count from OP1dB = V1·Ipp/4, degeneration, and the cascade split. Every figure here is from a schematic run (`signoff sim signoff/comla.toml BENCH --corner CORNER`), with the bench and corner named.
+Comla is sized by the load-line method of "Power Amplifier Design Methodology" (mmWave class-A PA Design Algorithm), run in its order: bias, collector swing, emitter count from OP1dB = V1·Ipp/4, degeneration, and the cascade split. Every figure here is from a schematic run, either `signoff sim signoff/comla.toml BENCH --corner CORNER` or the whole `signoff run signoff/comla.toml`, with the bench and corner named.
 
 ## Device figures
 
@@ -24,11 +24,11 @@ The peak-fT current is 2.6 mA per emitter, far above the 1.0 mA that the plan as
 
 ## Collector swing
 
-V1 is the supply less the DC drop of the collector and emitter coils less the knee. At slow_cold that is 0.95 V − 2 mV − 0.44 V = 0.51 V. The swing is centred on the supply, so the collector peaks at vdd + V1. At the compression drive the fast corners give 1.05 V plus the 0.39 V that the drive bench measures, 1.44 V, under the 1.6 V breakdown with 0.16 V to spare.
+V1 is the supply less the DC drop of the collector and emitter coils less the knee. At slow_cold that is 0.95 V − 2 mV − 0.44 V = 0.51 V. The swing is centred on the supply, so the collector peaks at vdd + V1. At the compression drive the drive bench measures a peak of 1.45 V at fast_cold (1.05 V plus a 0.40 V swing), under the 1.6 V breakdown with 0.15 V to spare.
 
 ## Output stage
 
-The output collector must give OP1dB,2 = 4.3 mW at slow_cold, which leaves margin for the cascade and the output match on the 3 dBm row. OP1dB = V1·Ipp/4 with V1 = 0.51 V needs Ipp = 34 mA, which the device bench's 2.50 mA per emitter turns into 14 emitters, and a load line R_LOPT = 2·V1/Ipp = 30 ohm. The drive bench then showed 14 units compressing at 2.77 dBm at slow_hot while the collector still had 0.1 V above the knee, because fT falls at the current peak at the hot corner. The array therefore has 16 units at 1.0 mA (16 mA idle), and the output match (series 165 fF DC block, shunt Lo = 144 pH to 50 ohm, Lc2 = 94 pH resonating the array) presents about 30 ohm.
+The output collector must give OP1dB,2 = 4.3 mW at slow_cold, which leaves margin for the cascade and the output match on the 3 dBm row. OP1dB = V1·Ipp/4 with V1 = 0.51 V needs Ipp = 34 mA, which the device bench's 2.50 mA per emitter turns into 14 emitters, and a load line R_LOPT = 2·V1/Ipp = 30 ohm. The drive bench then showed 14 units giving only 2.77 dBm at slow_hot with the collector still 0.1 V above the knee, so a current swing ran out first. The array was raised to 16 units at 1.0 mA (16 mA idle) and the passives were searched again, which gave 3.1 dBm there. The output match (series 165 fF DC block, shunt Lo = 144 pH to 50 ohm, Lc2 = 94 pH resonating the array) presents about 30 ohm. The interstage bench later showed that the swing which runs out is the driver's (see the cascade split below).
 
 Each unit has a 3.2 kohm rppd ballast in its base feed. Two operating points of one unit at fast_hot (1.05 V, 85 C, bias line 0.818 V and 0.819 V, run by hand) show a 12 K rise at 1.0 mA, so about 11.4 kK/W, and 17.9 uA of current for the 1 mV step. Without heating the unit would move by about 15.4 uA (1/(VT/Ic + R_B/β + re) with re = 28 ohm), so the electro-thermal loop gain is about 0.14, well below 0.5. A 38 ohm rppd in series with each base and a 9.4 fF coupling capacitor make the interstage high-pass, which holds Rollett K above 1 near 20 GHz (doc/failures.md).
 
@@ -38,22 +38,24 @@ Emitter degeneration sets the driver's input match. The real part of a degenerat
 
 ## Driver and cascade split
 
-The cascade formula 1/OP1dB = 1/OP1dB,2 + 1/(OP1dB,1·G2) is held to OP1dB,1·G2/OP1dB,2 ≥ 3 at slow_hot. G2 runs from the driver collector to the output collector, interstage included, about 8 dB at slow_hot, so OP1dB,1 must be at least 3 · 4.3 mW / 6.3 = 2.0 mW. Six emitters at 1.0 mA give 6 × 0.335 mW = 2.0 mW at slow_cold on a 67 ohm load line, which the interstage L section (36 fF shunt at the driver collector, Lc1 = 33 pH with a 410 ohm rppd across it, Ls1 = 30 pH) presents. In the drive bench the driver collector swings only 0.1 V at the compression drive, so the output stage sets the compression.
+The cascade formula 1/OP1dB = 1/OP1dB,2 + 1/(OP1dB,1·G2) is meant to hold OP1dB,1·G2/OP1dB,2 at 3 or more at slow_hot. G2 runs from the driver collector to the output collector, interstage included. By hand, with G2 near 8 dB at slow_hot, OP1dB,1 must be at least 3 · 4.3 mW / 6.3 = 2.0 mW, which six emitters at 1.0 mA give on a 67 ohm load line (6 × 0.335 mW at slow_cold).
+
+The interstage as built does not present that load line. The interstage bench (bench/interstage.sp) drives the driver collector with a test current and reads G2 = 7.7 dB and 15.6 − j5.4 ohm at tt, 6.2 dB and 13.3 − j4.4 ohm at slow_hot. On 16 ohm the six emitters carry about 0.55 mW at 1 dB compression, so OP1dB,1·G2 is about 3.2 mW against an output stage that reaches 7 mW on its own (loadpull, 8.45 dBm at 25.6 ohm, tt). The amplifier therefore compresses in the driver, and the split is the reverse of the plan's. The rows still hold at every corner, with the least margin on op1db at slow_hot (3.1 dBm against 3 dBm). A search that forced at least 45 ohm at the driver collector brought G2 down to 1 dB and S21 at slow_hot to 9.3 dB, below the 10 dB row, because the unit coupling capacitors and base resistors that keep the interstage high-pass also set its impedance level. Moving the split back is the first task of the next pass (a larger driver with its input match re-tuned, or an interstage with a shunt inductor in place of the small coupling capacitors).
 
 ## Bias loop
 
-Each stage mirrors a 1.0 mA reference from a unit in the middle of its array, with the same ballast as an array unit. A 40 um sg13_lv_nmos source follower on vddl drives the bias line, so the mirror has no beta error and the iref pin sits near 1.45 V (1.53 V at slow_cold, under the 1.6 V compliance of the reference). A 500 ohm rppd from the iref pin to the reference collector brings the reference's collector-emitter voltage near the array's. A 5.4 pF cap_cmim on the iref node sets the loop's crossing near 1 GHz, below the pole of the reference base behind its ballast.
+Each stage mirrors a 1.0 mA reference from a unit in the middle of its array, with the same ballast as an array unit. A 40 um sg13_lv_nmos source follower on vddl drives the bias line, so the mirror has no beta error and the iref pin sits at 1.40 V at tt (1.53 V at slow_cold, under the 1.6 V compliance of the reference; idle bench). A 500 ohm rppd from the iref pin to the reference collector brings the reference's collector-emitter voltage near the array's. A 5.4 pF cap_cmim on the iref node sets the loop's crossing near 1 GHz, below the pole of the reference base behind its ballast.
 
 ## Budgets on the measured figures
 
-| Budget | Plan | Schematic | Run |
+| Budget | Plan | Schematic | Bench and corner |
 |---|---|---|---|
-| S21 at 60 GHz, tt | 18.3 dB | BUDGET_S21 | sparam, tt |
-| S21 at 60 GHz, slow_hot | about 15 dB | BUDGET_S21SH | sparam, slow_hot |
-| Pout at 4 dBm linear drive, slow_cold | 4.5 dBm | BUDGET_POUTSC | drive, slow_cold |
-| Pout at 4 dBm linear drive, slow_hot | | BUDGET_POUTSH | drive, slow_hot |
-| Peak VCE at that drive, fast corners | 1.46 V | BUDGET_VCE | drive, fast_cold |
-| DC power, tt | 36.8 mW | BUDGET_PDC | idle, tt |
-| PAE at the compression drive, tt | 5.8 to 7.6% | BUDGET_PAE | drive, tt |
+| S21 at 60 GHz, tt | 18.3 dB | 16.6 dB | sparam, tt |
+| S21 at 60 GHz, slow_hot | about 15 dB | 12.5 dB | sparam, slow_hot |
+| Pout at 4 dBm linear drive, slow_cold | 4.5 dBm | 3.31 dBm | drive, slow_cold |
+| Pout at 4 dBm linear drive, slow_hot | | 3.10 dBm | drive, slow_hot |
+| Peak VCE at that drive, fast corners | 1.46 V | 1.45 V | drive, fast_cold |
+| DC power, tt | 36.8 mW | 24.8 mW | idle, tt |
+| PAE at the compression drive, tt | 5.8 to 7.6% | 8.3% | drive, tt |
 
-The DC power is lower than planned because the array runs 16 mA instead of 23 mA and the driver 6 mA instead of 11 mA. The swing ratio of 2.0, not the 1.5 of the CMOS slides, is what allows the smaller array, and it moves PAE from the plan's principal risk to a margin of about 1.5 points.
+The DC power is lower than planned because the array runs 16 mA instead of 23 mA and the driver 6 mA instead of 11 mA. The swing ratio of 2.0, not the 1.5 of the CMOS slides, is what allows the smaller array, and it moves PAE from the plan's principal risk to a margin of 1.5 points at slow_hot (7.5%). Pout at slow_cold falls 1.2 dB short of the plan's 4.5 dBm because the driver, not the array, sets the compression.

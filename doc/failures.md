@@ -6,9 +6,9 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 The first hand-sized cut (14 output units with 96 fF coupling capacitors, a 150 pH collector feed on the driver and no resistive loading) gave 16 dB of S21 at 60 GHz but 39 dB at 22 GHz, Rollett K of −1.5 at 17 GHz and S11 above 0 dB at 20 GHz. In the drive bench its collectors swung to 2.5 V. The cause was a series resonance of the interstage coil Ls1 with the 1.3 pF of coupling capacitance near 16 GHz, where the HBT current gain is three times its 60 GHz value, together with inductive collector loads that turn the collector-base capacitance into a negative input resistance. The fix makes the interstage high-pass: small coupling capacitors in each output unit, an rppd in series with each output base, an rppd across the driver's collector feed, and a smaller driver feed coil. The passive values were then searched with the S-parameter bench at slow_hot and fast_cold together.
 
-## Output stage compressed early at the slow corners
+## Amplifier compressed early at the slow corners
 
-With 14 output units the drive bench gave 2.77 dBm at slow_hot and 3.00 dBm at slow_cold, against the 3 dBm of the op1db row. The collector still had 0.1 V of headroom above the knee (lowest VCE 0.56 V), so the array ran out of current swing first, because fT falls at the peak current of the swing. The fix is 16 output units and a load line of about 30 ohm instead of 40 ohm.
+With 14 output units the drive bench gave 2.77 dBm at slow_hot and 3.00 dBm at slow_cold, against the 3 dBm of the op1db row. The output collector still had 0.1 V of headroom above the knee (lowest VCE 0.56 V), so a current swing ran out before the voltage swing. The fix was 16 output units and a new search of the passives, which gave 3.1 dBm at slow_hot. The interstage bench, written afterwards, shows that the swing which runs out is the driver's, because the interstage presents only about 16 ohm at the driver collector. The margin at slow_hot is therefore small, and doc/design.md says how the next pass moves the cascade split back.
 
 ## Reference pin above its compliance at slow_cold
 
@@ -17,3 +17,11 @@ With a 10 um bias follower the iref pins sat at 1.65 V at slow_cold, above the 1
 ## Bias loop rang after a reference step
 
 With a 0.6 pF capacitor on the iref node the bias_step bench gave 47% overshoot. The loop crosses unity gain where the reference transconductance meets that capacitor (about 10 GHz), above the pole of the reference base behind its 3 kohm ballast (about 2.6 GHz). The fix is a 5.4 pF capacitor, which brings the crossing near 1 GHz and the worst overshoot to 5% at tt.
+
+## Power-up failed at the standing bias
+
+The func bench first started from a 5% standing bias with ideal reference current sources, and ngspice could not find the operating point. At that bias vddl is 60 mV, so the followers are off, the reference units get no base current, and nothing sinks the reference current at the iref pins. The fix gives each bench reference 100 kohm of source resistance, as a real current source has. The iref pins then sit at a defined voltage during the standing bias, and the transient starts from a valid operating point.
+
+## Load-pull hand value assumed a class-A swing of 2 Idc
+
+The first loadpull run put the hand value at 35.6 ohm against a swept optimum of 25.6 ohm, 28% apart. The hand value took Ipp as twice the idle current, but an HBT driven from a low impedance raises its mean current with drive and swings 2.76 times its idle current at 1 dB compression. The fix takes Ipp from a one-emitter load line run inside the bench, scaled by the 16 units, which is how the array was sized (doc/attempts/loadpull.md).
