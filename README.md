@@ -14,7 +14,7 @@ rfin --Lb1--[in comla_drv col]---+--Ls1--[in comla_out col]     out--+-- rfout (
              gnd                                 gnd                   gnd
 ```
 
-The coils are lumped models with a Q of 15 (netlist/comla_coil.spice) outside the two stage cells. Each stage has a current-mirror bias whose reference unit is fed from a bench reference current (iref1, iref2) through an NMOS source follower on the 1.2 V core supply vddl.
+The coils are lumped models with a Q of 15 (netlist/comla_coil.spice) outside the two stage cells. Each stage mirrors its bench reference current (iref1, iref2) from a reference unit in its array, and an NMOS source follower on the 1.2 V core supply vddl drives the bias line.
 
 ## Results
 
