@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := sparam drive idle func bias_step interstage loadpull device
 CORNER ?= tt
 
-.PHONY: all setup netlists test results signoff device clean
+.PHONY: all setup netlists test results signoff device plots clean
 
 all: netlists
 
@@ -43,3 +43,9 @@ device:
 
 clean:
 	rm -rf build
+
+# Plot the tt S-parameters for the README
+plots: setup netlists
+	signoff sim signoff/comla.toml sparam --corner tt
+	python3 scripts/plots.py build/signoff/comla.sim.sparam/spec/sparam/tt doc/sparam_tt.png \
+		--label "schematic, signoff sim sparam at tt"

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 # Figures of the table, by bench: figure name, row label, unit
 TABLE = {
     "sparam": [("s21_60g_db", "S21 at 60 GHz", "dB"), ("s11_band_db", "Worst S11, 57 to 64 GHz", "dB"),
-               ("k_min", "Least Rollett K, 1 to 150 GHz", ""), ("delta_max", "Largest |delta|, 1 to 150 GHz", "")],
+               ("k_min", "Least Rollett K, 1 to 150 GHz", ""), ("delta_max", "Largest \\|delta\\|, 1 to 150 GHz", "")],
     "drive": [("pout_dbm", "Pout at 4 dBm linear drive", "dBm"), ("vce_max_v", "Peak VCE at that drive", "V"),
               ("pae_pct", "PAE at that drive", "%"), ("pout_hi_dbm", "Pout at 6 dBm linear drive", "dBm")],
     "idle": [("pdc_mw", "DC power without drive", "mW"), ("iout_ma", "Output-stage current", "mA")],

@@ -37,7 +37,9 @@ The figures below come from the schematic (xschem cells with estimated port wire
 | Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.33 dBm | tt only | drive |
 | Output-stage current under mismatch, sigma/mean | reported | 10.8% (16 samples) | tt only | idle |
 
-Every binding row above is met on the schematic. The model, the back-off controller and the layout are not built yet, so their rows stand in signoff/pending and the sign-off reads SIGNOFF OPEN.
+![S-parameters and Rollett K at tt](doc/sparam_tt.png)
+
+The plot is made by `make plots` from the sparam bench at tt on the schematic. Every binding row above is met on the schematic. The model, the back-off controller and the layout are not built yet, so their rows stand in signoff/pending and the sign-off reads SIGNOFF OPEN.
 
 ## Set-up
 

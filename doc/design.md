@@ -59,3 +59,13 @@ Each stage mirrors a 1.0 mA reference from a unit in the middle of its array, wi
 | PAE at the compression drive, tt | 5.8 to 7.6% | 8.3% | drive, tt |
 
 The DC power is lower than planned because the array runs 16 mA instead of 23 mA and the driver 6 mA instead of 11 mA. The swing ratio of 2.0, not the 1.5 of the CMOS slides, is what allows the smaller array, and it moves PAE from the plan's principal risk to a margin of 1.5 points at slow_hot (7.5%). Pout at slow_cold falls 1.2 dB short of the plan's 4.5 dBm because the driver, not the array, sets the compression.
+
+## Open points of the first cut
+
+The items below are known and not yet mended. None of them misses a row on the schematic.
+
+- The driver sets the compression, as the cascade split above describes, and op1db has 0.1 dB of margin at slow_hot.
+- S21 peaks near 50 GHz (19.7 dB at tt) and is 16.6 dB at 60 GHz, so the response is centred low. The search of the passives weighted the 60 GHz gain at slow_hot and stability at fast_cold, not the shape of the band.
+- Le2 is only 5 pH. The drawn emitter strap of the array will add inductance of the same order, so the output stage must be tuned again once it is drawn.
+- The output-stage bias current varies by 10.8% (sigma over mean, 16 mismatch samples at tt), mostly from the single reference unit. A reference of several units would reduce it.
+- At fast_hot the output-stage current is 4.5% above 16 times the reference, more than the 2% aimed at, because the reference unit's collector sits above the array's there.
