@@ -68,4 +68,4 @@ The items below are known and not yet mended. None of them misses a row on the s
 - S21 peaks near 50 GHz (19.7 dB at tt) and is 16.6 dB at 60 GHz, so the response is centred low. The search of the passives weighted the 60 GHz gain at slow_hot and stability at fast_cold, not the shape of the band.
 - Le2 is only 5 pH. The drawn emitter strap of the array will add inductance of the same order, so the output stage must be tuned again once it is drawn.
 - The output-stage bias current varies by 10.8% (sigma over mean, 16 mismatch samples at tt), mostly from the single reference unit. A reference of several units would reduce it.
-- At fast_hot the output-stage current is 4.5% above 16 times the reference, more than the 2% aimed at, because the reference unit's collector sits above the array's there.
+- At fast_hot the output-stage current is 4.5% above 16 times the reference, more than the 2% aimed at. The iref pin is at 1.22 V there (idle bench), so after the 500 ohm drop the reference collector sits near 0.72 V against 1.05 V on the array, an estimate from the pin voltage, and the reference runs cooler than the units it mirrors.
