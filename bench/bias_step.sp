@@ -18,16 +18,16 @@ rsource rfin 0 50
 rload rfout 0 50
 
 .control
-save iref1 iref2 xdut.xfront.xdrv.cref xdut.xback.xout.cref xdut.xfront.xdrv.bias xdut.xback.xout.bias l.xdut.xfront.xlc1.lcoil#branch l.xdut.xback.xlc2.lcoil#branch
+save iref1 iref2 xdut.xfront.xdrv.cref xdut.xback.xarray.xout.cref xdut.xfront.xdrv.bias xdut.xback.xarray.xout.bias l.xdut.xfront.xlc1.lcoil#branch l.xdut.xback.xarray.xlc2.lcoil#branch
 tran 1p 22n 0 1p
 
 * the drop across the reference collector resistor is that collector current
 let iref_drv = v(iref1) - v(xdut.xfront.xdrv.cref)
-let iref_out = v(iref2) - v(xdut.xback.xout.cref)
+let iref_out = v(iref2) - v(xdut.xback.xarray.xout.cref)
 let bias_drv = v(xdut.xfront.xdrv.bias)
-let bias_out = v(xdut.xback.xout.bias)
+let bias_out = v(xdut.xback.xarray.xout.bias)
 let stage_drv = l.xdut.xfront.xlc1.lcoil#branch
-let stage_out = l.xdut.xback.xlc2.lcoil#branch
+let stage_out = l.xdut.xback.xarray.xlc2.lcoil#branch
 
 * driver loop: before, peak and settled value around the first step
 meas tran a1 avg iref_drv from=1.5n to=2n

@@ -9,7 +9,7 @@ rsource rfin 0 50
 rload rfout 0 50
 
 .control
-save v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.xback.c2 xdut.xback.e2 xdut.d1 xdut.xfront.e1 l.xdut.xfront.xlc1.lcoil#branch l.xdut.xback.xlc2.lcoil#branch
+save v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.xback.c2 xdut.xback.xarray.e2 xdut.d1 xdut.xfront.e1 l.xdut.xfront.xlc1.lcoil#branch l.xdut.xback.xarray.xlc2.lcoil#branch
 
 * take the currents from a transient, since the operating point can hide a stuck bias
 tran 1p 4n 0 1p
@@ -20,8 +20,8 @@ let pdc_iref1 = v(iref1)*i(vmeter1)
 let pdc_iref2 = v(iref2)*i(vmeter2)
 let pdc_total = pdc_vcc + pdc_vddl + pdc_iref1 + pdc_iref2
 let idrv = l.xdut.xfront.xlc1.lcoil#branch
-let iout = l.xdut.xback.xlc2.lcoil#branch
-let vce_out = v(xdut.xback.c2) - v(xdut.xback.e2)
+let iout = l.xdut.xback.xarray.xlc2.lcoil#branch
+let vce_out = v(xdut.xback.c2) - v(xdut.xback.xarray.e2)
 let vce_drv = v(xdut.d1) - v(xdut.xfront.e1)
 
 meas tran pdc_w avg pdc_total from=3n to=4n

@@ -16,19 +16,66 @@ xwire_d1 d1 gnd cparasitic c=10f
 xwire_e1 e1 gnd cparasitic c=5f
 .ends comla_front
 
-* interstage series coil, output stage and output match
-.subckt comla_back d1 rfout iref2 vcc vddl gnd
-xls1 d1 in2 comla_coil l=30p rdc=0.045
-xout in2 c2 e2 rfout iref2 vcc vddl gnd comla_out
+* Output array with its bus, emitter coil and collector feed. The four
+* groups sit in a row. Each bus runs from its root at the centre of the row
+* to a branch point between two groups (trunk), then to each group (branch).
+* Straps are TopMetal2, 4 um wide and 3 um thick, with
+*   L = 0.2 nH/mm * l * (ln(2 l / (w + t)) + 0.5)
+*   R = 11 mohm/sq * l / w
+* Floor-plan estimate: trunk 30 um (16 pH), branch 15 um (6 pH).
+.subckt comla_array in c2 out iref vcc vddl gnd
+xout in1 in2 in3 in4 col1 col2 col3 col4 emit1 emit2 emit3 emit4 c2 out iref vcc vddl gnd comla_out
+
+* base bus
+xbase_trunk12 in inb12 comla_coil l=16p rdc=0.083
+xbase_trunk34 in inb34 comla_coil l=16p rdc=0.083
+xbase_branch1 inb12 in1 comla_coil l=6p rdc=0.041
+xbase_branch2 inb12 in2 comla_coil l=6p rdc=0.041
+xbase_branch3 inb34 in3 comla_coil l=6p rdc=0.041
+xbase_branch4 inb34 in4 comla_coil l=6p rdc=0.041
+
+* collector bus
+xcol_trunk12 c2 colb12 comla_coil l=16p rdc=0.083
+xcol_trunk34 c2 colb34 comla_coil l=16p rdc=0.083
+xcol_branch1 colb12 col1 comla_coil l=6p rdc=0.041
+xcol_branch2 colb12 col2 comla_coil l=6p rdc=0.041
+xcol_branch3 colb34 col3 comla_coil l=6p rdc=0.041
+xcol_branch4 colb34 col4 comla_coil l=6p rdc=0.041
+
+* emitter bus
+xemit_trunk12 e2 emitb12 comla_coil l=16p rdc=0.083
+xemit_trunk34 e2 emitb34 comla_coil l=16p rdc=0.083
+xemit_branch1 emitb12 emit1 comla_coil l=6p rdc=0.041
+xemit_branch2 emitb12 emit2 comla_coil l=6p rdc=0.041
+xemit_branch3 emitb34 emit3 comla_coil l=6p rdc=0.041
+xemit_branch4 emitb34 emit4 comla_coil l=6p rdc=0.041
+
+* emitter coil and collector feed
 xle2 e2 gnd comla_coil l=5p rdc=0.0075
 xlc2 vcc c2 comla_coil l=94p rdc=0.141
-xlo rfout gnd comla_coil l=144p rdc=0.216
 
 * port wire loads until the cell is drawn
-xwire_in2 in2 gnd cparasitic c=10f
-xwire_c2 c2 gnd cparasitic c=15f
-xwire_e2 e2 gnd cparasitic c=10f
-xwire_out rfout gnd cparasitic c=5f
+xwire_in1 in1 gnd cparasitic c=3f
+xwire_in2 in2 gnd cparasitic c=3f
+xwire_in3 in3 gnd cparasitic c=3f
+xwire_in4 in4 gnd cparasitic c=3f
+xwire_col1 col1 gnd cparasitic c=4f
+xwire_col2 col2 gnd cparasitic c=4f
+xwire_col3 col3 gnd cparasitic c=4f
+xwire_col4 col4 gnd cparasitic c=4f
+xwire_emit1 emit1 gnd cparasitic c=3f
+xwire_emit2 emit2 gnd cparasitic c=3f
+xwire_emit3 emit3 gnd cparasitic c=3f
+xwire_emit4 emit4 gnd cparasitic c=3f
+xwire_c2 c2 gnd cparasitic c=5f
+xwire_out out gnd cparasitic c=5f
+.ends comla_array
+
+* interstage series coil, output array and output match
+.subckt comla_back d1 rfout iref2 vcc vddl gnd
+xls1 d1 in2 comla_coil l=30p rdc=0.045
+xarray in2 c2 rfout iref2 vcc vddl gnd comla_array
+xlo rfout gnd comla_coil l=144p rdc=0.216
 .ends comla_back
 
 .subckt comla rfin rfout iref1 iref2 vcc vddl gnd
