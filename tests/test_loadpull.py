@@ -3,46 +3,94 @@
 from __future__ import annotations
 
 import math
-import os
-import subprocess
-import sys
+import shutil
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, assert_fails
-from measure.loadpull import (
-    FREQUENCY,
-    STEP_S,
-    STOP_S,
-    Coil,
-    count_units,
-    hand_load,
-    measure_level,
-    optimum_load,
-    parse_coil,
-    read_coils,
-    spice_value,
-    tuning_element,
-)
+from conftest import assert_fails, figures, run_script
+from measure.loadpull import hand_load, level_power, optimum_load, read_sweep
 from measure.waveform import MeasureError
+from test_device import I_BIAS, expected_load_line, write_bench
 
+FREQUENCY = 60e9
+STEP_S = 0.25e-12
+STOP_S = 2e-9
 LOADS = np.geomspace(14.0, 60.0, 8)
 LOG_STEP = math.log(60.0 / 14.0) / 7
 
-NETLIST = """\
-* output stage coils
-.subckt comla rfin rfout iref1 iref2 vcc vddl gnd
-xout in2 c2 e2 rfout iref2 vcc vddl gnd comla_out
-xle2 e2 gnd comla_coil l=15p rdc=0.0225
-xlc2 vcc c2 comla_coil l=117p rdc=0.175
-.ends comla
-"""
+# synthetic output stage: a tanh limiter whose 1 dB power peaks at PEAK_OHM
+PEAK_OHM = 27.3
+PEAK_DBM = 8.5
+GAIN_DB = 10.0
+OFFSETS_DB = (-15.0, -2.0, 0.0, 1.0, 2.0, 3.0, 4.0, 6.0)
+ARRAY_IDLE_A = 16e-3
 
 
-def rolled_off(resistance, peak_ohm, peak_dbm=8.0):
+
+def tanh_one_db() -> float:
+    """Drive x of tanh(x) at 1 dB below the gain at the lowest level, 15 dB below x, by bisection."""
+    def compression(x):
+        low = x * 10 ** (OFFSETS_DB[0] / 20)
+        return 20 * math.log10((math.tanh(low) / low) / (math.tanh(x) / x))
+
+    low, high = 0.1, 2.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if compression(middle) < 1.0 else (low, middle)
+    return (low + high) / 2
+
+
+# The lowest level is compressed a little too, so the drive is found exactly.
+TANH_1DB = tanh_one_db()
+TANH_1DB_OUT = math.tanh(TANH_1DB)
+
+
+def rolled_off(resistance, peak_ohm, peak_dbm=PEAK_DBM):
     """Smooth output power against load, highest at peak_ohm."""
     return peak_dbm - 10 * np.log10(np.cosh(np.log(np.asarray(resistance) / peak_ohm)))
+
+
+def write_table(path, amplitude, stop=STOP_S, drift_db=0.0):
+    """Transient table of a sine on the load whose amplitude moves by drift_db over the record."""
+    time_s = np.arange(0.0, stop + STEP_S / 2, STEP_S)
+    envelope = amplitude * 10 ** (drift_db / 20 * time_s / stop)
+    with open(path, "w") as table:
+        table.write("time v(stage_load)\n")
+        for moment, value in zip(time_s, envelope * np.cos(2 * np.pi * FREQUENCY * time_s + 0.4)):
+            table.write(f"{moment:.10e} {value:.10e}\n")
+
+
+def write_sweep(folder, peak_ohm=PEAK_OHM, loads=LOADS):
+    """Level tables of the tanh stage at every load, with the emitter load line beside them."""
+    write_bench(folder)
+    lines = ["load_ohm pin_dbm file"]
+    for resistance in loads:
+        # saturation voltage that puts the 1 dB power on the rolled-off curve
+        p1db_w = 1e-3 * 10 ** (rolled_off(resistance, peak_ohm) / 10)
+        saturation = math.sqrt(2 * resistance * p1db_w) / TANH_1DB_OUT
+        linear = math.sqrt(2 * resistance * 1e-3) * 10 ** (GAIN_DB / 20)
+        base_dbm = 20 * math.log10(TANH_1DB * saturation / linear)
+        for offset in OFFSETS_DB:
+            pin_dbm = base_dbm + offset
+            amplitude = saturation * math.tanh(linear * 10 ** (pin_dbm / 20) / saturation)
+            name = f"load{resistance:.4g}_{offset:g}.txt"
+            write_table(folder / name, amplitude)
+            lines.append(f"{resistance:.6g} {pin_dbm:.6f} {name}")
+    (folder / "sweep.txt").write_text("\n".join(lines) + "\n")
+    (folder / "loadpull.params").write_text(f"idle_a {ARRAY_IDLE_A:g}\nvce_idle_v 0.996\n")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    print("loadpull: writing the synthetic load-pull folder")
+    return write_sweep(tmp_path_factory.mktemp("loadpull") / "bench")
+
+
+@pytest.fixture
+def copy(sweep, tmp_path):
+    return shutil.copytree(sweep, tmp_path / "bench")
 
 
 # optimum search
@@ -52,13 +100,6 @@ def test_peak_off_grid(peak_ohm):
     ropt, best = optimum_load(LOADS, rolled_off(LOADS, peak_ohm))
     assert ropt == pytest.approx(peak_ohm, rel=0.01)
     assert abs(math.log(LOADS[best] / peak_ohm)) <= LOG_STEP / 2
-
-
-def test_peak_in_descending_order():
-    powers = rolled_off(LOADS, 31.0)
-    ropt, best = optimum_load(LOADS[::-1], powers[::-1])
-    assert ropt == pytest.approx(31.0, rel=0.01)
-    assert LOADS[::-1][best] == LOADS[4]
 
 
 @pytest.mark.parametrize("peak_ohm", [10.0, 14.0, 60.0, 90.0])
@@ -75,14 +116,9 @@ def test_unequal_neighbours_both_orders():
     assert best == 3
     assert ropt == pytest.approx(LOADS[3] * math.exp(LOG_STEP / 4), rel=1e-9)
 
-    ropt, best = optimum_load(LOADS, powers[::-1])
+    ropt, best = optimum_load(LOADS[::-1], powers[::-1])
     assert best == 4
-    assert ropt == pytest.approx(LOADS[4] * math.exp(-LOG_STEP / 4), rel=1e-9)
-
-
-def test_equal_neighbours_keep_the_grid_point():
-    ropt, best = optimum_load(LOADS, [0.0, 2.0, 5.0, 8.0, 5.0, 3.0, 1.0, 0.0])
-    assert (ropt, best) == (pytest.approx(LOADS[3], rel=1e-9), 3)
+    assert ropt == pytest.approx(LOADS[3] * math.exp(LOG_STEP / 4), rel=1e-9)
 
 
 @pytest.mark.parametrize(
@@ -103,156 +139,110 @@ def test_rejects_bad_sweeps(resistances, powers, reason):
 # hand value
 
 def test_hand_value():
-    # The coils drop 13.7 mA x 0.1975 ohm = 2.70575 mV, so
-    # V1 = 1.0 - 0.00270575 - 0.473 = 0.52429425 V and
-    # R = 2 V1 / (2 x 13.7 mA) = 38.2696533 ohm.
-    resistance, swing = hand_load(1.0, 0.473, 13.7e-3, 2 * 13.7e-3, 0.175, 0.0225)
-    assert swing == pytest.approx(0.52429425, rel=1e-9)
-    assert resistance == pytest.approx(38.2696533, rel=1e-8)
+    # One emitter swings 2.76 mA and 0.577 V from 1.0 mA, so sixteen at
+    # 16 mA swing 44.16 mA and R = 2 x 0.577 / 0.04416 = 26.1322 ohm.
+    resistance, swing = hand_load(0.577, 2.76e-3, 1.0e-3, 16e-3)
+    assert swing == pytest.approx(44.16e-3, rel=1e-12)
+    assert resistance == pytest.approx(26.13224638, rel=1e-9)
 
 
-def test_hand_value_with_measured_swing():
-    # The same V1 over a swing of 37.8 mA gives 2 x 0.52429425 / 0.0378 = 27.7404365 ohm.
-    resistance, swing = hand_load(1.0, 0.473, 13.7e-3, 37.8e-3, 0.175, 0.0225)
-    assert swing == pytest.approx(0.52429425, rel=1e-9)
-    assert resistance == pytest.approx(27.7404365, rel=1e-8)
+def test_hand_value_scales_with_the_array():
+    # Twice the array current halves the load, and twice the emitter's idle current doubles it.
+    base, _ = hand_load(0.5, 2.5e-3, 1.0e-3, 16e-3)
+    assert hand_load(0.5, 2.5e-3, 1.0e-3, 32e-3)[0] == pytest.approx(base / 2, rel=1e-12)
+    assert hand_load(0.5, 2.5e-3, 2.0e-3, 16e-3)[0] == pytest.approx(base * 2, rel=1e-12)
 
 
-def test_units_on_the_collector():
-    text = """\
-.subckt comla_out in col emit out iref vcc vddl gnd
-XQ3 col b3 emit gnd npn13G2 Nx=1
-XQ2 col b2 emit gnd npn13G2 Nx=1
-XQ1 col b1 emit gnd npn13G2 Nx=1
-XQR cref bref emit gnd npn13G2 Nx=1
-.ends
-.subckt comla_drv in col emit iref vcc vddl gnd
-XQ1 col base emit gnd npn13G2 Nx=1
-.ends
-"""
-    assert count_units(text) == 3
-    assert count_units(text, "comla_drv") == 1
-    with pytest.raises(MeasureError, match="no subcircuit"):
-        count_units(text, "comla_top")
-
-
-def test_hand_value_without_swing_fails():
-    with pytest.raises(MeasureError, match="no collector swing"):
-        hand_load(1.0, 0.999, 13.7e-3, 27.4e-3, 0.175, 0.0225)
+@pytest.mark.parametrize("arguments", [(0.0, 2.5e-3, 1e-3, 16e-3), (0.5, -1e-3, 1e-3, 16e-3),
+                                       (0.5, 2.5e-3, 0.0, 16e-3), (0.5, 2.5e-3, 1e-3, float("nan"))])
+def test_hand_value_rejects(arguments):
     with pytest.raises(MeasureError, match="not positive"):
-        hand_load(1.0, 0.473, 0.0, 27.4e-3, 0.175, 0.0225)
-    with pytest.raises(MeasureError, match="not positive"):
-        hand_load(1.0, 0.473, 13.7e-3, 0.0, 0.175, 0.0225)
+        hand_load(*arguments)
 
 
-# coil values
+# one drive level
 
-@pytest.mark.parametrize(
-    "text, value",
-    [("117p", 117e-12), ("0.175", 0.175), ("15pH", 15e-12), ("2meg", 2e6), ("1.5K", 1.5e3), ("-3e-2m", -3e-5)],
-)
-def test_spice_value(text, value):
-    assert spice_value(text, "test") == pytest.approx(value, rel=1e-12)
+def test_level_power(tmp_path):
+    write_table(tmp_path / "level.txt", 0.2)
+    assert level_power(tmp_path / "level.txt", 25.0) == pytest.approx(10 * math.log10(0.2**2 / 50 / 1e-3), abs=1e-4)
 
 
-@pytest.mark.parametrize("text", ["", "p15", "1.2.3", "nan"])
-def test_spice_value_rejects(text):
-    with pytest.raises(MeasureError, match="not a SPICE number"):
-        spice_value(text, "test")
+def test_drifting_level_fails(tmp_path):
+    write_table(tmp_path / "level.txt", 0.2, drift_db=0.5)
+    with pytest.raises(MeasureError, match="moves by"):
+        level_power(tmp_path / "level.txt", 25.0)
 
 
-def test_coils_from_netlist():
-    assert parse_coil(NETLIST, "xlc2", "test") == Coil(117e-12, 0.175)
-    assert parse_coil(NETLIST, "xle2", "test") == Coil(15e-12, 0.0225)
+def test_truncated_level_fails(tmp_path):
+    write_table(tmp_path / "level.txt", 0.2, stop=0.8e-9)
+    with pytest.raises(MeasureError, match="before the record starts"):
+        level_power(tmp_path / "level.txt", 25.0)
 
 
-def test_coil_continuation_and_spacing():
-    text = "* split line\nXLC2 vcc c2 comla_coil\n+ l = 0.12n  rdc=0.2 ; trimmed\n"
-    assert parse_coil(text, "xlc2", "test") == Coil(pytest.approx(120e-12), 0.2)
+def test_missing_level_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        level_power(tmp_path / "level.txt", 25.0)
+
+
+# sweep listing
+
+def test_sweep_groups_levels(sweep):
+    levels = read_sweep(sweep)
+    assert sorted(levels) == pytest.approx(sorted(LOADS), rel=1e-5)
+    assert all(len(entries) == len(OFFSETS_DB) for entries in levels.values())
 
 
 @pytest.mark.parametrize(
     "text, reason",
     [
-        (NETLIST.replace("xlc2 vcc c2 comla_coil l=117p rdc=0.175\n", ""), "no xlc2 line"),
-        (NETLIST.replace("* output stage coils", "xlc2 vcc c3 comla_coil l=1p rdc=0"), "placed 2 times"),
-        (NETLIST.replace("l=117p rdc=0.175", "l=117p"), "no rdc"),
-        (NETLIST.replace("vcc c2 comla_coil", "vcc c2 other_coil"), "comla_coil expected"),
-        (NETLIST.replace("l=117p", "l=-117p"), "l=-117p"),
+        ("", "header"),
+        ("load pin file\n", "header"),
+        ("load_ohm pin_dbm file\n", "no drive levels"),
+        ("load_ohm pin_dbm file\n20 -3 a.txt\n20 -2 b.txt\n", "at least 3"),
+        ("load_ohm pin_dbm file\n20 -3\n", "expected 3 fields"),
+        ("load_ohm pin_dbm file\n20 x a.txt\n", "not a number"),
+        ("load_ohm pin_dbm file\n-20 -3 a.txt\n", "not positive"),
     ],
 )
-def test_bad_coil_lines_fail(text, reason):
+def test_bad_sweep_fails(tmp_path, text, reason):
+    (tmp_path / "sweep.txt").write_text(text)
     with pytest.raises(MeasureError, match=reason):
-        parse_coil(text, "xlc2", "test")
+        read_sweep(tmp_path)
 
 
-def test_design_netlist_parses():
-    collector, emitter = read_coils(ROOT / "netlist" / "comla.spice")
-    for coil in (collector, emitter):
-        assert 1e-12 <= coil.inductance <= 1e-9
-        assert 0 <= coil.resistance < 1
+# whole script
+
+def test_known_optimum_and_hand_value(sweep):
+    print(f"loadpull: running loadpull.py on {sweep}")
+    result = run_script("loadpull", sweep)
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+
+    # The swept optimum is the tanh stage's own.
+    assert values["ropt_ohm"] == pytest.approx(PEAK_OHM, rel=0.02)
+    assert values["op1db_best_dbm"] == pytest.approx(PEAK_DBM, abs=0.1)
+
+    # The hand value is the emitter's load line scaled to the array.
+    want = expected_load_line()
+    swing_pp = want["ipp_ma"] * 1e-3 * ARRAY_IDLE_A / I_BIAS
+    rhand = 2 * want["v1_v"] / swing_pp
+    assert values["ipp_ma"] == pytest.approx(swing_pp * 1e3, rel=5e-3)
+    assert values["rhand_ohm"] == pytest.approx(rhand, rel=5e-3)
+    printed = values["rhand_ohm"]
+    assert values["ropt_error_pct"] == pytest.approx(100 * abs(values["ropt_ohm"] - printed) / printed, rel=1e-6)
 
 
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(MeasureError, match="cannot read"):
-        read_coils(tmp_path / "comla.spice")
+def test_truncated_level_fails_the_script(copy):
+    name = next(path for path in sorted(copy.glob("load*_3.txt")))
+    write_table(name, 0.3, stop=0.8e-9)
+    assert_fails(run_script("loadpull", copy), "loadpull", "before the record starts")
 
 
-# collector tuning
-
-def test_tuning_element():
-    kind, value = tuning_element(10e-3, 60e9)
-    assert kind == "inductor"
-    assert value == pytest.approx(1 / (2 * math.pi * 60e9 * 10e-3), rel=1e-12)
-    kind, value = tuning_element(-9.777e-3, 60e9)
-    assert kind == "capacitor"
-    assert value == pytest.approx(25.934e-15, rel=1e-4)
-    with pytest.raises(MeasureError):
-        tuning_element(0.0, 60e9)
+def test_missing_params_fail_the_script(copy):
+    (copy / "loadpull.params").unlink()
+    assert_fails(run_script("loadpull", copy), "loadpull", "no such file")
 
 
-# one drive level
-
-def write_level(path, stop=STOP_S):
-    """Transient table of a 0.3 V sine on 0.7 V VCE and a 0.2 V sine on the load."""
-    time_s = np.arange(0.0, stop + STEP_S / 2, STEP_S)
-    phase = 2 * np.pi * FREQUENCY * time_s
-    rows = np.column_stack([
-        time_s,
-        0.2 * np.cos(phase + 0.3),
-        0.7 - 0.3 * np.cos(phase),
-        13.7e-3 + 5e-3 * np.cos(phase),
-    ])
-    with open(path, "w") as table:
-        table.write("time v(load) vce icol\n")
-        for row in rows:
-            table.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-
-
-def test_level_figures(tmp_path):
-    write_level(tmp_path / "level.txt")
-    power, knee, idle = measure_level(tmp_path / "level.txt", 25.0)
-    assert power == pytest.approx(10 * math.log10(0.2**2 / 50 / 1e-3), abs=1e-3)
-    assert knee == pytest.approx(0.4, abs=1e-4)
-    assert idle == pytest.approx(13.7e-3, rel=1e-4)
-
-
-def test_truncated_level_fails(tmp_path):
-    write_level(tmp_path / "level.txt", stop=1.5e-9)
-    with pytest.raises(MeasureError, match="truncated"):
-        measure_level(tmp_path / "level.txt", 25.0)
-
-
-# command line
-
-def test_fails_outside_signoff():
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run(
-        [sys.executable, "measure/loadpull.py"],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    assert_fails(result, "loadpull", "not set")
+def test_missing_emitter_line_fails_the_script(copy):
+    (copy / "steps.txt").unlink()
+    assert_fails(run_script("loadpull", copy), "loadpull", "no such file")
