@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := sparam drive idle func bias_step interstage loadpull device
 CORNER ?= tt
 
-.PHONY: all setup netlists test results signoff device plots clean
+.PHONY: all setup netlists test results signoff device plots crossings mismatch clean
 
 all: netlists
 
@@ -40,6 +40,14 @@ signoff: netlists
 device:
 	signoff sim signoff/comla.toml device --corner tt
 	signoff sim signoff/comla.toml device --corner slow_cold
+
+# Run the short benches at the crossings of the ranges, outside CI
+crossings: setup netlists
+	python3 scripts/crossings.py sparam idle bias_step drive func --zero func
+
+# Run 16 fixed-seed mismatch samples of drive and bias_step, outside CI
+mismatch: setup netlists
+	python3 scripts/mismatch.py
 
 clean:
 	rm -rf build
