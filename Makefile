@@ -9,8 +9,11 @@ CELLS := comla_drv comla_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := sparam drive idle func bias_step interstage loadpull device
 CORNER ?= tt
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+export KLAYOUT_PATH
 
-.PHONY: all setup netlists test results signoff device plots clean
+.PHONY: all setup netlists test results signoff device plots clean layout layout-png layout-check
 
 all: netlists
 
@@ -25,6 +28,20 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
+
+# Draw both stage cells from the kit's PCells
+layout: netlists $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.py
+	klayout -zz -r layout/core.py
+
+# Picture each drawn cell for the documents
+layout-png: layout
+	klayout -zz -r layout/picture.py
+
+# DRC, LVS and extraction of the drawn core
+layout-check: layout
+	signoff run signoff/comla_core.toml --only drc,lvs,pex
 
 test: setup
 	python3 -m pytest -q tests
