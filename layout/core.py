@@ -3,7 +3,7 @@ import os
 
 import pya
 
-# Device sizes and counts, equal to xschem/comla_drv.sch and xschem/comla_out.sch (w, l in um)
+# Device sizes and counts, equal to xschem/comla_drv.sch and xschem/comla_out.sch (w, l in um; mh adds its fingers)
 SIZES = {
     "comla_drv": {
         "units": 6,
@@ -18,6 +18,7 @@ SIZES = {
         "rbr": (0.5, 5.8),
         "rd": (0.5, 0.7),
         "ci": (60.0, 60.0),
+        "references": 1,
     },
     "comla_out": {
         "groups": 4,
@@ -34,15 +35,16 @@ SIZES = {
         "rbr": (0.5, 5.8),
         "rd": (0.5, 0.7),
         "ci": (60.0, 60.0),
+        "references": 1,
     },
 }
 
 # Floor plan (um)
 UNIT_PITCH = 7.0
 GROUP_PITCH = 30.0
-STRAP = 4.0
-REFERENCE_X = 8.5
-IREF_Y = 5.68
+STRAP = 4.0  # port straps and bars on TopMetal1 and TopMetal2
+REFERENCE_X = 8.5  # reference units either side of CO
+IREF_Y = 5.3  # iref line on Metal3, between the collector stacks and the top edge
 
 GRID = 0.005
 OUTPUT = os.environ.get("LAYOUT_DIR", "build/layout")
@@ -55,7 +57,7 @@ LAYERS = {
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
-# cut layer above each metal: size, space, enclosure by the metal below and above
+# Cut above each metal: size, space, enclosure by the metal below and above
 CUTS = {
     "Metal1": ("Via1", 0.19, 0.29, 0.05, 0.05),
     "Metal2": ("Via2", 0.19, 0.29, 0.05, 0.05),
@@ -88,9 +90,8 @@ class Box:
     def y(self):
         return (self.bottom + self.top) / 2
 
-    def grown(self, dx, dy=None):
-        dy = dx if dy is None else dy
-        return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
+    def grown(self, margin):
+        return Box(self.left - margin, self.bottom - margin, self.right + margin, self.top + margin)
 
     def __repr__(self):
         return f"({self.left:g}, {self.bottom:g}; {self.right:g}, {self.top:g})"
@@ -127,11 +128,11 @@ class Sheet:
         self.top = self.layout.create_cell(name)
         self.ports = {}
 
-    def device(self, pcell, params, x, y, rotation=0, mirror=False):
+    def device(self, pcell, params, x, y, rotation=0):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"{self.name}: the kit has no PCell {pcell}")
-        trans = pya.DTrans(rotation, mirror, snap(x), snap(y))
+        trans = pya.DTrans(rotation, False, snap(x), snap(y))
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return Device(self, cell, trans)
 
@@ -225,7 +226,7 @@ def emitter_unit(sheet, x, collector=True):
         sheet.rect("TopVia1", x + side * 0.21, -0.21, x + side * 0.63, 0.21)
     pad = sheet.rect("TopMetal1", x - 1.05, -0.95, x + 1.05, 0.95)
     sheet.rect("TopVia2", x - 0.45, -0.45, x + 0.45, 0.45)
-    bar_bottom = pad.top + 1.64
+    bar_bottom = pad.top + 1.64  # TM1.b
 
     # Raise the collector into the TopMetal1 bar above the emitter pad
     if collector:
@@ -242,7 +243,7 @@ def output_unit(sheet, x, sizes):
     unit = emitter_unit(sheet, x)
     base = unit["base"]
 
-    # Turn RS so that its width runs downwards from under the base
+    # Turn RS so that its width runs downwards, its EXTBlock 0.31 um clear of the transistor's pSD (EXTB.c)
     w, l = sizes["rs"]
     rs = sheet.resistor(sizes["rs"], x + l / 2, -4.0 - w, rotation=1)
     heads = rs.boxes("Metal1")
@@ -293,31 +294,34 @@ def group(sheet, center, sizes):
 
 # Bias section
 
-def reference(sheet, x, sizes, bias_y, iref_y):
-    """Reference unit QR at x: RBR from the bias line into its base, RD from its collector (cref) to iref."""
+def reference(sheet, x, sizes, bias_y, iref_y, suffix=""):
+    """Reference unit QR at x: RBR from the bias line into its base (bref), RD from its collector (cref) to iref."""
     unit = emitter_unit(sheet, x, collector=False)
     q, base, collector = unit["q"], unit["base"], unit["collector"]
     implant = q.extent("pSD")
 
-    # RBR under the transistor, clear of its implant
+    # Hang RBR under the transistor; the EXTBlock reaches 0.61 um past the body and keeps 0.31 um from pSD
     w, l = sizes["rbr"]
     rbr = sheet.resistor(sizes["rbr"], x - w / 2, implant.bottom - 0.31 - 0.61 - l)
     low, high = sorted(rbr.boxes("Metal1"), key=lambda box: box.y)
     sheet.rect("Metal1", high.left, high.bottom, high.right, base.top)
     sheet.rect("Metal1", base.left, base.bottom, base.right, base.top)
-    sheet.label("Metal1", "bref", x, (high.top + base.bottom) / 2, port=False)
+    sheet.label("Metal1", "bref" + suffix, x, (high.top + base.bottom) / 2, port=False)
     pad = sheet.rect("Metal1", low.left, low.y - 0.25, low.right, low.y + 0.25)
     sheet.cuts("Metal1", pad)
     sheet.rect("Metal2", x - 0.3, min(pad.bottom, bias_y) - 0.05, x + 0.3, max(pad.top, bias_y))
 
-    # RD above the transistor, clear of its implant
+    # Lay RD above the collector, clear of the implant, reaching towards the centre
     w, l = sizes["rd"]
-    rd = sheet.resistor(sizes["rd"], x - w / 2, implant.top + 0.31 + 0.61)
-    low, high = sorted(rd.boxes("Metal1"), key=lambda box: box.y)
-    sheet.rect("Metal1", low.left, collector.bottom, low.right, low.top)
+    toward = 1 if x <= 0 else -1
+    origin = x + l + 0.28 if toward > 0 else x - 0.28
+    rd = sheet.resistor(sizes["rd"], origin, implant.top + 0.31 + 0.2, rotation=1)
+    heads = rd.boxes("Metal1")
+    near, far = (heads[0], heads[-1]) if toward > 0 else (heads[-1], heads[0])
+    sheet.rect("Metal1", x - 0.15, collector.bottom, x + 0.15, near.top)
     sheet.rect("Metal1", collector.left, collector.bottom, collector.right, collector.top)
-    sheet.label("Metal1", "cref", x, (collector.top + low.bottom) / 2, port=False)
-    pad = sheet.stack(Box(high.left - 0.05, iref_y - 0.3, high.right + 0.05, high.top), "Metal1", "Metal3")
+    sheet.label("Metal1", "cref" + suffix, x, (collector.top + near.bottom) / 2, port=False)
+    pad = sheet.stack(Box(far.left - 0.1, far.bottom, far.right + 0.1, iref_y + 0.25), "Metal1", "Metal3")
     return {"iref": pad, "implant": implant, "bottom": rbr.extent("EXTBlock").bottom}
 
 
@@ -366,7 +370,7 @@ def bias_end(sheet, sizes, row_left, bias_y, iref_y, top, iref_reach):
     pad = sheet.stack(Box(gate.left - 0.1, gate.bottom - 0.6, gate.left + 0.8, gate.top), "Metal1", "Metal3")
     sheet.rect("Metal3", pad.left, pad.bottom, pad.right, iref_y)
 
-    # CDL left of the follower, fed from its drain bar
+    # Place CDL left of the follower, fed from its drain bar
     drain = mh["drain"]
     vddl = Box(mh["active"].left - 1.0 - 1.9, drain.y - 0.95, mh["active"].left - 1.0, drain.y + 0.95)
     sheet.rect("Metal2", vddl.left, drain.bottom, drain.right, drain.top)
@@ -378,14 +382,14 @@ def bias_end(sheet, sizes, row_left, bias_y, iref_y, top, iref_reach):
     sheet.rect("TopMetal1", cdl_plate.right - 0.1, vddl.bottom, vddl.right, vddl.top)
     sheet.label("TopMetal1", "vddl", cdl_plate.x, cdl_plate.y)
 
-    # RP from the bias line down beside CI
+    # Hang RP from the bias line beside CI
     w, l = sizes["rp"]
     rp = sheet.resistor(sizes["rp"], cdl_metal.left - 1.5 - w, bias_y - 0.28 - l)
     low, high = sorted(rp.boxes("Metal1"), key=lambda box: box.y)
     sheet.cuts("Metal1", sheet.rect("Metal1", high.left, bias_y - 0.25, high.right, bias_y + 0.25))
     sheet.rect("Metal2", high.left, bias_y - 0.3, source.right, bias_y + 0.3)
 
-    # CI at the left end, top plate to iref, bottom plate to CDL, RP and the ground rail
+    # Place CI at the left end: top plate to iref, bottom plate to CDL, RP and the ground rail
     cw, cl = sizes["ci"]
     ci = sheet.capacitor(sizes["ci"], rp.extent("EXTBlock").left - 3.0 - 0.6 - cw, top - 0.6 - cl)
     ci_plate, ci_metal = ci.boxes("TopMetal1")[0], ci.extent("Metal5")
@@ -398,6 +402,7 @@ def bias_end(sheet, sizes, row_left, bias_y, iref_y, top, iref_reach):
     sheet.rect("Metal5", ci_metal.right - 0.1, cdl_metal.bottom, cdl_metal.left + 0.1, cdl_metal.bottom + 2.0)
     ground = sheet.stack(Box(ci_metal.right - 0.4, low.bottom - 0.3, ci_metal.right + 1.0, low.top + 0.3), "Metal1", "Metal5")
     sheet.rect("Metal1", ground.right - 0.1, low.bottom, low.right, low.top)
+    sheet.rect("Metal5", ground.left, ground.bottom, ground.right, max(ground.top, ci_metal.bottom + 1.0))
     return {"ci": ci_metal, "bias": high.left}
 
 
@@ -435,14 +440,26 @@ def draw_out():
     top = first["top"]
     bias_y = first["units"][0]["bias"].y
 
-    # Reference unit beside group 2, its emitter on emit2
-    inner = groups[count // 2 - 1]
-    ref = reference(sheet, -REFERENCE_X, sizes, bias_y, IREF_Y)
-    sheet.rect("TopMetal2", inner["emitter"].right - 1, inner["emitter"].bottom, -REFERENCE_X + 1.05, inner["emitter"].top)
-    left_implant = inner["units"][-1]["q"].extent("pSD")
-    sheet.rect("pSD", left_implant.right - 0.5, left_implant.bottom, ref["implant"].left + 0.5, left_implant.top)
+    # Place the reference units beside the inner groups, emitters on emit2 (and emit3 for a second one)
+    references = sizes["references"]
+    if references not in (1, 2):
+        raise RuntimeError(f"comla_out: the floor plan has room for 1 or 2 reference units, not {references}")
+    refs = []
+    for n, side in enumerate((-1, 1)[:references], 1):
+        x = side * REFERENCE_X
+        ref = reference(sheet, x, sizes, bias_y, IREF_Y, str(n) if references > 1 else "")
+        neighbour = groups[count // 2 + (side - 1) // 2]
+        unit = neighbour["units"][0 if side > 0 else -1]["q"].extent("pSD")
+        bar = neighbour["emitter"]
+        sheet.rect("TopMetal2", bar.left + 1 if side > 0 else bar.right - 1, bar.bottom, x - side * 1.05, bar.top)
+        implant = ref["implant"]
+        if side > 0:
+            sheet.rect("pSD", implant.right - 0.5, unit.bottom, unit.left + 0.5, unit.top)
+        else:
+            sheet.rect("pSD", unit.right - 0.5, unit.bottom, implant.left + 0.5, unit.top)
+        refs.append(ref)
 
-    # CO at the centre: col on its top plate, out raised from its bottom plate to TopMetal2
+    # Centre CO: col on its top plate, out raised from its bottom plate to TopMetal2
     cw, cl = sizes["co"]
     co = sheet.capacitor(sizes["co"], -cw / 2, top - STRAP / 2 - 0.01 - cl)
     plate = co.boxes("TopMetal1")[0]
@@ -458,12 +475,12 @@ def draw_out():
     sheet.edge("TopMetal1", "col", 0, top)
     sheet.edge("TopMetal2", "out", 0, top)
 
-    # Group ports at the top edge
+    # Label the group ports at the top edge
     for i, g in enumerate(groups, 1):
         sheet.edge("TopMetal1", f"col{i}", g["center"], top)
         sheet.edge("TopMetal2", f"emit{i}", g["center"], top)
 
-    # RG between neighbouring group inputs, under the CC row, reached by TopMetal1 from each input bar
+    # Join neighbouring group inputs through RG under the CC row, reached by TopMetal1 from each input bar
     stack_top = min(g["bottom"] for g in groups) - 0.3
     stack_bottom = stack_top - 1.9
     w, l = sizes["rg"]
@@ -473,23 +490,26 @@ def draw_out():
         heads = rg.boxes("Metal1")
         for side, bar, head in ((-1, a["input"], heads[0]), (1, b["input"], heads[-1])):
             inner, outer = middle + side * 0.82, middle + side * 2.72
+            end = bar.left if side > 0 else bar.right
+            if side * (end - outer) < 0.7:
+                outer = end
             pad = sheet.rect("TopMetal1", inner, stack_bottom, outer, stack_top)
-            sheet.rect("TopMetal1", outer, bar.bottom, bar.left if side > 0 else bar.right, bar.top)
+            sheet.rect("TopMetal1", outer, bar.bottom, end, bar.top)
             sheet.rect("TopMetal1", inner, pad.bottom, outer, bar.top)
             via = sheet.stack(Box(pad.x - 0.5, pad.y - 0.5, pad.x + 0.5, pad.y + 0.5), "Metal1", "Metal5")
             sheet.rect("TopVia1", pad.x - 0.21, pad.y - 0.21, pad.x + 0.21, pad.y + 0.21)
             sheet.rect("Metal1", min(head.left, via.left), via.bottom, max(head.right, via.right), via.top)
             sheet.rect("Metal1", head.left, min(head.bottom, via.bottom), head.right, max(head.top, via.top))
 
-    # Input stubs down to the bottom edge
+    # Run the input stubs down to the bottom edge
     rail = Box(0, stack_bottom - 1.6, 0, stack_bottom - 0.6)
     for i, g in enumerate(groups, 1):
         sheet.rect("TopMetal1", g["center"] - STRAP / 2, rail.bottom, g["center"] + STRAP / 2, g["input"].top)
         sheet.edge("TopMetal1", f"in{i}", g["center"], rail.bottom)
 
-    # Bias section, bias line and decoupling
+    # Add the bias section, bias line, decoupling and ground rail
     row_left = first["units"][0]["q"].extent("pSD").left
-    end = bias_end(sheet, sizes, row_left, bias_y, IREF_Y, top, ref["iref"].right)
+    end = bias_end(sheet, sizes, row_left, bias_y, IREF_Y, top, max(ref["iref"].right for ref in refs))
     bias = sheet.rect("Metal2", end["bias"], bias_y - 0.3, last["units"][-1]["bias"].right + 0.3, bias_y + 0.3)
     sheet.label("Metal2", "bias", first["center"], bias_y, port=False)
     right = max(last["collector"].right, bias.right, last["units"][-1]["q"].extent("pSD").right)
@@ -511,14 +531,16 @@ def draw_drv():
     top = units[0]["bar_bottom"] + STRAP
     bias_y = -7.5
 
-    # Reference unit in the middle of the row, its emitter on emit
+    # Put the reference unit in the middle of the row, its emitter on emit
+    if sizes["references"] != 1:
+        raise RuntimeError(f"comla_drv: the floor plan has room for one reference unit, not {sizes['references']}")
     ref = reference(sheet, middle, sizes, bias_y, IREF_Y)
     implant = [unit["q"].extent("pSD") for unit in units]
     implant.insert(count // 2, ref["implant"])
     for a, b in zip(implant, implant[1:]):
         sheet.rect("pSD", a.right - 0.5, a.bottom, b.left + 0.5, a.top)
 
-    # Collector bar (TopMetal1) and emitter bar (TopMetal2) over the row
+    # Bar the collectors (TopMetal1) and emitters (TopMetal2) over the row
     left, right = slots[0] - UNIT_PITCH / 2 + 0.2, slots[-1] + UNIT_PITCH / 2 - 0.2
     collector = sheet.rect("TopMetal1", left, units[0]["bar_bottom"], right, top)
     sheet.rect("TopMetal2", left, -0.95, right, 1.45)
@@ -526,7 +548,7 @@ def draw_drv():
     sheet.edge("TopMetal1", "col", middle, top)
     sheet.edge("TopMetal2", "emit", middle, top)
 
-    # Base strips down to the shared base bar
+    # Drop the base strips to the shared base bar
     w, l = sizes["rb"]
     rb_y = ref["implant"].bottom - 0.31 - 0.61 - l
     bar = Box(slots[0] - 0.3, rb_y + l + 0.28 - 0.3, slots[-1] + 0.3, rb_y + l + 0.28 + 0.3)
@@ -536,7 +558,7 @@ def draw_drv():
         strip = sheet.rect("Metal1", base.x - 0.3, bar.bottom, base.x + 0.3, base.top)
         sheet.cuts("Metal1", Box(strip.left, bar.bottom, strip.right, bar.top))
 
-    # RB from the bias line into the base bar, between the reference and its neighbour
+    # Feed the base bar through RB from the bias line, beside the reference
     x = middle - UNIT_PITCH / 2
     rb = sheet.resistor(sizes["rb"], x - w / 2, rb_y)
     low, high = sorted(rb.boxes("Metal1"), key=lambda box: box.y)
@@ -545,9 +567,9 @@ def draw_drv():
     sheet.cuts("Metal1", pad)
     sheet.rect("Metal2", x - 0.3, bias_y, x + 0.3, pad.top)
 
-    # CIN under the row: base on its bottom plate, in on its top plate
+    # Hang CIN under the row: base on its bottom plate, in on its top plate
     cw, cl = sizes["cin"]
-    cin_top = min(bias_y - 0.3, ref["bottom"]) - 1.0
+    cin_top = min(bias_y - 0.3, ref["bottom"], rb.extent("EXTBlock").bottom) - 1.0
     cin = sheet.capacitor(sizes["cin"], middle - cw / 2, cin_top - 0.6 - cl)
     cin_plate, cin_metal = cin.boxes("TopMetal1")[0], cin.extent("Metal5")
     feed = middle - UNIT_PITCH * 0.75
@@ -558,13 +580,13 @@ def draw_drv():
     sheet.rect("TopMetal1", middle - STRAP / 2, rail.bottom, middle + STRAP / 2, cin_plate.top)
     sheet.edge("TopMetal1", "in", middle, rail.bottom)
 
-    # Bias section and bias line
+    # Add the bias section and bias line
     row_left = implant[0].left
     end = bias_end(sheet, sizes, row_left, bias_y, IREF_Y, top, ref["iref"].right)
     sheet.rect("Metal2", end["bias"], bias_y - 0.3, middle + 0.3, bias_y + 0.3)
     sheet.label("Metal2", "bias", slots[0], bias_y, port=False)
 
-    # RF from vcc into the collector bar, beside the row
+    # Feed the collector bar from vcc through RF, beside the row
     w, l = sizes["rf"]
     x = implant[-1].right + 1.0
     rf = sheet.resistor(sizes["rf"], x, units[0]["bar_bottom"] + 0.4 - l - 0.43)
@@ -574,15 +596,14 @@ def draw_drv():
     lower = sheet.stack(Box(x, low.top - 1.0 - 1.9, x + w, low.top - 1.0), "Metal1", "Metal5")
     sheet.rect("Metal1", x, lower.bottom, x + w, low.top)
     sheet.cuts("Metal5", lower)
-    sheet.rect("TopMetal1", lower.left, lower.bottom, lower.right, lower.top)
 
-    # CS beside RF, its top plate on the collector bar
+    # Put CS beside RF, its top plate on the collector bar
     cw, cl = sizes["cs"]
     cs = sheet.capacitor(sizes["cs"], x + w + 0.3 + 0.6, top - 0.6 - cl)
     cs_plate, cs_metal = cs.boxes("TopMetal1")[0], cs.extent("Metal5")
     sheet.rect("TopMetal1", collector.right - 0.1, collector.bottom, cs_plate.left + 0.1, collector.top)
 
-    # CD at the right end, vcc strap from RF under CS
+    # Close with CD at the right end and the vcc strap from RF under CS
     cd = decoupling(sheet, sizes, cs_metal.right + 0.5, top)
     sheet.rect("Metal5", cs_metal.right - 0.1, cs_metal.bottom, cd["metal"].left + 0.1, cs_metal.bottom + 1.0)
     sheet.rect("TopMetal1", lower.left, lower.bottom, cd["plate"].left + 0.1, lower.top)

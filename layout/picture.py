@@ -11,6 +11,7 @@ WIDTH = 1400
 for name in CELLS:
     # Open the cell with the kit's layer colours
     view = pya.LayoutView()
+    view.set_config("grid-visible", "false")
     view.load_layout(os.path.join(SOURCE, f"{name}.gds"), "sg13g2", False)
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
     view.max_hier()
