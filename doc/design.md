@@ -69,3 +69,85 @@ The items below are known and not yet mended. None of them misses a row on the s
 - Le2 is only 5 pH. The drawn emitter strap of the array will add inductance of the same order, so the output stage must be tuned again once it is drawn.
 - The output-stage bias current varies by 10.8% (sigma over mean, 16 mismatch samples at tt), mostly from the single reference unit. A reference of several units would reduce it.
 - At fast_hot the output-stage current is 4.5% above 16 times the reference, more than the 2% aimed at. The iref pin is at 1.22 V there (idle bench), so after the 500 ohm drop the reference collector sits near 0.72 V against 1.05 V on the array, an estimate from the pin voltage, and the reference runs cooler than the units it mirrors.
+
+## Layout
+
+Both stage cells are drawn by layout/core.py from the kit's PCells (library SG13_dev), one PCell at a time, with every device size and count in the table at the top of the script. `make layout` writes build/layout/comla_drv.gds and build/layout/comla_out.gds, `make layout-png` draws the pictures below, and `make layout-check` runs DRC, LVS and extraction through signoff/comla_core.toml. Each cell is flat apart from the PCell instances. Coordinates are in um, with the origin at the centre of the transistor row on the emitter line, x along the row and y towards the collector side.
+
+### Output stage
+
+The sixteen units stand in four groups of four, in one row with a group pitch of 30 um, around a centre block that holds CO, the reference unit QR (left of CO, its emitter on emit2) and a free slot right of CO for a second reference unit. Each unit is a column 7 um wide: the npn13G2 at the top, RS turned under it, RB beside RS from the CC node up to the bias line, and CC under RS. The collectors rise to a TopMetal1 bar per group along the top edge. The emitters rise to a TopMetal2 bar over the transistors, which reaches the top edge through a 4 um stub at the group centre. The CC top plates are joined by a TopMetal1 bar, whose 4 um stub runs to the bottom edge, and RG1 to RG3 sit between these bars under the CC row. The bias line (Metal2) runs under the row from the follower MH, and the iref line (Metal3) runs along the top from RD to MH and CI. CI, MH, CDL and RP are at the left end and CD at the right end. Both ends are aligned with the top edge and hang about 32 um below the row, so nothing is drawn above or below the row and its edges stay free for the bus straps. A Metal2 ground rail with substrate ties runs under the row from CI to CD, and the substrate is gnd.
+
+![Output stage layout](layout_comla_out.png)
+
+| Port | Layer | x | y |
+|---|---|---|---|
+| col1, col2, col3, col4 | TopMetal1 | −56, −26, 26, 56 | 6.59 (top edge) |
+| emit1, emit2, emit3, emit4 | TopMetal2 | −56, −26, 26, 56 | 6.59 (top edge) |
+| in1, in2, in3, in4 | TopMetal1 | −56, −26, 26, 56 | −22.28 (bottom edge) |
+| col (top plate of CO) | TopMetal1 | 0 | 6.59 |
+| out (bottom plate of CO, raised) | TopMetal2 | 0 | 6.59 |
+| vddl, iref, vcc | TopMetal1 | on CDL, CI and CD | |
+| gnd | Metal2 | ground rail | |
+
+Each group's col and emit ports sit at the same point of the top edge, on TopMetal1 and TopMetal2, where the emitter stub crosses the collector bar. Their straps must part above the edge, since comla_coil models no coupling between them. The inner nets bias, cref and bref carry text labels, so the extracted netlist keeps their names for the benches (cref1, cref2, bref1 and bref2 with two reference units).
+
+The bus between the groups and the roots is not drawn. It enters netlist/comla.spice as comla_coil instances. With the roots of col, emit and in at x = 0 on their edge, the ports imply a trunk from the root to a branch point at x = ±41 and a branch from there to each group, with the straps running along the edge. The figures below use L = 0.2 nH/mm · l · (ln(2l/(w + t)) + 0.5), 4 um wide straps, and Magic's sheet resistances of 18 mohm/sq (TopMetal1, 2 um thick) and 11 mohm/sq (TopMetal2, 3 um thick). A strap that stands off the edge adds its own stub.
+
+| Bus | Layer | Trunk (41 um) | Branch (15 um) |
+|---|---|---|---|
+| col, in | TopMetal1 | 25.5 pH, 0.18 ohm | 6.3 pH, 0.07 ohm |
+| emit | TopMetal2 | 24.3 pH, 0.11 ohm | 5.9 pH, 0.04 ohm |
+
+A trunk carries at most 8 mA of DC, and the kit's DC limits are 15 mA/um on TopMetal1 and 16 mA/um on TopMetal2, so the strap width is set by inductance and loss, not by current. Inside each unit the collector runs through twelve cuts on each of Via1 to Via4 (0.4 mA each) and two TopVia1 (1.4 mA each), and the emitter through twelve cuts on each of Via2 to Via4, two TopVia1 and one TopVia2 (10 mA). A unit carries 1.0 mA idle and about 1.3 mA on average at compression.
+
+Magic extracts no inductance, so the straps inside the cell are missing from the extracted netlist. Each emitter stub runs 6.6 um on TopMetal2 from the emitters to the top edge (about 1.5 pH), which is large against the 5 pH of Le2, so add 6.6 um to each emitter branch. Each input stub runs 5.7 um on TopMetal1 from the CC bar to the bottom edge (about 1.3 pH). Along the group bars the inner units see about 0.5 pH and the outer units about 3.9 pH (emitter) and 3.7 pH (collector).
+
+### Driver stage
+
+The driver row has seven slots at a 7 um pitch: six emitters and QR in the middle. The collectors rise to a TopMetal1 bar that runs on to RF and CS at the right, and the emitters to a TopMetal2 bar with its stub at the centre. The base strips drop to a Metal2 base bar, which RB feeds from the bias line and CIN from the input. CIN hangs under the row with its 4 um TopMetal1 stub to the bottom edge. The bias section is the same as in the output stage. The emitters are drawn by the same unit function as the output units, so that each can take its own CC and ballast later.
+
+![Driver stage layout](layout_comla_drv.png)
+
+| Port | Layer | x | y |
+|---|---|---|---|
+| col | TopMetal1 | 0 | 6.59 (top edge) |
+| emit | TopMetal2 | 0 | 6.59 (top edge) |
+| in | TopMetal1 | 0 | −29.06 (bottom edge) |
+| vddl, iref, vcc | TopMetal1 | on CDL, CI and CD | |
+| gnd | Metal2 | ground rail | |
+
+### Verification
+
+| Check | comla_drv | comla_out |
+|---|---|---|
+| Size | 186.5 × 61.2 um | 269.6 × 61.2 um |
+| DRC, kit's KLayout decks | 0 violations | 0 violations |
+| LVS | 18 devices, 7 ports match | 76 devices, 18 ports match |
+| Wiring capacitance (pex) | 95.3 fF | 270.6 fF |
+
+`make layout-check` runs `signoff run signoff/comla_core.toml --only drc,lvs,pex` in about 7 s (DRC about 6 s for both cells, LVS and extraction about 1 s), and `signoff extract signoff/comla_core.toml CELL` takes about 1.2 s. Drawing both cells takes about 2 s. Antenna and density rules are not run. The two rows of the core configuration (the driver bias step and the output load-pull) need benches that are not written yet.
+
+The planted layout fault (tests/faults/reference_emitter_open.patch) drops the TopMetal2 join between the emit2 bar and QR, which leaves the reference emitter open. LVS of comla_out catches it, because port emit2 lacks one npn13g2 emitter (`signoff run signoff/comla_core.toml --only faults`, about 5 s).
+
+### Extracted figures
+
+The sparam bench was run on the extracted cells through a copy of signoff/comla.toml with a layout key, which is not committed. The bus coils kept their floor-plan values, and the port wire loads of netlist/comla.spice stayed in, so those are counted twice. A hand run of the same deck without the wire loads gives the last two columns.
+
+| Corner | S21 schematic | S21 extracted | S11 schematic | S11 extracted | S21, S11 without wire loads |
+|---|---|---|---|---|---|
+| tt | 13.66 dB | 10.41 dB | −10.79 dB | −8.38 dB | 11.55 dB, −9.93 dB |
+| slow_hot | 10.01 dB | 7.08 dB | −10.72 dB | −7.93 dB | 8.22 dB, −9.48 dB |
+
+On the extracted layout the s21 and s11 rows miss at slow_hot, so the passives must be searched again with the extracted cells. Rollett K stays above 2.7. At tt the output stage's wiring costs 2.5 dB of S21 and the driver's 0.7 dB and most of the S11 loss (runs with each cell's wiring capacitors removed). The largest loads are the group inputs (3.5 to 5.7 fF each to ground, mostly the fringe of the TopMetal1 bars and of RG2's reach across the centre), the CC nodes (1.9 fF) and bases (1.5 fF) of each unit, the driver collector (12 fF) and the driver base (9.5 fF, of which about 3.5 fF is CIN's bottom plate and 3.5 fF the base bar).
+
+### Changing device values
+
+When the schematic values change, edit only the table at the top of layout/core.py. Every position follows from the PCell shapes. A trial with every size changed (CC 3.5 um, RB and RBR 8 um, RS 12 × 1.5 um, RG 1 um, CO 12 um, RD 2.5 um, RP 40 um, CI 50 um, MH 30 um in six fingers, CIN 16 um, RF 4 um, CS 6 um and eight driver emitters) stayed clean in DRC and matched a netlist with the same values in LVS. The floor plan has these limits:
+
+- The output stage takes one or two reference units. The second sits right of CO with its emitter on emit3, and the labels become cref1, cref2, bref1 and bref2. This was checked in LVS against a netlist with QR1 and QR2, each with its own RBR and RD. A bleed rppd from iref to the bias line is not drawn yet. There is room for it below the follower in the left column (about 13 um of height) or under the centre of the row. The driver takes one reference unit.
+- CC fits up to about 4 um, because the RG pads need 4.9 um between neighbouring input bars at the 30 um group pitch. RB fits beside RS up to the RS width, CO fits between the reference slots and above RG2 up to about 12 um, and RD grows towards CO up to about 2.5 um.
+- The number of groups must stay even. UNIT_PITCH, GROUP_PITCH and REFERENCE_X set the floor plan, and the port positions and strap lengths above change with them.
+- When the driver emitters get their own CC and ballast, the driver row is drawn like an output group, and the base bar and CIN change with the schematic.
+
+CO is drawn as the schematic connects it, with col on its top plate and out on its bottom plate, whose 2.5 fF to ground then loads out. CIN has its bottom plate on the driver base. With its terminals exchanged in the schematic, that plate would load the input side instead, where the match can absorb it.
