@@ -76,24 +76,33 @@ def hand_load(swing_v, emitter_swing_a, emitter_idle_a, array_idle_a) -> tuple[f
 
 
 def level_power(path, resistance) -> float:
-    """Fundamental load power in dBm over the last window, which must have settled."""
+    """Fundamental load power in dBm over the last window, which must have settled.
+
+    The table holds one v(stage_load*) column per group, and each group's
+    load is the total resistance times the number of groups.
+    """
     table = read_table(path)
     time = column(table, "time", path, complex_expected=False)
-    voltage = column(table, "v(stage_load)", path, complex_expected=False)
+    names = [name for name in table if name.startswith("v(stage_load")]
+    if not names:
+        raise MeasureError(f"{path}: no v(stage_load*) column")
     end = float(time[-1])
-    try:
-        late = abs(harmonic(time, voltage, FREQUENCY, end - WINDOW_S, end))
-        early = abs(harmonic(time, voltage, FREQUENCY, end - 2 * WINDOW_S, end - WINDOW_S))
-    except MeasureError as exc:
-        raise MeasureError(f"{path}: {exc}") from None
+    late = early = 0.0
+    for name in names:
+        voltage = column(table, name, path, complex_expected=False)
+        try:
+            late += abs(harmonic(time, voltage, FREQUENCY, end - WINDOW_S, end)) ** 2
+            early += abs(harmonic(time, voltage, FREQUENCY, end - 2 * WINDOW_S, end - WINDOW_S)) ** 2
+        except MeasureError as exc:
+            raise MeasureError(f"{path}: {exc}") from None
     if late <= 0 or early <= 0:
-        raise MeasureError(f"{path}: no fundamental across the load")
+        raise MeasureError(f"{path}: no fundamental across the loads")
 
-    # reject a level whose load voltage still drifts
-    drift = 20 * math.log10(late / early)
+    # reject a level whose load power still drifts
+    drift = 10 * math.log10(late / early)
     if abs(drift) > SETTLE_LIMIT_DB:
-        raise MeasureError(f"{path}: load voltage moves by {drift:+.3f} dB between the last two windows")
-    return 10 * math.log10(late**2 / (2 * resistance) / 1e-3)
+        raise MeasureError(f"{path}: load power moves by {drift:+.3f} dB between the last two windows")
+    return 10 * math.log10(late / (2 * len(names) * resistance) / 1e-3)
 
 
 def read_sweep(folder) -> dict[float, list[tuple[float, Path]]]:
@@ -130,8 +139,9 @@ FOLDER holds what bench/loadpull.sp writes:
   sweep.txt         header 'load_ohm pin_dbm file', then one line per drive level
   steps.txt         the one-emitter load line, as the device bench writes it
 
-Each level table holds time and v(stage_load). Its fundamental is taken over
-the last 0.5 ns, and must agree with the 0.5 ns before within 0.05 dB.
+Each level table holds time and one v(stage_load*) column per group, whose
+load is the total times the number of groups. The fundamental power is taken
+over the last 0.5 ns, and must agree with the 0.5 ns before within 0.05 dB.
 
 These figures are printed on stdout:
   ropt_ohm          load of the most output power at 1 dB compression

@@ -22,8 +22,9 @@ xwire_e1 e1 gnd cparasitic c=5f
 * Straps are TopMetal2, 4 um wide and 3 um thick, with
 *   L = 0.2 nH/mm * l * (ln(2 l / (w + t)) + 0.5)
 *   R = 11 mohm/sq * l / w
-* Floor-plan estimate: trunk 30 um (16 pH), branch 15 um (6 pH).
-.subckt comla_array in c2 out iref vcc vddl gnd
+* Floor-plan estimate: trunk 30 um (16 pH), branch 15 um (6 pH). The group
+* collectors are ports too, so that a load-pull can load each group.
+.subckt comla_array in c2 out iref vcc vddl gnd col1 col2 col3 col4
 xout in1 in2 in3 in4 col1 col2 col3 col4 emit1 emit2 emit3 emit4 c2 out iref vcc vddl gnd comla_out
 
 * base bus
@@ -74,7 +75,7 @@ xwire_out out gnd cparasitic c=5f
 * interstage series coil, output array and output match
 .subckt comla_back d1 rfout iref2 vcc vddl gnd
 xls1 d1 in2 comla_coil l=30p rdc=0.045
-xarray in2 c2 rfout iref2 vcc vddl gnd comla_array
+xarray in2 c2 rfout iref2 vcc vddl gnd col1 col2 col3 col4 comla_array
 xlo rfout gnd comla_coil l=144p rdc=0.216
 .ends comla_back
 

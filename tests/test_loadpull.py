@@ -51,14 +51,19 @@ def rolled_off(resistance, peak_ohm, peak_dbm=PEAK_DBM):
     return peak_dbm - 10 * np.log10(np.cosh(np.log(np.asarray(resistance) / peak_ohm)))
 
 
-def write_table(path, amplitude, stop=STOP_S, drift_db=0.0):
-    """Transient table of a sine on the load whose amplitude moves by drift_db over the record."""
+def write_table(path, amplitude, stop=STOP_S, drift_db=0.0, groups=4):
+    """Transient table of equal sines on each group's load whose amplitude moves by drift_db over the record.
+
+    Each group's load is the total times the number of groups, so a total
+    power P puts the amplitude sqrt(2 P R) on every group.
+    """
     time_s = np.arange(0.0, stop + STEP_S / 2, STEP_S)
     envelope = amplitude * 10 ** (drift_db / 20 * time_s / stop)
+    names = " ".join(f"v(stage_load{group})" for group in range(1, groups + 1))
     with open(path, "w") as table:
-        table.write("time v(stage_load)\n")
+        table.write(f"time {names}\n")
         for moment, value in zip(time_s, envelope * np.cos(2 * np.pi * FREQUENCY * time_s + 0.4)):
-            table.write(f"{moment:.10e} {value:.10e}\n")
+            table.write(f"{moment:.10e}" + f" {value:.10e}" * groups + "\n")
 
 
 def write_sweep(folder, peak_ohm=PEAK_OHM, loads=LOADS):
@@ -163,8 +168,30 @@ def test_hand_value_rejects(arguments):
 # one drive level
 
 def test_level_power(tmp_path):
+    # Four groups at 0.2 V on 100 ohm each give 4 x 0.2 mW, the power of 0.2 V on 25 ohm.
     write_table(tmp_path / "level.txt", 0.2)
     assert level_power(tmp_path / "level.txt", 25.0) == pytest.approx(10 * math.log10(0.2**2 / 50 / 1e-3), abs=1e-4)
+
+
+def test_level_power_of_one_group(tmp_path):
+    write_table(tmp_path / "level.txt", 0.2, groups=1)
+    assert level_power(tmp_path / "level.txt", 25.0) == pytest.approx(10 * math.log10(0.2**2 / 50 / 1e-3), abs=1e-4)
+
+
+def test_unequal_groups_add_in_power(tmp_path):
+    # Groups at 0.1 V and 0.3 V on 50 ohm each give 0.1 mW and 0.9 mW.
+    lines = ["time v(stage_load1) v(stage_load2)"]
+    for moment in np.arange(0.0, STOP_S + STEP_S / 2, STEP_S):
+        phase = 2 * np.pi * FREQUENCY * moment
+        lines.append(f"{moment:.10e} {0.1 * math.cos(phase):.10e} {0.3 * math.sin(phase):.10e}")
+    (tmp_path / "level.txt").write_text("\n".join(lines) + "\n")
+    assert level_power(tmp_path / "level.txt", 25.0) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_level_without_load_column_fails(tmp_path):
+    (tmp_path / "level.txt").write_text("time v(load)\n0 0\n1e-12 0\n2e-12 0\n3e-12 0\n4e-12 0\n")
+    with pytest.raises(MeasureError, match="no v\\(stage_load"):
+        level_power(tmp_path / "level.txt", 25.0)
 
 
 def test_drifting_level_fails(tmp_path):
