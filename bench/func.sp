@@ -1,24 +1,25 @@
-Comla power-up and a small 60 GHz tone
+Comla power-up in both orders and a small 60 GHz tone
 .include ../netlist/comla.spice
-.param iref_drv=1m iref_out=1m standing=0.05
-.param ramp_start=0.5n ramp_stop=1.5n tone_start=16.5n
+.include reference.spice
+.param standing=0.05 first=0.5n second=8.5n ramp=1n tone_start=24.5n
+.param vddl_at={first} references_at={second}
 
-* supplies and references ramp up from a standing bias
-* The references have 100 kohm of source resistance. It holds the iref pins
-* at a defined voltage while the followers are starved at the standing bias,
-* where the operating point otherwise fails.
-vcc vcc 0 pwl(0 {standing*vdd} {ramp_start} {standing*vdd} {ramp_stop} {vdd})
-vddl vddl 0 pwl(0 {standing*vddl} {ramp_start} {standing*vddl} {ramp_stop} {vddl})
-iref1 0 iref1_source pwl(0 {standing*iref_drv} {ramp_start} {standing*iref_drv} {ramp_stop} {iref_drv})
-rsource1 iref1_source 0 100k
+* Supplies and references ramp up from a standing bias of a few percent, since
+* npn13G2 self-heating stalls at zero current. vcc comes up first, and vddl
+* and the references at separate times, in the order the run sets.
+vcc vcc 0 pwl(0 {standing*vdd} {first} {standing*vdd} {first+ramp} {vdd})
+vddl vddl 0 pwl(0 {standing*vddl} {vddl_at} {standing*vddl} {vddl_at+ramp} {vddl})
+vrail reference_rail 0 {reference_rail}
+iprogram1 0 program1 pwl(0 {standing*iref_drv} {references_at} {standing*iref_drv} {references_at+ramp} {iref_drv})
+xreference1 iref1_source program1 reference_rail comla_reference
 vmeter1 iref1_source iref1 0
-iref2 0 iref2_source pwl(0 {standing*iref_out} {ramp_start} {standing*iref_out} {ramp_stop} {iref_out})
-rsource2 iref2_source 0 100k
+iprogram2 0 program2 pwl(0 {standing*iref_out} {references_at} {standing*iref_out} {references_at+ramp} {iref_out})
+xreference2 iref2_source program2 reference_rail comla_reference
 vmeter2 iref2_source iref2 0
 
 xdut rfin rfout iref1 iref2 vcc vddl 0 comla
 
-* -20 dBm available from 50 ohm, after 15 ns of settling
+* -20 dBm available from 50 ohm, 15 ns after the last ramp
 vsource source 0 dc 0 sin(0 {2*sqrt(2*50*1e-5)} 60g {tone_start} 0 0)
 rsource source rfin 50
 rload rfout 0 50
@@ -26,9 +27,21 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.xarray.col1 xdut.xback.xarray.emit1 xdut.xback.xarray.col2 xdut.xback.xarray.emit2 xdut.xback.xarray.col3 xdut.xback.xarray.emit3 xdut.xback.xarray.col4 xdut.xback.xarray.emit4
-tran 0.25p 18.5n 0 0.25p
+save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) v(program1) v(program2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.xarray.col1 xdut.xback.xarray.emit1 xdut.xback.xarray.col2 xdut.xback.xarray.emit2 xdut.xback.xarray.col3 xdut.xback.xarray.emit3 xdut.xback.xarray.col4 xdut.xback.xarray.emit4
 
+* vddl first, then the references
+tran 0.25p 26.5n 0 0.25p
+let ivcc = -i(vcc)
+let programmed1 = v(program1)/1k
+let programmed2 = v(program2)/1k
+meas tran peak_late max ivcc from=0 to=24.5n
+meas tran settled_late avg ivcc from=22.5n to=24.5n
+meas tran delivered1_late avg i(vmeter1) from=22.5n to=24.5n
+meas tran delivered2_late avg i(vmeter2) from=22.5n to=24.5n
+meas tran programmed1_late avg programmed1 from=22.5n to=24.5n
+meas tran programmed2_late avg programmed2 from=22.5n to=24.5n
+meas tran iref1_v avg v(iref1) from=22.5n to=24.5n
+meas tran iref2_v avg v(iref2) from=22.5n to=24.5n
 let p_vcc = -v(vcc)*i(vcc)
 let p_vddl = -v(vddl)*i(vddl)
 let p_iref = v(iref1)*i(vmeter1) + v(iref2)*i(vmeter2)
@@ -39,5 +52,54 @@ let vce_out3 = v(xdut.xback.xarray.col3) - v(xdut.xback.xarray.emit3)
 let vce_out4 = v(xdut.xback.xarray.col4) - v(xdut.xback.xarray.emit4)
 wrdata func.txt v(rfout) p_vcc p_vddl p_iref vce_drv vce_out1 vce_out2 vce_out3 vce_out4
 echo "pin_dbm -20" > func.params
+let vcc_peak_ratio_vddl_first = peak_late/settled_late
+let iref1_delivered_pct = 100*delivered1_late/programmed1_late
+let iref2_delivered_pct = 100*delivered2_late/programmed2_late
+
+* the references first, then vddl
+alterparam vddl_at=8.5n
+alterparam references_at=0.5n
+reset
+tran 0.25p 26.5n 0 0.25p
+let ivcc = -i(vcc)
+let programmed1 = v(program1)/1k
+let programmed2 = v(program2)/1k
+meas tran peak_early max ivcc from=0 to=24.5n
+meas tran settled_early avg ivcc from=22.5n to=24.5n
+meas tran delivered1_early avg i(vmeter1) from=22.5n to=24.5n
+meas tran delivered2_early avg i(vmeter2) from=22.5n to=24.5n
+meas tran programmed1_early avg programmed1 from=22.5n to=24.5n
+meas tran programmed2_early avg programmed2 from=22.5n to=24.5n
+meas tran iref1_vddl_down_v avg v(iref1) from=6.5n to=8.5n
+meas tran iref2_vddl_down_v avg v(iref2) from=6.5n to=8.5n
+let p_vcc = -v(vcc)*i(vcc)
+let p_vddl = -v(vddl)*i(vddl)
+let p_iref = v(iref1)*i(vmeter1) + v(iref2)*i(vmeter2)
+let vce_drv = v(xdut.d1) - v(xdut.xfront.e1)
+let vce_out1 = v(xdut.xback.xarray.col1) - v(xdut.xback.xarray.emit1)
+let vce_out2 = v(xdut.xback.xarray.col2) - v(xdut.xback.xarray.emit2)
+let vce_out3 = v(xdut.xback.xarray.col3) - v(xdut.xback.xarray.emit3)
+let vce_out4 = v(xdut.xback.xarray.col4) - v(xdut.xback.xarray.emit4)
+wrdata func_early.txt v(rfout) p_vcc p_vddl p_iref vce_drv vce_out1 vce_out2 vce_out3 vce_out4
+echo "pin_dbm -20" > func_early.params
+let vcc_peak_ratio_references_first = peak_early/settled_early
+let iref1_delivered_early_pct = 100*delivered1_early/programmed1_early
+let iref2_delivered_early_pct = 100*delivered2_early/programmed2_early
+
+* take the worst of both orders
+let vcc_peak_ratio_vddl_first = tran1.vcc_peak_ratio_vddl_first
+let iref1_delivered_pct = tran1.iref1_delivered_pct
+let iref2_delivered_pct = tran1.iref2_delivered_pct
+let iref1_v = tran1.iref1_v
+let iref2_v = tran1.iref2_v
+let a = vcc_peak_ratio_vddl_first
+let b = vcc_peak_ratio_references_first
+let vcc_peak_ratio = (a + b + abs(a - b))/2
+let a = (iref1_delivered_pct + iref2_delivered_pct - abs(iref1_delivered_pct - iref2_delivered_pct))/2
+let b = (iref1_delivered_early_pct + iref2_delivered_early_pct - abs(iref1_delivered_early_pct - iref2_delivered_early_pct))/2
+let iref_delivered_pct = (a + b - abs(a - b))/2
+print vcc_peak_ratio_vddl_first vcc_peak_ratio_references_first vcc_peak_ratio
+print iref1_delivered_pct iref2_delivered_pct iref1_delivered_early_pct iref2_delivered_early_pct iref_delivered_pct
+print iref1_v iref2_v iref1_vddl_down_v iref2_vddl_down_v
 .endc
 .end

@@ -1,12 +1,15 @@
 * Comla supplies and bench references
-.param iref_drv=1m iref_out=1m
+.include reference.spice
 
-* supplies, and references with 100 kohm source resistance
+* supplies
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
-iref1 0 iref1_source {iref_drv}
-rsource1 iref1_source 0 100k
+vrail reference_rail 0 {reference_rail}
+
+* references, each through a meter into its pin
+iprogram1 0 program1 {iref_drv}
+xreference1 iref1_source program1 reference_rail comla_reference
 vmeter1 iref1_source iref1 0
-iref2 0 iref2_source {iref_out}
-rsource2 iref2_source 0 100k
+iprogram2 0 program2 {iref_out}
+xreference2 iref2_source program2 reference_rail comla_reference
 vmeter2 iref2_source iref2 0

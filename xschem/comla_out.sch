@@ -153,44 +153,86 @@ C {lab_pin.sym} 5040 -510 0 1 {name=lb12 sig_type=std_logic lab=vddl}
 N 5040 -430 5040 -410 {lab=gnd}
 C {lab_pin.sym} 5040 -410 0 1 {name=lb13 sig_type=std_logic lab=gnd}
 T {vddl decoupling} 4980 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -30 0 0 {name=MH l=0.13e-6 w=40e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 320 -60 320 -80 {lab=vddl}
-C {lab_pin.sym} 320 -80 0 1 {name=lb14 sig_type=std_logic lab=vddl}
-N 280 -30 260 -30 {lab=iref}
-C {lab_pin.sym} 260 -30 0 0 {name=lb15 sig_type=std_logic lab=iref}
-N 320 -30 430 -30 {lab=gnd}
-C {lab_pin.sym} 430 -30 0 1 {name=lb16 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 320 120 0 0 {name=RP w=0.5e-6 l=34e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=17.6k}
-N 320 0 320 50 {lab=bias}
-N 320 50 320 90 {lab=bias}
-N 320 50 240 50 {lab=bias}
-C {lab_pin.sym} 240 50 0 0 {name=lb17 sig_type=std_logic lab=bias}
-N 320 150 320 170 {lab=gnd}
-C {lab_pin.sym} 320 170 0 1 {name=lb18 sig_type=std_logic lab=gnd}
-T {40 um: low VGS keeps iref pin under 1.6 V} 200 -130 0 0 0.25 0.25 {}
-T {about 50 uA of follower current} 240 210 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 700 60 0 0 {name=RBR w=0.5e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=3.12k}
-N 700 30 700 10 {lab=bias}
-C {lab_pin.sym} 700 10 0 1 {name=lb19 sig_type=std_logic lab=bias}
-C {sg13g2_pr/npn13G2.sym} 900 120 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
-N 700 90 700 120 {lab=bref}
-N 700 120 880 120 {lab=bref}
-C {lab_wire.sym} 800 120 0 0 {name=lb20 sig_type=std_logic lab=bref}
-C {sg13g2_pr/rppd.sym} 920 20 0 0 {name=RD w=0.5e-6 l=0.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=500}
-N 920 -10 920 -30 {lab=iref}
-C {lab_pin.sym} 920 -30 0 1 {name=lb21 sig_type=std_logic lab=iref}
-N 920 50 920 90 {lab=cref}
-C {lab_wire.sym} 920 70 0 0 {name=lb22 sig_type=std_logic lab=cref}
-N 920 150 920 170 {lab=emit2}
-C {lab_pin.sym} 920 170 0 1 {name=lb23 sig_type=std_logic lab=emit2}
-N 920 120 1010 120 {lab=gnd}
-C {lab_pin.sym} 1010 120 0 1 {name=lb24 sig_type=std_logic lab=gnd}
-T {reference ballast, same as one output unit} 560 210 0 0 0.25 0.25 {}
-T {reference unit, mirror 1:16, beside group 2} 860 240 0 0 0.25 0.25 {}
-T {drops the iref pin to the array VCE} 860 -90 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 120 0 0 {name=CI model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-N 1300 90 1300 70 {lab=iref}
-C {lab_pin.sym} 1300 70 0 1 {name=lb25 sig_type=std_logic lab=iref}
-N 1300 150 1300 170 {lab=gnd}
-C {lab_pin.sym} 1300 170 0 1 {name=lb26 sig_type=std_logic lab=gnd}
-T {5.4 pF: bias loop crosses near 1 GHz} 1200 210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MH l=0.13e-6 w=5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 320 70 320 50 {lab=vddl}
+C {lab_pin.sym} 320 50 0 1 {name=lb1 sig_type=std_logic lab=vddl}
+N 280 100 260 100 {lab=iref}
+C {lab_pin.sym} 260 100 0 0 {name=lb2 sig_type=std_logic lab=iref}
+N 320 130 320 150 {lab=bias}
+C {lab_pin.sym} 320 150 0 1 {name=lb3 sig_type=std_logic lab=bias}
+N 320 100 360 100 {lab=gnd}
+C {lab_pin.sym} 360 100 0 1 {name=lb4 sig_type=std_logic lab=gnd}
+T {5 um follower: its VGS is what MD tracks} 200 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=RP w=0.5e-6 l=34e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=17.6k}
+N 320 230 320 210 {lab=bias}
+C {lab_pin.sym} 320 210 0 1 {name=lb5 sig_type=std_logic lab=bias}
+N 320 290 320 310 {lab=gnd}
+C {lab_pin.sym} 320 310 0 1 {name=lb6 sig_type=std_logic lab=gnd}
+T {about 50 uA of follower current} 240 330 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 700 180 0 0 {name=RBR[2..1] w=0.5e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=3.12k}
+N 700 150 700 130 {lab=bias}
+C {lab_pin.sym} 700 130 0 1 {name=lb7 sig_type=std_logic lab=bias}
+N 700 210 700 230 {lab=bref[2..1] bus=true}
+C {lab_pin.sym} 700 230 0 1 {name=lb8 sig_type=std_logic lab=bref[2..1]}
+C {sg13g2_pr/npn13G2.sym} 900 280 0 0 {name=QR[2..1] model=npn13G2 spiceprefix=X Nx=1}
+N 920 250 920 230 {lab=cref[2..1] bus=true}
+C {lab_pin.sym} 920 230 0 1 {name=lb9 sig_type=std_logic lab=cref[2..1]}
+N 880 280 860 280 {lab=bref[2..1] bus=true}
+C {lab_pin.sym} 860 280 0 0 {name=lb10 sig_type=std_logic lab=bref[2..1]}
+N 920 310 920 330 {lab=emit3,emit2 bus=true}
+C {lab_pin.sym} 920 330 0 1 {name=lb11 sig_type=std_logic lab=emit3,emit2}
+N 920 280 960 280 {lab=gnd}
+C {lab_pin.sym} 960 280 0 1 {name=lb12 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 80 0 0 {name=MD[2..1] l=0.13e-6 w=300e-6 ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 50 920 30 {lab=iref}
+C {lab_pin.sym} 920 30 0 1 {name=lb13 sig_type=std_logic lab=iref}
+N 880 80 860 80 {lab=iref}
+C {lab_pin.sym} 860 80 0 0 {name=lb14 sig_type=std_logic lab=iref}
+N 920 110 920 130 {lab=cref[2..1] bus=true}
+C {lab_pin.sym} 920 130 0 1 {name=lb15 sig_type=std_logic lab=cref[2..1]}
+N 920 80 960 80 {lab=gnd}
+C {lab_pin.sym} 960 80 0 1 {name=lb16 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=CI[2..1] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+N 1200 90 1200 70 {lab=iref}
+C {lab_pin.sym} 1200 70 0 1 {name=lb17 sig_type=std_logic lab=iref}
+N 1200 150 1200 170 {lab=zero[2..1] bus=true}
+C {lab_pin.sym} 1200 170 0 1 {name=lb18 sig_type=std_logic lab=zero[2..1]}
+C {sg13g2_pr/rppd.sym} 1200 280 0 0 {name=RZ[2..1] w=4e-6 l=1.1e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=89}
+N 1200 250 1200 230 {lab=zero[2..1] bus=true}
+C {lab_pin.sym} 1200 230 0 1 {name=lb19 sig_type=std_logic lab=zero[2..1]}
+N 1200 310 1200 330 {lab=gnd}
+C {lab_pin.sym} 1200 330 0 1 {name=lb20 sig_type=std_logic lab=gnd}
+T {reference ballast, same as one output unit} 600 380 0 0 0.25 0.25 {}
+T {reference units beside groups 2 and 3, mirror 16:2} 840 410 0 0 0.25 0.25 {}
+T {300 um diode per unit: VCE near the array's, tracks MH} 820 -40 0 0 0.25 0.25 {}
+T {5.4 pF per unit: crossing below 0.5 GHz} 1140 -30 0 0 0.25 0.25 {}
+T {89 ohm: loop zero below the crossing} 1240 350 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 40 0 0 {name=MPC l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1520 10 1520 -10 {lab=iref}
+C {lab_pin.sym} 1520 -10 0 1 {name=lb21 sig_type=std_logic lab=iref}
+N 1480 40 1460 40 {lab=vddl}
+C {lab_pin.sym} 1460 40 0 0 {name=lb22 sig_type=std_logic lab=vddl}
+N 1520 70 1520 90 {lab=clamp}
+C {lab_pin.sym} 1520 90 0 1 {name=lb23 sig_type=std_logic lab=clamp}
+N 1520 40 1560 40 {lab=iref}
+C {lab_pin.sym} 1560 40 0 1 {name=lb24 sig_type=std_logic lab=iref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=MNC l=0.5e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1520 190 1520 170 {lab=clamp}
+C {lab_pin.sym} 1520 170 0 1 {name=lb25 sig_type=std_logic lab=clamp}
+N 1480 220 1460 220 {lab=vddl}
+C {lab_pin.sym} 1460 220 0 0 {name=lb26 sig_type=std_logic lab=vddl}
+N 1520 250 1520 270 {lab=gnd}
+C {lab_pin.sym} 1520 270 0 1 {name=lb27 sig_type=std_logic lab=gnd}
+N 1520 220 1560 220 {lab=gnd}
+C {lab_pin.sym} 1560 220 0 1 {name=lb28 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 130 0 0 {name=MC[2..1] l=0.45e-6 w=50e-6 ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1820 100 1820 80 {lab=iref}
+C {lab_pin.sym} 1820 80 0 1 {name=lb29 sig_type=std_logic lab=iref}
+N 1780 130 1760 130 {lab=clamp}
+C {lab_pin.sym} 1760 130 0 0 {name=lb30 sig_type=std_logic lab=clamp}
+N 1820 160 1820 180 {lab=gnd}
+C {lab_pin.sym} 1820 180 0 1 {name=lb31 sig_type=std_logic lab=gnd}
+N 1820 130 1860 130 {lab=gnd}
+C {lab_pin.sym} 1860 130 0 1 {name=lb32 sig_type=std_logic lab=gnd}
+T {clamp: sinks the reference while vddl is down} 1420 -90 0 0 0.25 0.25 {}
+T {thick oxide: the pin reaches 1.7 V} 1420 330 0 0 0.25 0.25 {}

@@ -44,7 +44,33 @@ The interstage as built does not present that load line. The interstage bench (b
 
 ## Bias loop
 
-Each stage mirrors a 1.0 mA reference from a unit in the middle of its array, with the same ballast as an array unit. A 40 um sg13_lv_nmos source follower on vddl drives the bias line, so the mirror has no beta error and the iref pin sits at 1.40 V at tt (1.53 V at slow_cold, under the 1.6 V compliance of the reference; idle bench). A 500 ohm rppd from the iref pin to the reference collector brings the reference's collector-emitter voltage near the array's. A 5.4 pF cap_cmim on the iref node sets the loop's crossing near 1 GHz, below the pole of the reference base behind its ballast.
+Each stage mirrors 1.0 mA per reference unit from separate npn13G2 units with the same ballast as an array unit. The driver has one unit (iref1 = 1 mA, mirror 6:1). The output stage has two, QR1 on emit2 and QR2 on emit3, to be placed beside groups 2 and 3 (iref2 = 2 mA, mirror 16:2). The kit draws one 10% area factor per npn13G2 instance, so the second unit halves the weight of a single reference draw. A third unit would cost about 1.6 mW more at the pin. The driver's reference ballast RBR is 3.8 kohm, six times its 638 ohm RB, because that one resistor feeds all six emitters.
+
+A 5 um sg13_lv_nmos source follower MH on vddl drives the bias line, with RP (17.6 kohm) to ground. It draws no gate current, so the mirror has no beta error. Each reference unit has its own 300 um diode-connected sg13_lv_nmos MD from the iref pin to its collector. MD runs at a lower current density than MH, so the reference collector sits 0.1 to 0.2 V above the bias line, near the array's collector-emitter voltage, and it follows MH's VGS over process and temperature. A fixed 500 ohm resistor left the output stage 5.3% above its ratio at fast_hot (doc/failures.md).
+
+Each unit also brings a 5.4 pF cap_cmim CI on the iref node in series with an 89 ohm rppd RZ. The loop's gain and its capacitance both scale with the number of units, so the crossing stays between 0.13 and 0.4 GHz. RZ puts a zero below the crossing, which lifts the phase margin from about 63 degrees to about 100 degrees at fast_cold. Below about 1 MHz the opened loop gain is negative real (about -90 at fast_cold), because a reference unit that has warmed up carries less current as its collector voltage rises. The opened loop then has a slow right-half-plane pole, which the closed loop removes, and the margin is read at the unity crossing.
+
+A power-down clamp holds the iref pin low while vddl is down. MPC (thick-oxide PMOS) and MNC form an inverter of vddl that is supplied from the iref pin, and its output turns on one thick-oxide NMOS MC per reference unit from the pin to ground. While vddl is down, MC sinks the whole reference and the pin rests at 0.9 to 1.15 V, below its settled value at every corner. As vddl rises, the clamp lets go and the pin charges into the loop from below, so the vcc current settles without a peak. The follower conducts in reverse into a low vddl and holds the bias line near vddl, so a resistive bleed from the pin to the bias line cannot do this job. With vddl up, MPC leaks less than 0.1 uA from the pin.
+
+The figures below are from the schematic, at the five corners of the specification.
+
+| Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| iref1, iref2 pin (V) | 1.520, 1.541 | 1.645, 1.672 | 1.552, 1.597 | 1.471, 1.482 | 1.346, 1.365 | idle |
+| iref1, iref2 pin while vddl is down (V) | 1.00, 1.04 | 1.07, 1.12 | 1.09, 1.15 | 0.91, 0.94 | 0.93, 0.98 | func |
+| Output-stage current against 16:2 of the delivered reference | −0.47% | −1.69% | −1.26% | +0.87% | +1.70% | idle |
+| Driver current against 6:1 | −0.09% | −1.06% | −0.09% | +0.95% | +1.97% | idle |
+| Peak vcc current over settled, worst of both ramp orders | 1.001 | 1.001 | 1.000 | 1.000 | 1.001 | func |
+| Least delivered reference over programmed | 100.02% | 100.02% | 100.02% | 100.03% | 100.03% | func |
+| Phase margin, driver and output (degrees) | 105, 107 | 108, 110 | 107, 108 | 102, 100 | 99, 101 | loopgain |
+| Unity-gain crossing, driver and output (MHz) | 274, 259 | 215, 188 | 164, 135 | 389, 399 | 301, 288 | loopgain |
+| Worst overshoot after a 10% reference step | 3.6% | 1.9% | 0.7% | 6.9% | 4.8% | bias_step |
+
+The worst overshoot is always that of a bias line, which also holds a slow thermal settling after the step. The reference collector currents overshoot by 0.23% at most. The output-stage current varies by 5.8% (sigma over mean, 16 mismatch samples at tt, `signoff sim signoff/comla.toml idle --corner tt --samples 16`) against 11.6% with one reference unit. The driver still varies by 10.5%. The bench references come from bench/reference.spice, a current source fed from a 2.0 V rail whose output falls away within about 0.1 V of the rail, 0.32 V above the highest settled pin (slow_cold). The delivered current is 0.02 to 0.07% above the programmed one because of the source's 1 Mohm output resistance.
+
+The func bench ramps vcc first, then vddl and the references 8 ns apart, in both orders, so the pin reaches its resting value while vddl is down. It prints the peak vcc current before the tone over its settled value (power_up_surge, at most 2) and the delivered reference current (iref_delivered, at least 99%). The loopgain bench opens each stage's loop at the follower gate with a 0 V source that carries the AC drive (measure/loopgain.py), which keeps the operating point. The gate draws no current, so the voltage injection alone gives the loop gain.
+
+To change the number of reference units in a stage, change the bus range [N..1] of RBR, QR, MD, CI, RZ and MC together (and the emitter list of QR in the output stage), then units_drv or units_out in bench/reference.spice, and the reference probes in bench/bias_step.sp, bench/driver_bias_step.sp, bench/idle.sp and bench/drive.sp. The second output unit costs 1.6 mW at the pin, and the higher pins 0.3 mW more, so PAE at slow_hot falls from 6.08% to 5.80% (drive, slow_hot), below the 6% row. The RF tuning must recover that margin.
 
 ## Budgets on the measured figures
 

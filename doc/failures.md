@@ -25,3 +25,23 @@ The func bench first started from a 5% standing bias with ideal reference curren
 ## Load-pull hand value assumed a class-A swing of 2 Idc
 
 The first loadpull run put the hand value at 35.6 ohm against a swept optimum of 25.6 ohm, 28% apart. The hand value took Ipp as twice the idle current, but an HBT driven from a low impedance raises its mean current with drive and swings 2.76 times its idle current at 1 dB compression. The fix takes Ipp from a one-emitter load line run inside the bench, scaled by the 16 units, which is how the array was sized (doc/attempts/loadpull.md).
+
+## Power-up surge with a compliant reference
+
+Once the bench references were given a real compliance (a current source fed from a 1.8 V rail), the func bench at tt showed both iref pins resting at the rail while vddl was down, in both ramp orders, since the 5% standing reference alone charges them. When vddl came up, the followers lifted both bias lines to about 1.08 V, and vcc drew 85 to 88 mA against 22 mA settled. The cause is that nothing sinks the reference current while vddl is down. The fix is the power-down clamp of each stage (MPC, MNC and one MC per reference unit), which sinks the reference while vddl is down and holds the pin near 1.0 V. The peak is now within 0.2% of the settled current at every corner (func, references ramped before and after vddl).
+
+## A bleed resistor did not stop the surge
+
+A 5 kohm rppd from the iref pin to the bias line was tried first. With the references ramped 10 ns before vddl, the func bench at tt still showed a peak of 4.2 times the settled vcc current. While vddl is held low, the follower conducts in reverse into vddl and holds the bias line near vddl, so the bleed current flows into vddl and the pin still charges to the rail. The bleed also took 60 uA (6%) from the reference unit in normal operation. It was replaced by the clamp above.
+
+## Mirror ratio off at fast_hot
+
+With the 500 ohm rppd from the iref pin to the reference collector and two output reference units, the output-stage current was 5.3% above 16:2 of the reference at fast_hot and 1.1% below it at slow_cold (idle). A fixed drop cannot follow the array's collector voltage, which moves with vcc while the pin moves with the bias line. A 400 um diode-connected sg13_lv_nmos in place of the resistor, with the 40 um follower, still left 3.5% at fast_hot, because it held the reference collector at the bias line (0.82 V) against 1.05 V on the array. The fix keeps the diode, at 300 um per unit, and shrinks the follower to 5 um, so that the follower's VGS exceeds the diode's by 0.1 to 0.2 V. The output stage is now within 1.7% of its ratio at every corner, and the pins sit about 0.13 V higher (1.67 V at slow_cold), so the bench reference rail is 2.0 V.
+
+## Driver reference ballast too small
+
+The driver's reference ballast was 3.12 kohm, equal to an output unit's, while each driver emitter sees six times its 638 ohm RB. At the same reference collector voltage the driver ratio sat 1.4 to 2.0% below the output stage's (idle at tt, slow_cold and fast_hot). RBR of the driver is now 3.8 kohm.
+
+## PAE below 6% at slow_hot with the second output reference unit
+
+With two output reference units and the higher pins, the drive bench at slow_hot gives 5.80% PAE against 6.08% before the change, below the 6% row. The DC power at that drive rose by 1.9 mW (1.6 mW for the second unit at its pin, 0.3 mW for the higher pins). No fix is in the bias loop. The op1db row at slow_hot is missed with and without the change (2.69 dBm and 2.64 dBm).
