@@ -1,14 +1,15 @@
 Comla output stage load-pull
 .include ../netlist/comla.spice
 .include emitter_line.spice
-.param iref_out=1m
+.include reference.spice
 
 * supplies and the output-stage reference
 vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 vmeter vcc feed 0
-iref 0 iref {iref_out}
-rsource_ref iref 0 100k
+vrail reference_rail 0 {reference_rail}
+iprogram 0 program {iref_out}
+xreference iref program reference_rail comla_reference
 
 * output stage with its bus, emitter coil and collector feed
 xdut stage_in stage_col stage_out iref feed vddl 0 group1 group2 group3 group4 comla_array
