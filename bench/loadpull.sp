@@ -1,6 +1,5 @@
 Comla output stage load-pull
 .include ../netlist/comla.spice
-.include emitter_line.spice
 .include reference.spice
 
 * supplies and the output-stage reference
@@ -23,88 +22,131 @@ rsource source stage_in 50
 * swept load, so that the bus carries no RF and the load is the one that the
 * load line of the transistors sees.
 iprobe1 0 group1 dc 0 ac 0
-ltune1 group1 tune1 1u
+ltune_group1 group1 tune1 1u
 ctune_block1 tune1 0 100p
-ctune1 group1 0 1a
+ctune_group1 group1 0 1a
 cload_block1 group1 stage_load1 100p
 rtuner1 stage_load1 0 1g
 iprobe2 0 group2 dc 0 ac 0
-ltune2 group2 tune2 1u
+ltune_group2 group2 tune2 1u
 ctune_block2 tune2 0 100p
-ctune2 group2 0 1a
+ctune_group2 group2 0 1a
 cload_block2 group2 stage_load2 100p
 rtuner2 stage_load2 0 1g
 iprobe3 0 group3 dc 0 ac 0
-ltune3 group3 tune3 1u
+ltune_group3 group3 tune3 1u
 ctune_block3 tune3 0 100p
-ctune3 group3 0 1a
+ctune_group3 group3 0 1a
 cload_block3 group3 stage_load3 100p
 rtuner3 stage_load3 0 1g
 iprobe4 0 group4 dc 0 ac 0
-ltune4 group4 tune4 1u
+ltune_group4 group4 tune4 1u
 ctune_block4 tune4 0 100p
-ctune4 group4 0 1a
+ctune_group4 group4 0 1a
 cload_block4 group4 stage_load4 100p
 rtuner4 stage_load4 0 1g
+
+* One npn13G2 emitter beside the array, tuned the same way and loaded with
+* the array's load times the number of units. Its own optimum, scaled back by
+* the number of units, is the load-line value. It is biased like an array
+* unit, through a 3.1 kohm ballast, because a stiff base lets its heating
+* drift the power for longer than the run; the RF comes from 5 ohm through
+* 0.2 pF, which settles in 0.6 ns behind the ballast.
+vemitter_supply emitter_supply 0 {vdd}
+lemitter_choke emitter_supply emitter_col 50n
+vemitter_probe emitter_col emitter_collector 0
+xemitter emitter_collector emitter_base 0 0 npn13G2 Nx=1
+iemitter_probe 0 emitter_col dc 0 ac 0
+ltune_emitter_col emitter_col emitter_tune 1u
+cemitter_tune_block emitter_tune 0 100p
+ctune_emitter_col emitter_col 0 1a
+cemitter_block emitter_col emitter_load 1p
+remitter_load emitter_load 0 1g
+vemitter_bias emitter_bias 0 dc 0.88
+remitter_ballast emitter_bias emitter_base 3.1k
+vemitter_drive emitter_drive 0 dc 0 sin(0 0 60g 0 0 0)
+remitter_drive emitter_drive emitter_feed 5
+cemitter_couple emitter_feed emitter_base 0.2p
 
 .control
 set wr_singlescale
 set wr_vecnames
 save all
 
-* record the idle point
+* bias the emitter at 1 mA
+dc vemitter_bias 0.80 0.95 0.001
+let emitter_ic = i(vemitter_probe)
+meas dc emitter_bias_v find v(emitter_bias) when emitter_ic=1m
+set bias = "$&emitter_bias_v"
+alter vemitter_bias dc = $bias
+destroy all
+
+* record the idle point and the number of units
 op
 let idle_a = i(vmeter)
+let emitter_idle_a = i(vemitter_probe)
+let units = idle_a/emitter_idle_a
 let vce_a = (v(group1) - v(xdut.emit1) + v(group2) - v(xdut.emit2) + v(group3) - v(xdut.emit3) + v(group4) - v(xdut.emit4))/4
 set idle = "$&idle_a"
+set units = "$&units"
 echo "idle_a $&idle_a" > loadpull.params
+echo "emitter_idle_a $&emitter_idle_a" >> loadpull.params
 echo "vce_idle_v $&vce_a" >> loadpull.params
+destroy all
 
-* tune out each group's collector susceptance with the loads absent
-foreach group 1 2 3 4
-  alter iprobe{$group} ac = 1
+* tune out the collector susceptance of each group and of the emitter
+foreach probe iprobe1 iprobe2 iprobe3 iprobe4 iemitter_probe
+  alter $probe ac = 1
 end
 ac lin 1 60g 60g
 let omega = 2*pi*60e9
-foreach group 1 2 3 4
-  let susceptance = imag(1/v(group{$group}))
+foreach node group1 group2 group3 group4 emitter_col
+  let susceptance = imag(1/v($node))
   if susceptance > 0
     let tuning = 1/(omega*susceptance)
-    alter ltune{$group} = $&tuning
-    echo "tuning_inductor{$group}_h $&tuning" >> loadpull.params
+    alter ltune_{$node} = $&tuning
+    echo "ltune_{$node} $&tuning" >> loadpull.params
   else
     let tuning = -susceptance/omega
-    alter ctune{$group} = $&tuning
-    echo "tuning_capacitor{$group}_f $&tuning" >> loadpull.params
+    alter ctune_{$node} = $&tuning
+    echo "ctune_{$node} $&tuning" >> loadpull.params
   end
-  alter iprobe{$group} ac = 0
+end
+foreach probe iprobe1 iprobe2 iprobe3 iprobe4 iemitter_probe
+  alter $probe ac = 0
 end
 alter vsource ac = 1
 destroy all
 
 * Drive each load from 15 dB below to 6 dB above the input that would give
 * the class-A power 0.35 V x Idc at small-signal gain. The 1 dB point lies
-* 2 to 3 dB above that input at every load.
-echo "load_ohm pin_dbm file" > sweep.txt
-foreach resistance 14 17.2 21.2 26.1 32.2 39.6 48.8 60
+* 2 to 3 dB above that input at every load. Each level runs 3 ns, since the
+* heating and the bias loop still move the power by 0.05 dB at 2 ns. The emitter's drive follows in
+* the same steps from 90 mV, below its 1 dB point of about 120 mV.
+echo "load_ohm pin_dbm emitter_v file" > sweep.txt
+foreach resistance 16 19.8 24.5 30.3 37.5 46.4
   let quarter = 4*$resistance
+  let emitter_ohm = $units*$resistance
   foreach group 1 2 3 4
     alter rtuner{$group} = $&quarter
   end
+  alter remitter_load = $&emitter_ohm
   ac lin 1 60g 60g
   let load_w = (mag(v(stage_load1))^2 + mag(v(stage_load2))^2 + mag(v(stage_load3))^2 + mag(v(stage_load4))^2)/(8*$resistance)
   let gain_db = 10*log10(load_w*8*50)
   let base_dbm = 10*log10(0.35*$idle/2/1e-3) - gain_db
   set base = "$&base_dbm"
   destroy
-  foreach offset -15 -2 0 1 2 3 4 6
+  foreach offset -15 0 1 2 3 4 6
     let pin_dbm = $base + ($offset)
     let emf = sqrt(8*50*1e-3*10^(pin_dbm/10))
+    let amplitude = 0.09*10^(($offset)/20)
     alter @vsource[sin] = [ 0 $&emf 60g 0 0 0 ]
-    save v(stage_load1) v(stage_load2) v(stage_load3) v(stage_load4)
-    tran 0.25p 2n 0 0.25p
-    wrdata load{$resistance}_{$offset}.txt v(stage_load1) v(stage_load2) v(stage_load3) v(stage_load4)
-    echo "$resistance $&pin_dbm load{$resistance}_{$offset}.txt" >> sweep.txt
+    alter @vemitter_drive[sin] = [ 0 $&amplitude 60g 0 0 0 ]
+    save v(stage_load1) v(stage_load2) v(stage_load3) v(stage_load4) v(emitter_load)
+    tran 0.25p 3n 0 0.25p
+    wrdata load{$resistance}_{$offset}.txt v(stage_load1) v(stage_load2) v(stage_load3) v(stage_load4) v(emitter_load)
+    echo "$resistance $&pin_dbm $&amplitude load{$resistance}_{$offset}.txt" >> sweep.txt
     destroy
   end
 end

@@ -13,7 +13,6 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.compression import one_db_point  # noqa: E402
-from measure.device import load_line  # noqa: E402
 from measure.drive import read_params  # noqa: E402
 from measure.waveform import MeasureError, column, emit_all, fail, harmonic, parse_number, read_lines, read_table  # noqa: E402
 
@@ -60,32 +59,17 @@ def optimum_load(resistances, powers_dbm) -> tuple[float, int]:
     return float(np.exp(-b / (2 * a))), int(order[best])
 
 
-def hand_load(swing_v, emitter_swing_a, emitter_idle_a, array_idle_a) -> tuple[float, float]:
-    """Load-line optimum 2 V1 / Ipp of the array, and its current swing Ipp.
-
-    V1 and the swing per emitter come from one emitter on its load line at
-    1 dB compression. The array swings that much per emitter, so Ipp scales
-    with the array's idle current over the emitter's.
-    """
-    for name, value in (("V1", swing_v), ("emitter swing", emitter_swing_a),
-                        ("emitter idle current", emitter_idle_a), ("array idle current", array_idle_a)):
-        if not (math.isfinite(value) and value > 0):
-            raise MeasureError(f"{name} {value!r} is not positive")
-    swing_pp = emitter_swing_a * array_idle_a / emitter_idle_a
-    return 2.0 * swing_v / swing_pp, swing_pp
-
-
-def level_power(path, resistance) -> float:
+def level_power(path, resistance, prefix="v(stage_load") -> float:
     """Fundamental load power in dBm over the last window, which must have settled.
 
-    The table holds one v(stage_load*) column per group, and each group's
-    load is the total resistance times the number of groups.
+    The table holds one column per group whose name starts with prefix, and
+    each group's load is the total resistance times the number of groups.
     """
     table = read_table(path)
     time = column(table, "time", path, complex_expected=False)
-    names = [name for name in table if name.startswith("v(stage_load")]
+    names = [name for name in table if name.startswith(prefix)]
     if not names:
-        raise MeasureError(f"{path}: no v(stage_load*) column")
+        raise MeasureError(f"{path}: no {prefix}*) column")
     end = float(time[-1])
     late = early = 0.0
     for name in names:
@@ -105,21 +89,29 @@ def level_power(path, resistance) -> float:
     return 10 * math.log10(late / (2 * len(names) * resistance) / 1e-3)
 
 
-def read_sweep(folder) -> dict[float, list[tuple[float, Path]]]:
-    """Drive levels of each load, keyed by load resistance."""
+def read_sweep(folder) -> dict[float, list[tuple[float, float, Path]]]:
+    """Drive levels of each load, keyed by load resistance.
+
+    Each level is the array's available input power in dBm, the emitter's
+    drive amplitude in V and the level's table.
+    """
     path = Path(folder) / "sweep.txt"
     rows = read_lines(path)
-    if not rows or rows[0][1] != ["load_ohm", "pin_dbm", "file"]:
-        raise MeasureError(f"{path}: the first line must be the header 'load_ohm pin_dbm file'")
-    sweep: dict[float, list[tuple[float, Path]]] = {}
+    header = ["load_ohm", "pin_dbm", "emitter_v", "file"]
+    if not rows or rows[0][1] != header:
+        raise MeasureError(f"{path}: the first line must be the header '{' '.join(header)}'")
+    sweep: dict[float, list[tuple[float, float, Path]]] = {}
     for number, fields in rows[1:]:
-        if len(fields) != 3:
-            raise MeasureError(f"{path}:{number}: expected 3 fields (load_ohm pin_dbm file), found {len(fields)}")
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: expected {len(header)} fields ({' '.join(header)}), found {len(fields)}")
         resistance = parse_number(fields[0], f"{path}:{number}")
         if resistance <= 0:
             raise MeasureError(f"{path}:{number}: load {resistance:g} ohm is not positive")
         pin = parse_number(fields[1], f"{path}:{number}")
-        sweep.setdefault(resistance, []).append((pin, Path(folder) / fields[2]))
+        amplitude = parse_number(fields[2], f"{path}:{number}")
+        if amplitude <= 0:
+            raise MeasureError(f"{path}:{number}: emitter drive {amplitude:g} V is not positive")
+        sweep.setdefault(resistance, []).append((pin, amplitude, Path(folder) / fields[3]))
     if not sweep:
         raise MeasureError(f"{path}: no drive levels")
     for resistance, levels in sweep.items():
@@ -128,28 +120,44 @@ def read_sweep(folder) -> dict[float, list[tuple[float, Path]]]:
     return sweep
 
 
+def compression_point(drive_db, pout_dbm, what) -> float:
+    """Output power at 1 dB compression, placed above the second drive level."""
+    input_db, output_dbm = one_db_point(drive_db, pout_dbm)
+    if input_db < drive_db[1]:
+        raise MeasureError(f"{what} compresses by 1 dB below its second drive level ({drive_db[1]:.2f})")
+    return output_dbm
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="loadpull.py",
-        description="Swept-load optimum of the output stage against the load-line value.",
+        description="Swept-load optimum of the output stage against one emitter's, scaled by the unit count.",
         formatter_class=argparse.RawDescriptionHelpFormatter,
         epilog="""\
 FOLDER holds what bench/loadpull.sp writes:
-  loadpull.params   idle_a (array idle current) and vce_idle_v
-  sweep.txt         header 'load_ohm pin_dbm file', then one line per drive level
-  steps.txt         the one-emitter load line, as the device bench writes it
+  loadpull.params   idle_a (array idle current) and emitter_idle_a
+  sweep.txt         header 'load_ohm pin_dbm emitter_v file', then one line per
+                    drive level: the array's load and available input power,
+                    the emitter's drive amplitude and the level's table
 
-Each level table holds time and one v(stage_load*) column per group, whose
-load is the total times the number of groups. The fundamental power is taken
-over the last 0.5 ns, and must agree with the 0.5 ns before within 0.05 dB.
+Each level table holds time, one v(stage_load*) column per group, whose load
+is the total times the number of groups, and v(emitter_load), whose load is
+the total times the number of units (idle_a over emitter_idle_a). Each power
+is the fundamental over the last 0.5 ns, which must agree with the 0.5 ns
+before within 0.05 dB.
+
+The load-line value R_LOPT = 2 V1 / Ipp of the array is one emitter's optimum
+load divided by the number of units, since the array is sized as that many
+emitters on that load line.
 
 These figures are printed on stdout:
-  ropt_ohm          load of the most output power at 1 dB compression
-  rhand_ohm         2 V1 / Ipp from the one-emitter load line
-  ropt_error_pct    |ropt - rhand| / rhand
-  op1db_best_dbm    output power at 1 dB compression at the best swept load
-  v1_v              collector swing of one emitter at 1 dB compression
-  ipp_ma            array current swing, the emitter's scaled by idle current
+  ropt_ohm              array load of the most output power at 1 dB compression
+  rhand_ohm             the emitter's optimum load over the number of units
+  ropt_error_pct        |ropt - rhand| / rhand
+  op1db_best_dbm        array output power at 1 dB compression at its best load
+  emitter_optimum_ohm   the emitter's optimum load
+  emitter_op1db_dbm     the emitter's output power at 1 dB compression there
+  units                 idle_a over emitter_idle_a
 """,
     )
     parser.add_argument("folder", metavar="FOLDER", type=Path, help="run folder of the load-pull bench")
@@ -157,44 +165,40 @@ These figures are printed on stdout:
 
     try:
         params = read_params(args.folder / "loadpull.params")
-        if "idle_a" not in params:
-            raise MeasureError(f"{args.folder / 'loadpull.params'}: no idle_a")
+        for name in ("idle_a", "emitter_idle_a"):
+            if not params.get(name, 0) > 0:
+                raise MeasureError(f"{args.folder / 'loadpull.params'}: no positive {name}")
+        units = params["idle_a"] / params["emitter_idle_a"]
 
-        # find the 1 dB point of every load
-        loads, powers = [], []
+        # find the 1 dB point of the array and of the emitter at every load
+        loads, array_dbm, emitter_dbm = [], [], []
         for resistance, levels in sorted(read_sweep(args.folder).items()):
             levels.sort()
-            pin = np.array([level for level, _ in levels])
-            pout = np.array([level_power(path, resistance) for _, path in levels])
-            input_dbm, output_dbm = one_db_point(pin, pout)
-            if input_dbm < pin[1]:
-                raise MeasureError(f"{resistance:g} ohm compresses by 1 dB below its second drive level ({pin[1]:.2f} dBm)")
-            print(f"loadpull.py: {resistance:g} ohm: OP1dB {output_dbm:.2f} dBm at {input_dbm:.2f} dBm", file=sys.stderr)
+            pin = np.array([level for level, _, _ in levels])
+            drive_db = np.array([20 * math.log10(amplitude) for _, amplitude, _ in levels])
+            array_pout = np.array([level_power(path, resistance) for _, _, path in levels])
+            emitter_pout = np.array([level_power(path, units * resistance, "v(emitter_load") for _, _, path in levels])
             loads.append(resistance)
-            powers.append(output_dbm)
-        ropt, best = optimum_load(loads, powers)
+            array_dbm.append(compression_point(pin, array_pout, f"the array on {resistance:g} ohm"))
+            emitter_dbm.append(compression_point(drive_db, emitter_pout, f"the emitter on {units * resistance:.4g} ohm"))
+            print(
+                f"loadpull.py: {resistance:g} ohm: array OP1dB {array_dbm[-1]:.2f} dBm, "
+                f"emitter on {units * resistance:.4g} ohm {emitter_dbm[-1]:.2f} dBm",
+                file=sys.stderr,
+            )
 
-        # take V1 and the swing from one emitter at 1 dB compression
-        steps = load_line(args.folder)
-        drive_db, step_dbm = steps[:, 0], steps[:, 1]
-        input_db, _ = one_db_point(drive_db, step_dbm)
-        swing = float(np.interp(input_db, drive_db, steps[:, 3]))
-        amplitude = float(np.interp(input_db, drive_db, steps[:, 5]))
-        emitter_idle = float(steps[0, 4])
-        rhand, swing_pp = hand_load(amplitude, swing, emitter_idle, params["idle_a"])
-        print(
-            f"loadpull.py: one emitter swings {swing * 1e3:.3g} mA and {amplitude:.3g} V at 1 dB compression "
-            f"from {emitter_idle * 1e3:.3g} mA; array idle {params['idle_a'] * 1e3:.4g} mA",
-            file=sys.stderr,
-        )
-
+        # compare the optima
+        ropt, best = optimum_load(loads, array_dbm)
+        emitter_ohm, emitter_best = optimum_load([units * load for load in loads], emitter_dbm)
+        rhand = emitter_ohm / units
         emit_all({
             "ropt_ohm": ropt,
             "rhand_ohm": rhand,
             "ropt_error_pct": 100.0 * abs(ropt - rhand) / rhand,
-            "op1db_best_dbm": powers[best],
-            "v1_v": amplitude,
-            "ipp_ma": swing_pp * 1e3,
+            "op1db_best_dbm": array_dbm[best],
+            "emitter_optimum_ohm": emitter_ohm,
+            "emitter_op1db_dbm": emitter_dbm[emitter_best],
+            "units": units,
         })
     except MeasureError as exc:
         return fail("loadpull.py", str(exc))

@@ -17,7 +17,8 @@ CROSSINGS = {
     "fast_cold_slow_passives": dict(process="ff", vdd=1.05, temp=0, res="wcs", cap="wcs", hbt="bcs", vddl=1.32),
 }
 
-# A power-up from exactly zero, at the typical corner and in the cold.
+# A power-up from exactly zero, at the typical corner, in the cold at
+# typical process, and at both cold corners.
 ZERO_START = {
     "typical_cold": dict(process="tt", vdd=1.0, temp=0, vddl=1.2),
 }
@@ -45,7 +46,7 @@ def main():
     write_config(CONFIG, corner_text(), "scripts/crossings.py")
     jobs = [(bench, corner, []) for corner in CROSSINGS for bench in args.benches]
     for bench in args.zero:
-        jobs += [(bench, corner, ["--at", "standing=0"]) for corner in ("tt", *ZERO_START)]
+        jobs += [(bench, corner, ["--at", "standing=0"]) for corner in ("tt", *ZERO_START, "slow_cold", "fast_cold")]
 
     # run side by side, one ngspice each
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:

@@ -9,9 +9,8 @@ import numpy as np
 import pytest
 
 from conftest import assert_fails, figures, run_script
-from measure.loadpull import hand_load, level_power, optimum_load, read_sweep
+from measure.loadpull import level_power, optimum_load, read_sweep
 from measure.waveform import MeasureError
-from test_device import I_BIAS, expected_load_line, write_bench
 
 FREQUENCY = 60e9
 STEP_S = 0.25e-12
@@ -19,12 +18,17 @@ STOP_S = 2e-9
 LOADS = np.geomspace(14.0, 60.0, 8)
 LOG_STEP = math.log(60.0 / 14.0) / 7
 
-# synthetic output stage: a tanh limiter whose 1 dB power peaks at PEAK_OHM
+# synthetic output stage and emitter: tanh limiters whose 1 dB power peaks
+# at PEAK_OHM (array) and EMITTER_PEAK_OHM (emitter, on UNITS times the load)
 PEAK_OHM = 27.3
 PEAK_DBM = 8.5
 GAIN_DB = 10.0
+EMITTER_PEAK_OHM = 350.0
+EMITTER_PEAK_DBM = -3.8
 OFFSETS_DB = (-15.0, -2.0, 0.0, 1.0, 2.0, 3.0, 4.0, 6.0)
-ARRAY_IDLE_A = 16e-3
+ARRAY_IDLE_A = 15.9e-3
+EMITTER_IDLE_A = 1.0e-3
+UNITS = ARRAY_IDLE_A / EMITTER_IDLE_A
 
 
 
@@ -51,39 +55,56 @@ def rolled_off(resistance, peak_ohm, peak_dbm=PEAK_DBM):
     return peak_dbm - 10 * np.log10(np.cosh(np.log(np.asarray(resistance) / peak_ohm)))
 
 
-def write_table(path, amplitude, stop=STOP_S, drift_db=0.0, groups=4):
+def write_table(path, amplitude, stop=STOP_S, drift_db=0.0, groups=4, emitter=None):
     """Transient table of equal sines on each group's load whose amplitude moves by drift_db over the record.
 
     Each group's load is the total times the number of groups, so a total
-    power P puts the amplitude sqrt(2 P R) on every group.
+    power P puts the amplitude sqrt(2 P R) on every group. The emitter's
+    sine, if given, follows in the last column.
     """
     time_s = np.arange(0.0, stop + STEP_S / 2, STEP_S)
-    envelope = amplitude * 10 ** (drift_db / 20 * time_s / stop)
-    names = " ".join(f"v(stage_load{group})" for group in range(1, groups + 1))
+    envelope = 10 ** (drift_db / 20 * time_s / stop)
+    phase = 2 * np.pi * FREQUENCY * time_s
+    names = [f"v(stage_load{group})" for group in range(1, groups + 1)]
+    columns = [amplitude * envelope * np.cos(phase + 0.4)] * groups
+    if emitter is not None:
+        names.append("v(emitter_load)")
+        columns.append(emitter * envelope * np.cos(phase + 1.1))
     with open(path, "w") as table:
-        table.write(f"time {names}\n")
-        for moment, value in zip(time_s, envelope * np.cos(2 * np.pi * FREQUENCY * time_s + 0.4)):
-            table.write(f"{moment:.10e}" + f" {value:.10e}" * groups + "\n")
+        table.write("time " + " ".join(names) + "\n")
+        for moment, *values in zip(time_s, *columns):
+            table.write(f"{moment:.10e}" + "".join(f" {value:.10e}" for value in values) + "\n")
 
 
-def write_sweep(folder, peak_ohm=PEAK_OHM, loads=LOADS):
-    """Level tables of the tanh stage at every load, with the emitter load line beside them."""
-    write_bench(folder)
-    lines = ["load_ohm pin_dbm file"]
+def tanh_stage(resistance, p1db_dbm):
+    """Saturation amplitude on a load, and the drive in dB below which the stage is 1 dB compressed."""
+    saturation = math.sqrt(2 * resistance * 1e-3 * 10 ** (p1db_dbm / 10)) / TANH_1DB_OUT
+    linear = math.sqrt(2 * resistance * 1e-3) * 10 ** (GAIN_DB / 20)
+    return saturation, linear, 20 * math.log10(TANH_1DB * saturation / linear)
+
+
+def write_sweep(folder, peak_ohm=PEAK_OHM, emitter_peak_ohm=EMITTER_PEAK_OHM, loads=LOADS):
+    """Level tables of the tanh array and the tanh emitter at every load."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["load_ohm pin_dbm emitter_v file"]
     for resistance in loads:
-        # saturation voltage that puts the 1 dB power on the rolled-off curve
-        p1db_w = 1e-3 * 10 ** (rolled_off(resistance, peak_ohm) / 10)
-        saturation = math.sqrt(2 * resistance * p1db_w) / TANH_1DB_OUT
-        linear = math.sqrt(2 * resistance * 1e-3) * 10 ** (GAIN_DB / 20)
-        base_dbm = 20 * math.log10(TANH_1DB * saturation / linear)
+        # drives that put each 1 dB power on its rolled-off curve at offset 0
+        saturation, linear, base_dbm = tanh_stage(resistance, rolled_off(resistance, peak_ohm))
+        emitter_ohm = UNITS * resistance
+        emitter_dbm = rolled_off(emitter_ohm, emitter_peak_ohm, EMITTER_PEAK_DBM)
+        emitter_saturation, emitter_linear, emitter_base_db = tanh_stage(emitter_ohm, emitter_dbm)
         for offset in OFFSETS_DB:
             pin_dbm = base_dbm + offset
             amplitude = saturation * math.tanh(linear * 10 ** (pin_dbm / 20) / saturation)
+            drive = 10 ** ((emitter_base_db + offset) / 20)
+            emitter = emitter_saturation * math.tanh(emitter_linear * drive / emitter_saturation)
             name = f"load{resistance:.4g}_{offset:g}.txt"
-            write_table(folder / name, amplitude)
-            lines.append(f"{resistance:.6g} {pin_dbm:.6f} {name}")
+            write_table(folder / name, amplitude, emitter=emitter)
+            lines.append(f"{resistance:.6g} {pin_dbm:.6f} {drive:.8g} {name}")
     (folder / "sweep.txt").write_text("\n".join(lines) + "\n")
-    (folder / "loadpull.params").write_text(f"idle_a {ARRAY_IDLE_A:g}\nvce_idle_v 0.996\n")
+    (folder / "loadpull.params").write_text(
+        f"idle_a {ARRAY_IDLE_A:g}\nemitter_idle_a {EMITTER_IDLE_A:g}\nvce_idle_v 0.996\n"
+    )
     return folder
 
 
@@ -141,30 +162,6 @@ def test_rejects_bad_sweeps(resistances, powers, reason):
         optimum_load(resistances, powers)
 
 
-# hand value
-
-def test_hand_value():
-    # One emitter swings 2.76 mA and 0.577 V from 1.0 mA, so sixteen at
-    # 16 mA swing 44.16 mA and R = 2 x 0.577 / 0.04416 = 26.1322 ohm.
-    resistance, swing = hand_load(0.577, 2.76e-3, 1.0e-3, 16e-3)
-    assert swing == pytest.approx(44.16e-3, rel=1e-12)
-    assert resistance == pytest.approx(26.13224638, rel=1e-9)
-
-
-def test_hand_value_scales_with_the_array():
-    # Twice the array current halves the load, and twice the emitter's idle current doubles it.
-    base, _ = hand_load(0.5, 2.5e-3, 1.0e-3, 16e-3)
-    assert hand_load(0.5, 2.5e-3, 1.0e-3, 32e-3)[0] == pytest.approx(base / 2, rel=1e-12)
-    assert hand_load(0.5, 2.5e-3, 2.0e-3, 16e-3)[0] == pytest.approx(base * 2, rel=1e-12)
-
-
-@pytest.mark.parametrize("arguments", [(0.0, 2.5e-3, 1e-3, 16e-3), (0.5, -1e-3, 1e-3, 16e-3),
-                                       (0.5, 2.5e-3, 0.0, 16e-3), (0.5, 2.5e-3, 1e-3, float("nan"))])
-def test_hand_value_rejects(arguments):
-    with pytest.raises(MeasureError, match="not positive"):
-        hand_load(*arguments)
-
-
 # one drive level
 
 def test_level_power(tmp_path):
@@ -219,16 +216,20 @@ def test_sweep_groups_levels(sweep):
     assert all(len(entries) == len(OFFSETS_DB) for entries in levels.values())
 
 
+HEADER = "load_ohm pin_dbm emitter_v file\n"
+
+
 @pytest.mark.parametrize(
     "text, reason",
     [
         ("", "header"),
-        ("load pin file\n", "header"),
-        ("load_ohm pin_dbm file\n", "no drive levels"),
-        ("load_ohm pin_dbm file\n20 -3 a.txt\n20 -2 b.txt\n", "at least 3"),
-        ("load_ohm pin_dbm file\n20 -3\n", "expected 3 fields"),
-        ("load_ohm pin_dbm file\n20 x a.txt\n", "not a number"),
-        ("load_ohm pin_dbm file\n-20 -3 a.txt\n", "not positive"),
+        ("load_ohm pin_dbm file\n", "header"),
+        (HEADER, "no drive levels"),
+        (HEADER + "20 -3 0.1 a.txt\n20 -2 0.12 b.txt\n", "at least 3"),
+        (HEADER + "20 -3 a.txt\n", "expected 4 fields"),
+        (HEADER + "20 x 0.1 a.txt\n", "not a number"),
+        (HEADER + "-20 -3 0.1 a.txt\n", "not positive"),
+        (HEADER + "20 -3 0 a.txt\n", "not positive"),
     ],
 )
 def test_bad_sweep_fails(tmp_path, text, reason):
@@ -239,24 +240,28 @@ def test_bad_sweep_fails(tmp_path, text, reason):
 
 # whole script
 
-def test_known_optimum_and_hand_value(sweep):
+def test_known_optima(sweep):
     print(f"loadpull: running loadpull.py on {sweep}")
     result = run_script("loadpull", sweep)
     assert result.returncode == 0, result.stderr
     values = figures(result)
 
-    # The swept optimum is the tanh stage's own.
+    # Both optima are the tanh stages' own, and the hand value is the emitter's over the units.
+    assert values["units"] == pytest.approx(UNITS, rel=1e-6)
     assert values["ropt_ohm"] == pytest.approx(PEAK_OHM, rel=0.02)
     assert values["op1db_best_dbm"] == pytest.approx(PEAK_DBM, abs=0.1)
-
-    # The hand value is the emitter's load line scaled to the array.
-    want = expected_load_line()
-    swing_pp = want["ipp_ma"] * 1e-3 * ARRAY_IDLE_A / I_BIAS
-    rhand = 2 * want["v1_v"] / swing_pp
-    assert values["ipp_ma"] == pytest.approx(swing_pp * 1e3, rel=5e-3)
-    assert values["rhand_ohm"] == pytest.approx(rhand, rel=5e-3)
+    assert values["emitter_optimum_ohm"] == pytest.approx(EMITTER_PEAK_OHM, rel=0.02)
+    assert values["emitter_op1db_dbm"] == pytest.approx(EMITTER_PEAK_DBM, abs=0.1)
+    assert values["rhand_ohm"] == pytest.approx(EMITTER_PEAK_OHM / UNITS, rel=0.02)
     printed = values["rhand_ohm"]
     assert values["ropt_error_pct"] == pytest.approx(100 * abs(values["ropt_ohm"] - printed) / printed, rel=1e-6)
+
+
+def test_optima_apart_give_their_error(tmp_path):
+    # An emitter whose optimum is 1.3 times the array's per-unit load gives 23% (1 - 1/1.3).
+    folder = write_sweep(tmp_path / "bench", emitter_peak_ohm=1.3 * PEAK_OHM * UNITS)
+    values = figures(run_script("loadpull", folder))
+    assert values["ropt_error_pct"] == pytest.approx(100 * (1 - 1 / 1.3), abs=1.5)
 
 
 def test_truncated_level_fails_the_script(copy):
@@ -270,6 +275,7 @@ def test_missing_params_fail_the_script(copy):
     assert_fails(run_script("loadpull", copy), "loadpull", "no such file")
 
 
-def test_missing_emitter_line_fails_the_script(copy):
-    (copy / "steps.txt").unlink()
-    assert_fails(run_script("loadpull", copy), "loadpull", "no such file")
+def test_missing_emitter_column_fails_the_script(copy):
+    name = next(path for path in sorted(copy.glob("load*_0.txt")))
+    write_table(name, 0.3)
+    assert_fails(run_script("loadpull", copy), "loadpull", "no v(emitter_load")
