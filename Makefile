@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := sparam drive idle func bias_step interstage loadpull device
 CORNER ?= tt
 
-.PHONY: all setup netlists test results signoff device plots clean
+.PHONY: all setup netlists test results signoff device overdrive plots clean
 
 all: netlists
 
@@ -40,6 +40,11 @@ signoff: netlists
 device:
 	signoff sim signoff/comla.toml device --corner tt
 	signoff sim signoff/comla.toml device --corner slow_cold
+
+# Drive from the compression drive to 6 dB above it, for the maximum ratings
+overdrive: setup netlists
+	signoff sim signoff/comla.toml overdrive --corner tt
+	signoff sim signoff/comla.toml overdrive --corner fast_cold
 
 clean:
 	rm -rf build

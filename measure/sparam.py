@@ -116,6 +116,10 @@ def figures(network: skrf.Network) -> dict[str, float]:
         raise MeasureError("Rollett K is NaN at some frequency")
     delta = np.abs(wide.s[:, 0, 0] * wide.s[:, 1, 1] - wide.s[:, 0, 1] * wide.s[:, 1, 0])
 
+    # find the peak of S21 on the grid itself
+    s21_grid = _db(network.s[:, 1, 0])
+    peak = int(np.argmax(s21_grid))
+
     # report where the worst values lie
     k_at = wide.f[int(np.argmin(k))]
     delta_at = wide.f[int(np.argmax(delta))]
@@ -131,6 +135,8 @@ def figures(network: skrf.Network) -> dict[str, float]:
         "k_min": float(np.min(k)),
         "delta_max": float(np.max(delta)),
         "s22_60g_db": float(_db(centre[1, 1])),
+        "s21_peak_db": float(s21_grid[peak]),
+        "s21_peak_ghz": float(f[peak] / 1e9),
     }
 
 
@@ -151,6 +157,8 @@ These figures are printed on stdout:
   k_min         least Rollett K from 1 to 150 GHz
   delta_max     largest |S11 S22 - S12 S21| from 1 to 150 GHz
   s22_60g_db    S22 at 60 GHz
+  s21_peak_db   largest S21 at a grid point
+  s21_peak_ghz  frequency of that point
 
 Between grid points the network is interpolated linearly in magnitude and
 unwrapped phase. The worst value over a range includes both of its ends.

@@ -5,10 +5,14 @@
 
 * input match and driver, up to the driver collector d1
 .subckt comla_front rfin d1 iref1 vcc vddl gnd
-xlb1 rfin in1 comla_coil l=94p rdc=0.141
+xlb1 rfin in1 comla_coil l=10p rdc=0.015
+xlp1 rfin gnd comla_coil l=151p rdc=0.2265
 xdrv in1 d1 e1 iref1 vcc vddl gnd comla_drv
-xle1 e1 gnd comla_coil l=18p rdc=0.027
-xlc1 vcc d1 comla_coil l=33p rdc=0.0495
+xle1 e1 gnd comla_coil l=25p rdc=0.0375
+
+* The driver feed is also the shunt arm of the high-pass interstage, whose
+* series arm is the coupling capacitor of each output unit.
+xlc1 vcc d1 comla_coil l=44p rdc=0.066
 
 * port wire loads until the cell is drawn
 xwire_in1 in1 gnd cparasitic c=5f
@@ -22,37 +26,40 @@ xwire_e1 e1 gnd cparasitic c=5f
 * Straps are TopMetal2, 4 um wide and 3 um thick, with
 *   L = 0.2 nH/mm * l * (ln(2 l / (w + t)) + 0.5)
 *   R = 11 mohm/sq * l / w
-* Floor-plan estimate: trunk 30 um (16 pH), branch 15 um (6 pH).
+* Floor-plan estimate: trunk 30 um (16 pH), branch 15 um (6 pH). The
+* drawn lengths may move these by half either way, so tree_scale scales
+* every segment for sensitivity runs (signoff sim --at tree_scale=0.6).
+.param tree_scale=1
 .subckt comla_array in c2 out iref vcc vddl gnd
 xout in1 in2 in3 in4 col1 col2 col3 col4 emit1 emit2 emit3 emit4 c2 out iref vcc vddl gnd comla_out
 
 * base bus
-xbase_trunk12 in inb12 comla_coil l=16p rdc=0.083
-xbase_trunk34 in inb34 comla_coil l=16p rdc=0.083
-xbase_branch1 inb12 in1 comla_coil l=6p rdc=0.041
-xbase_branch2 inb12 in2 comla_coil l=6p rdc=0.041
-xbase_branch3 inb34 in3 comla_coil l=6p rdc=0.041
-xbase_branch4 inb34 in4 comla_coil l=6p rdc=0.041
+xbase_trunk12 in inb12 comla_coil l={16p*tree_scale} rdc={0.083*tree_scale}
+xbase_trunk34 in inb34 comla_coil l={16p*tree_scale} rdc={0.083*tree_scale}
+xbase_branch1 inb12 in1 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
+xbase_branch2 inb12 in2 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
+xbase_branch3 inb34 in3 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
+xbase_branch4 inb34 in4 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
 
 * collector bus
-xcol_trunk12 c2 colb12 comla_coil l=16p rdc=0.083
-xcol_trunk34 c2 colb34 comla_coil l=16p rdc=0.083
-xcol_branch1 colb12 col1 comla_coil l=6p rdc=0.041
-xcol_branch2 colb12 col2 comla_coil l=6p rdc=0.041
-xcol_branch3 colb34 col3 comla_coil l=6p rdc=0.041
-xcol_branch4 colb34 col4 comla_coil l=6p rdc=0.041
+xcol_trunk12 c2 colb12 comla_coil l={16p*tree_scale} rdc={0.083*tree_scale}
+xcol_trunk34 c2 colb34 comla_coil l={16p*tree_scale} rdc={0.083*tree_scale}
+xcol_branch1 colb12 col1 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
+xcol_branch2 colb12 col2 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
+xcol_branch3 colb34 col3 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
+xcol_branch4 colb34 col4 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
 
 * emitter bus
-xemit_trunk12 e2 emitb12 comla_coil l=16p rdc=0.083
-xemit_trunk34 e2 emitb34 comla_coil l=16p rdc=0.083
-xemit_branch1 emitb12 emit1 comla_coil l=6p rdc=0.041
-xemit_branch2 emitb12 emit2 comla_coil l=6p rdc=0.041
-xemit_branch3 emitb34 emit3 comla_coil l=6p rdc=0.041
-xemit_branch4 emitb34 emit4 comla_coil l=6p rdc=0.041
+xemit_trunk12 e2 emitb12 comla_coil l={16p*tree_scale} rdc={0.083*tree_scale}
+xemit_trunk34 e2 emitb34 comla_coil l={16p*tree_scale} rdc={0.083*tree_scale}
+xemit_branch1 emitb12 emit1 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
+xemit_branch2 emitb12 emit2 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
+xemit_branch3 emitb34 emit3 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
+xemit_branch4 emitb34 emit4 comla_coil l={6p*tree_scale} rdc={0.041*tree_scale}
 
 * emitter coil and collector feed
-xle2 e2 gnd comla_coil l=5p rdc=0.0075
-xlc2 vcc c2 comla_coil l=94p rdc=0.141
+xle2 e2 gnd comla_coil l=1p rdc=0.0015
+xlc2 vcc c2 comla_coil l=116p rdc=0.174
 
 * port wire loads until the cell is drawn
 xwire_in1 in1 gnd cparasitic c=3f
@@ -71,11 +78,11 @@ xwire_c2 c2 gnd cparasitic c=5f
 xwire_out out gnd cparasitic c=5f
 .ends comla_array
 
-* interstage series coil, output array and output match
+* interstage strap, output array and output match
 .subckt comla_back d1 rfout iref2 vcc vddl gnd
-xls1 d1 in2 comla_coil l=30p rdc=0.045
+xls1 d1 in2 comla_coil l=3p rdc=0.0045
 xarray in2 c2 rfout iref2 vcc vddl gnd comla_array
-xlo rfout gnd comla_coil l=144p rdc=0.216
+xlo rfout gnd comla_coil l=100p rdc=0.15
 .ends comla_back
 
 .subckt comla rfin rfout iref1 iref2 vcc vddl gnd

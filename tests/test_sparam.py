@@ -18,8 +18,8 @@ def hand_s(name: str, order: str, frequency):
     A pad uses the ABCD matrix of its series branch followed by its shunt
     branch, or the reverse order for rev. The amp uses its y-parameters.
     """
-    if name == "amp":
-        return hand_s_amp(order, frequency)
+    if name in make_cases.AMPS:
+        return hand_s_amp(order, frequency, name)
     z, y = make_cases.branches(make_cases.PADS[name], frequency)
     one = np.ones_like(z)
     if order == "fwd":  # [1 z; 0 1] @ [1 0; y 1]
@@ -34,8 +34,8 @@ def hand_s(name: str, order: str, frequency):
     return s11, s12, s21, s22
 
 
-def hand_s_amp(order: str, frequency):
-    y11, y12, y21, y22 = make_cases.amp_admittance(frequency)
+def hand_s_amp(order: str, frequency, name: str = "amp"):
+    y11, y12, y21, y22 = make_cases.amp_admittance(frequency, name)
     if order == "rev":
         y11, y12, y21, y22 = y22, y21, y12, y11
     a, b = Z0 * y11, Z0 * y22
@@ -50,6 +50,8 @@ def hand_s_amp(order: str, frequency):
 def hand_figures(pad: str, order: str):
     """The printed figures from the hand formulas on a 1 MHz grid."""
     wide = np.arange(1e9, 150e9 + 1, 1e6)
+    grid = make_cases.GRIDS[pad]
+    grid_s21 = np.abs(hand_s(pad, order, grid)[2])
     band = np.arange(57e9, 64e9 + 1, 1e6)
     s11, s12, s21, s22 = hand_s(pad, order, wide)
     delta = np.abs(s11 * s22 - s12 * s21)
@@ -62,6 +64,8 @@ def hand_figures(pad: str, order: str):
         "k_min": k.min(),
         "delta_max": delta.max(),
         "s22_60g_db": 20 * np.log10(abs(centre[3][0])),
+        "s21_peak_db": 20 * np.log10(grid_s21.max()),
+        "s21_peak_ghz": grid[np.argmax(grid_s21)] / 1e9,
         # locations of the worst values
         "s11_worst_hz": band[np.argmax(band_s11)],
         "k_worst_hz": wide[np.argmin(k)],
@@ -105,13 +109,35 @@ def test_pad_figures(pad, order):
     result = run_pad(pad, order)
     assert result.returncode == 0, result.stderr
     values = figures(result)
-    assert list(values) == ["s21_60g_db", "s11_band_db", "k_min", "delta_max", "s22_60g_db"]
+    assert list(values) == ["s21_60g_db", "s11_band_db", "k_min", "delta_max", "s22_60g_db", "s21_peak_db", "s21_peak_ghz"]
     hand = hand_figures(pad, order)
     assert values["s21_60g_db"] == pytest.approx(hand["s21_60g_db"], abs=0.01)
     assert values["s22_60g_db"] == pytest.approx(hand["s22_60g_db"], abs=0.01)
     assert values["s11_band_db"] == pytest.approx(hand["s11_band_db"], abs=0.01)
     assert values["k_min"] == pytest.approx(hand["k_min"], rel=1e-4)
     assert values["delta_max"] == pytest.approx(hand["delta_max"], rel=1e-4)
+    assert values["s21_peak_db"] == pytest.approx(hand["s21_peak_db"], abs=0.01)
+    assert values["s21_peak_ghz"] == pytest.approx(hand["s21_peak_ghz"], abs=1e-6)
+
+
+def test_tuned_amp_peaks_inside_the_sweep():
+    # check the case itself: an interior peak, and the reverse order far below it
+    fwd = hand_figures("tuned", "fwd")
+    rev = hand_figures("tuned", "rev")
+    assert 45 < fwd["s21_peak_ghz"] < 52
+    assert fwd["s21_peak_db"] - fwd["s21_60g_db"] > 0.5
+    assert fwd["s21_peak_db"] - rev["s21_peak_db"] > 20
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_tuned_amp_peak(order):
+    result = run_pad("tuned", order)
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    hand = hand_figures("tuned", order)
+    assert values["s21_peak_db"] == pytest.approx(hand["s21_peak_db"], abs=0.01)
+    assert values["s21_peak_ghz"] == pytest.approx(hand["s21_peak_ghz"], abs=1e-6)
+    assert values["s21_60g_db"] == pytest.approx(hand["s21_60g_db"], abs=0.01)
 
 
 @pytest.mark.parametrize("name", ["pad_b", "amp"])

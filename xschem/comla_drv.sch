@@ -12,17 +12,17 @@ C {ipin.sym} 60 -810 0 0 {name=p4 lab=iref sim_pinnumber=4}
 C {iopin.sym} 60 -780 0 0 {name=p5 lab=vcc sim_pinnumber=5}
 C {iopin.sym} 60 -750 0 0 {name=p6 lab=vddl sim_pinnumber=6}
 C {iopin.sym} 60 -720 0 0 {name=p7 lab=gnd sim_pinnumber=7}
-C {sg13g2_pr/cap_cmim.sym} 200 -500 0 0 {name=CIN model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -500 0 0 {name=CIN[6..1] model=cap_cmim w=8.18e-6 l=8.18e-6 m=1 spiceprefix=X}
 N 200 -530 200 -550 {lab=in}
 C {lab_pin.sym} 200 -550 0 1 {name=l1 sig_type=std_logic lab=in}
-C {sg13g2_pr/rppd.sym} 480 -540 0 0 {name=RB w=0.5e-6 l=0.97e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=638}
+C {sg13g2_pr/rppd.sym} 480 -540 0 0 {name=RB[6..1] w=0.5e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=3.12k}
 N 480 -570 480 -590 {lab=bias}
 C {lab_pin.sym} 480 -590 0 1 {name=l2 sig_type=std_logic lab=bias}
-N 200 -470 200 -400 {lab=base}
-N 200 -400 480 -400 {lab=base}
-N 480 -510 480 -400 {lab=base}
-T {input DC block, part of the input match} 100 -590 0 0 0.25 0.25 {}
-T {640 ohm base feed: 3.8 kohm per emitter} 400 -640 0 0 0.25 0.25 {}
+N 200 -470 200 -400 {lab=base[6..1] bus=true}
+N 200 -400 480 -400 {lab=base[6..1] bus=true}
+N 480 -510 480 -400 {lab=base[6..1] bus=true}
+T {input DC block, one per emitter, part of the input match} 100 -640 0 0 0.25 0.25 {}
+T {3.12 kohm ballast per emitter, as RBR: thermal loop gain 0.14} 400 -680 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 760 -400 0 0 {name=Q[6..1] model=npn13G2 spiceprefix=X Nx=1}
 N 780 -430 780 -450 {lab=col}
 C {lab_pin.sym} 780 -450 0 1 {name=l3 sig_type=std_logic lab=col}
@@ -31,20 +31,8 @@ C {lab_pin.sym} 780 -350 0 1 {name=l4 sig_type=std_logic lab=emit}
 N 780 -400 870 -400 {lab=gnd}
 C {lab_pin.sym} 870 -400 0 1 {name=l5 sig_type=std_logic lab=gnd}
 T {1.0 mA each: fT 303 GHz, swing peak under 3 mA} 680 -320 0 0 0.25 0.25 {}
-N 480 -400 740 -400 {lab=base}
-C {lab_wire.sym} 610 -400 0 0 {name=l6 sig_type=std_logic lab=base}
-C {sg13g2_pr/rppd.sym} 1120 -460 0 0 {name=RF w=2e-6 l=2.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=411}
-N 1120 -490 1120 -510 {lab=vcc}
-C {lab_pin.sym} 1120 -510 0 1 {name=l7 sig_type=std_logic lab=vcc}
-N 1120 -430 1120 -410 {lab=col}
-C {lab_pin.sym} 1120 -410 0 1 {name=l8 sig_type=std_logic lab=col}
-T {410 ohm across Lc1: de-Qs the driver load} 1060 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 -460 0 0 {name=CS model=cap_cmim w=4.9e-6 l=4.9e-6 m=1 spiceprefix=X}
-N 1460 -490 1460 -510 {lab=col}
-C {lab_pin.sym} 1460 -510 0 1 {name=l9 sig_type=std_logic lab=col}
-N 1460 -430 1460 -410 {lab=gnd}
-C {lab_pin.sym} 1460 -410 0 1 {name=l10 sig_type=std_logic lab=gnd}
-T {shunt arm of the interstage L section} 1400 -370 0 0 0.25 0.25 {}
+N 480 -400 740 -400 {lab=base[6..1] bus=true}
+C {lab_wire.sym} 610 -400 0 0 {name=l6 sig_type=std_logic lab=base[6..1]}
 C {sg13g2_pr/cap_cmim.sym} 1720 -460 0 0 {name=CD model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 N 1720 -490 1720 -510 {lab=vcc}
 C {lab_pin.sym} 1720 -510 0 1 {name=l11 sig_type=std_logic lab=vcc}

@@ -23,7 +23,7 @@ C {ipin.sym} 60 -480 0 0 {name=p15 lab=iref sim_pinnumber=15}
 C {iopin.sym} 60 -450 0 0 {name=p16 lab=vcc sim_pinnumber=16}
 C {iopin.sym} 60 -420 0 0 {name=p17 lab=vddl sim_pinnumber=17}
 C {iopin.sym} 60 -390 0 0 {name=p18 lab=gnd sim_pinnumber=18}
-C {sg13g2_pr/cap_cmim.sym} 1400 -500 0 0 {name=CC[4..1] model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -500 0 0 {name=CC[4..1] model=cap_cmim w=2.26e-6 l=2.26e-6 m=1 spiceprefix=X}
 N 1400 -530 1400 -550 {lab=in1}
 C {lab_pin.sym} 1400 -550 0 1 {name=l1 sig_type=std_logic lab=in1}
 C {sg13g2_pr/rppd.sym} 1680 -540 0 0 {name=RB[4..1] w=0.5e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=3.12k}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 1680 -590 0 1 {name=l2 sig_type=std_logic lab=bias}
 N 1400 -470 1400 -400 {lab=bb[4..1] bus=true}
 N 1400 -400 1680 -400 {lab=bb[4..1] bus=true}
 N 1680 -510 1680 -400 {lab=bb[4..1] bus=true}
-C {sg13g2_pr/rppd.sym} 1840 -370 0 0 {name=RS[4..1] w=10e-6 l=1.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=38.2}
+C {sg13g2_pr/rppd.sym} 1840 -370 0 0 {name=RS[4..1] w=20e-6 l=0.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=11.9}
 N 1680 -400 1840 -400 {lab=bb[4..1] bus=true}
 C {lab_wire.sym} 1760 -400 0 0 {name=l3 sig_type=std_logic lab=bb[4..1]}
 C {sg13g2_pr/npn13G2.sym} 2100 -300 0 0 {name=Q[4..1] model=npn13G2 spiceprefix=X Nx=1}
@@ -46,11 +46,11 @@ N 1840 -340 1840 -300 {lab=b[4..1] bus=true}
 N 1840 -300 2080 -300 {lab=b[4..1] bus=true}
 C {lab_wire.sym} 1960 -300 0 0 {name=l7 sig_type=std_logic lab=b[4..1]}
 T {group 1} 1600 -680 0 0 0.4 0.4 {}
-T {9.8 fF: high-pass part of the interstage} 1300 -620 0 0 0.25 0.25 {}
+T {8.0 fF: series arm of the high-pass interstage} 1300 -620 0 0 0.25 0.25 {}
 T {3.1 kohm ballast: thermal loop gain below 0.5} 1600 -640 0 0 0.25 0.25 {}
-T {38 ohm: damps the 20 GHz gain peak} 1760 -250 0 0 0.25 0.25 {}
+T {12 ohm, 20 um wide: 1.7 fF to substrate each end} 1760 -250 0 0 0.25 0.25 {}
 T {1.0 mA each: fT 303 GHz, swing peak under 3 mA} 2020 -220 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 -500 0 0 {name=CC[8..5] model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 -500 0 0 {name=CC[8..5] model=cap_cmim w=2.26e-6 l=2.26e-6 m=1 spiceprefix=X}
 N 2400 -530 2400 -550 {lab=in2}
 C {lab_pin.sym} 2400 -550 0 1 {name=l8 sig_type=std_logic lab=in2}
 C {sg13g2_pr/rppd.sym} 2680 -540 0 0 {name=RB[8..5] w=0.5e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=3.12k}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 2680 -590 0 1 {name=l9 sig_type=std_logic lab=bias}
 N 2400 -470 2400 -400 {lab=bb[8..5] bus=true}
 N 2400 -400 2680 -400 {lab=bb[8..5] bus=true}
 N 2680 -510 2680 -400 {lab=bb[8..5] bus=true}
-C {sg13g2_pr/rppd.sym} 2840 -370 0 0 {name=RS[8..5] w=10e-6 l=1.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=38.2}
+C {sg13g2_pr/rppd.sym} 2840 -370 0 0 {name=RS[8..5] w=20e-6 l=0.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=11.9}
 N 2680 -400 2840 -400 {lab=bb[8..5] bus=true}
 C {lab_wire.sym} 2760 -400 0 0 {name=l10 sig_type=std_logic lab=bb[8..5]}
 C {sg13g2_pr/npn13G2.sym} 3100 -300 0 0 {name=Q[8..5] model=npn13G2 spiceprefix=X Nx=1}
@@ -73,7 +73,7 @@ N 2840 -340 2840 -300 {lab=b[8..5] bus=true}
 N 2840 -300 3080 -300 {lab=b[8..5] bus=true}
 C {lab_wire.sym} 2960 -300 0 0 {name=l14 sig_type=std_logic lab=b[8..5]}
 T {group 2} 2600 -680 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 -500 0 0 {name=CC[12..9] model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -500 0 0 {name=CC[12..9] model=cap_cmim w=2.26e-6 l=2.26e-6 m=1 spiceprefix=X}
 N 3400 -530 3400 -550 {lab=in3}
 C {lab_pin.sym} 3400 -550 0 1 {name=l15 sig_type=std_logic lab=in3}
 C {sg13g2_pr/rppd.sym} 3680 -540 0 0 {name=RB[12..9] w=0.5e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=3.12k}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 3680 -590 0 1 {name=l16 sig_type=std_logic lab=bias}
 N 3400 -470 3400 -400 {lab=bb[12..9] bus=true}
 N 3400 -400 3680 -400 {lab=bb[12..9] bus=true}
 N 3680 -510 3680 -400 {lab=bb[12..9] bus=true}
-C {sg13g2_pr/rppd.sym} 3840 -370 0 0 {name=RS[12..9] w=10e-6 l=1.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=38.2}
+C {sg13g2_pr/rppd.sym} 3840 -370 0 0 {name=RS[12..9] w=20e-6 l=0.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=11.9}
 N 3680 -400 3840 -400 {lab=bb[12..9] bus=true}
 C {lab_wire.sym} 3760 -400 0 0 {name=l17 sig_type=std_logic lab=bb[12..9]}
 C {sg13g2_pr/npn13G2.sym} 4100 -300 0 0 {name=Q[12..9] model=npn13G2 spiceprefix=X Nx=1}
@@ -96,7 +96,7 @@ N 3840 -340 3840 -300 {lab=b[12..9] bus=true}
 N 3840 -300 4080 -300 {lab=b[12..9] bus=true}
 C {lab_wire.sym} 3960 -300 0 0 {name=l21 sig_type=std_logic lab=b[12..9]}
 T {group 3} 3600 -680 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 4400 -500 0 0 {name=CC[16..13] model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4400 -500 0 0 {name=CC[16..13] model=cap_cmim w=2.26e-6 l=2.26e-6 m=1 spiceprefix=X}
 N 4400 -530 4400 -550 {lab=in4}
 C {lab_pin.sym} 4400 -550 0 1 {name=l22 sig_type=std_logic lab=in4}
 C {sg13g2_pr/rppd.sym} 4680 -540 0 0 {name=RB[16..13] w=0.5e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=3.12k}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 4680 -590 0 1 {name=l23 sig_type=std_logic lab=bias}
 N 4400 -470 4400 -400 {lab=bb[16..13] bus=true}
 N 4400 -400 4680 -400 {lab=bb[16..13] bus=true}
 N 4680 -510 4680 -400 {lab=bb[16..13] bus=true}
-C {sg13g2_pr/rppd.sym} 4840 -370 0 0 {name=RS[16..13] w=10e-6 l=1.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=38.2}
+C {sg13g2_pr/rppd.sym} 4840 -370 0 0 {name=RS[16..13] w=20e-6 l=0.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=11.9}
 N 4680 -400 4840 -400 {lab=bb[16..13] bus=true}
 C {lab_wire.sym} 4760 -400 0 0 {name=l24 sig_type=std_logic lab=bb[16..13]}
 C {sg13g2_pr/npn13G2.sym} 5100 -300 0 0 {name=Q[16..13] model=npn13G2 spiceprefix=X Nx=1}
@@ -119,23 +119,23 @@ N 4840 -340 4840 -300 {lab=b[16..13] bus=true}
 N 4840 -300 5080 -300 {lab=b[16..13] bus=true}
 C {lab_wire.sym} 4960 -300 0 0 {name=l28 sig_type=std_logic lab=b[16..13]}
 T {group 4} 4600 -680 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=RG1 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=65}
+C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=RG1 w=4e-6 l=0.50e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=50}
 N 2000 -830 2000 -850 {lab=in1}
 C {lab_pin.sym} 2000 -850 0 1 {name=l29 sig_type=std_logic lab=in1}
 N 2000 -770 2000 -750 {lab=in2}
 C {lab_pin.sym} 2000 -750 0 1 {name=l30 sig_type=std_logic lab=in2}
-C {sg13g2_pr/rppd.sym} 3000 -800 0 0 {name=RG2 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=65}
+C {sg13g2_pr/rppd.sym} 3000 -800 0 0 {name=RG2 w=4e-6 l=0.50e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=50}
 N 3000 -830 3000 -850 {lab=in2}
 C {lab_pin.sym} 3000 -850 0 1 {name=l31 sig_type=std_logic lab=in2}
 N 3000 -770 3000 -750 {lab=in3}
 C {lab_pin.sym} 3000 -750 0 1 {name=l32 sig_type=std_logic lab=in3}
-C {sg13g2_pr/rppd.sym} 4000 -800 0 0 {name=RG3 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=65}
+C {sg13g2_pr/rppd.sym} 4000 -800 0 0 {name=RG3 w=4e-6 l=0.50e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=50}
 N 4000 -830 4000 -850 {lab=in3}
 C {lab_pin.sym} 4000 -850 0 1 {name=l33 sig_type=std_logic lab=in3}
 N 4000 -770 4000 -750 {lab=in4}
 C {lab_pin.sym} 4000 -750 0 1 {name=l34 sig_type=std_logic lab=in4}
-T {damps group-to-group modes: no DC, no even-mode current} 1900 -880 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 4460 -460 0 0 {name=CO model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
+T {50 ohm: damps group-to-group modes, no DC, no even-mode current} 1900 -880 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 4460 -460 0 0 {name=CO model=cap_cmim w=10.74e-6 l=10.74e-6 m=1 spiceprefix=X}
 N 4460 -490 4460 -510 {lab=col}
 C {lab_pin.sym} 4460 -510 0 1 {name=lb8 sig_type=std_logic lab=col}
 N 4460 -430 4460 -410 {lab=out}

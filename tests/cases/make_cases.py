@@ -49,18 +49,28 @@ def branches(pad: dict, frequency) -> tuple[np.ndarray, np.ndarray]:
 
 
 # The amp is a transconductance stage with a small feedback capacitance. It
-# is not reciprocal, which makes S12 and S21 differ.
-AMP = {"gm": 40e-3, "rin": 100.0, "cin": 50e-15, "cf": 5e-15, "ro": 500.0, "co": 30e-15}
+# is not reciprocal, which makes S12 and S21 differ. The tuned amp has a coil
+# across its output, so its S21 peaks near 48 GHz, inside the sweep and below
+# 60 GHz.
+AMPS = {
+    "amp": {"gm": 40e-3, "rin": 100.0, "cin": 50e-15, "cf": 5e-15, "ro": 500.0, "co": 30e-15, "lo": None},
+    "tuned": {"gm": 40e-3, "rin": 100.0, "cin": 50e-15, "cf": 1e-15, "ro": 300.0, "co": 60e-15, "lo": 150e-12},
+}
+AMP = AMPS["amp"]
 GRIDS["amp"] = np.linspace(1e9, 150e9, 299)
+GRIDS["tuned"] = np.linspace(1e9, 150e9, 299)
 
 
-def amp_admittance(frequency) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+def amp_admittance(frequency, name: str = "amp") -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    amp = AMPS[name]
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    feedback = 1j * omega * AMP["cf"]
-    y11 = 1.0 / AMP["rin"] + 1j * omega * AMP["cin"] + feedback
+    feedback = 1j * omega * amp["cf"]
+    y11 = 1.0 / amp["rin"] + 1j * omega * amp["cin"] + feedback
     y12 = -feedback
-    y21 = AMP["gm"] - feedback
-    y22 = 1.0 / AMP["ro"] + 1j * omega * AMP["co"] + feedback
+    y21 = amp["gm"] - feedback
+    y22 = 1.0 / amp["ro"] + 1j * omega * amp["co"] + feedback
+    if amp["lo"] is not None:
+        y22 = y22 + 1.0 / (1j * omega * amp["lo"])
     return y11, y12, y21, y22
 
 
@@ -81,7 +91,7 @@ def admittance_matrix(name: str, frequency, reversed_order: bool) -> np.ndarray:
         matrix[:, 1, 1] = y
         matrix[:, 1, 1] += y_shunt
     else:
-        y11, y12, y21, y22 = amp_admittance(frequency)
+        y11, y12, y21, y22 = amp_admittance(frequency, name)
         matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1] = y11, y12, y21, y22
     if reversed_order:
         matrix = matrix[:, ::-1, ::-1]

@@ -6,17 +6,25 @@ Comla is sized by the load-line method of "Power Amplifier Design Methodology" (
 
 The device bench (bench/device.sp with measure/device.py, `make device`) takes one npn13G2 emitter (Nx = 1). It sweeps the base at VCE = vdd for fT, then drives the emitter on a 400 ohm load line through a choke at 60 GHz, at rising amplitude from a 5 ohm source, until the fundamental compresses by 1 dB.
 
-| Figure | tt | slow_cold |
-|---|---|---|
-| Peak-fT current per emitter | 2.60 mA | 2.43 mA |
-| Peak fT | 347 GHz | 302 GHz |
-| fT at 1.0 mA | 303 GHz | 270 GHz |
-| Knee (lowest VCE at 1 dB compression) | 0.43 V | 0.44 V |
-| V1 at 1 dB compression | 0.58 V | 0.52 V |
-| Ipp per emitter at 1 dB compression | 2.76 mA | 2.50 mA |
-| Mean current at 1 dB compression (1.0 mA idle) | 1.33 mA | 1.25 mA |
-| Swing ratio Ipp/Idc at 1 dB compression | 2.07 | 2.00 |
-| OP1dB per emitter into 400 ohm | −3.8 dBm | −4.7 dBm |
+| Figure | tt | slow_cold | slow_hot |
+|---|---|---|---|
+| Peak-fT current per emitter | 2.60 mA | 2.43 mA | 2.29 mA |
+| Peak fT | 347 GHz | 302 GHz | 258 GHz |
+| fT at 1.0 mA | 303 GHz | 270 GHz | 228 GHz |
+| Knee (lowest VCE at 1 dB compression) | 0.43 V | 0.44 V | 0.45 V |
+| V1 at 1 dB compression | 0.58 V | 0.52 V | 0.51 V |
+| Ipp per emitter at 1 dB compression | 2.76 mA | 2.50 mA | 2.47 mA |
+| Mean current at 1 dB compression (1.0 mA idle) | 1.33 mA | 1.25 mA | 1.27 mA |
+| Swing ratio Ipp/Idc at 1 dB compression | 2.07 | 2.00 | 1.93 |
+| OP1dB per emitter into 400 ohm | −3.8 dBm | −4.7 dBm | −4.9 dBm |
+
+On 400 ohm the swing runs out first. On a lower load line the current runs out first, at a lower power, so the cascade split below uses the whole curve. The same bench gives it with `signoff sim signoff/comla.toml device --corner slow_hot --at rload=R`.
+
+| Load line, slow_hot | 100 ohm | 150 ohm | 250 ohm | 300 ohm | 400 ohm |
+|---|---|---|---|---|---|
+| OP1dB per emitter | −6.56 dBm | −5.73 dBm | −5.02 dBm | −4.88 dBm | −4.87 dBm |
+| Ipp at 1 dB compression | 4.02 mA | 3.61 mA | 3.03 mA | 2.82 mA | 2.47 mA |
+| V1 at 1 dB compression | 0.21 V | 0.28 V | 0.40 V | 0.44 V | 0.51 V |
 
 ## Bias
 
@@ -24,23 +32,118 @@ The peak-fT current is 2.6 mA per emitter, far above the 1.0 mA that the plan as
 
 ## Collector swing
 
-V1 is the supply less the DC drop of the collector and emitter coils less the knee. At slow_cold that is 0.95 V − 2 mV − 0.44 V = 0.51 V. The swing is centred on the supply, so the collector peaks at vdd + V1. At the compression drive the drive bench measures a peak of 1.45 V at fast_cold (1.05 V plus a 0.40 V swing), under the 1.6 V breakdown with 0.15 V to spare.
+V1 is the supply less the DC drop of the collector and emitter coils less the knee. At slow_cold that is 0.95 V − 2 mV − 0.44 V = 0.51 V. The swing is centred on the supply, so the collector peaks at vdd + V1. At the compression drive the drive bench measures a peak of 1.46 V at fast_cold and fast_hot, under the 1.6 V breakdown with 0.14 V to spare.
 
 ## Output stage
 
-The output collector must give OP1dB,2 = 4.3 mW at slow_cold, which leaves margin for the cascade and the output match on the 3 dBm row. OP1dB = V1·Ipp/4 with V1 = 0.51 V needs Ipp = 34 mA, which the device bench's 2.50 mA per emitter turns into 14 emitters, and a load line R_LOPT = 2·V1/Ipp = 30 ohm. The drive bench then showed 14 units giving only 2.77 dBm at slow_hot with the collector still 0.1 V above the knee, so a current swing ran out first. The array was raised to 16 units at 1.0 mA (16 mA idle) and the passives were searched again, which gave 3.1 dBm there. The output match (series 165 fF DC block, shunt Lo = 144 pH to 50 ohm, Lc2 = 94 pH resonating the array) presents about 30 ohm. The interstage bench later showed that the swing which runs out is the driver's (see the cascade split below).
+The output collector must give OP1dB,2 = 4.3 mW at slow_cold, which leaves margin for the cascade and the output match on the 3 dBm row. OP1dB = V1·Ipp/4 with V1 = 0.51 V needs Ipp = 34 mA, which the device bench's 2.50 mA per emitter turns into 14 emitters. The first drive runs showed that 14 units compress early at slow_hot (doc/failures.md), so the array has 16 units at 1.0 mA (16 mA idle) in four groups of four.
 
-Each unit has a 3.2 kohm rppd ballast in its base feed. Two operating points of one unit at fast_hot (1.05 V, 85 C, bias line 0.818 V and 0.819 V, run by hand) show a 12 K rise at 1.0 mA, so about 11.4 kK/W, and 17.9 uA of current for the 1 mV step. Without heating the unit would move by about 15.4 uA (1/(VT/Ic + R_B/β + re) with re = 28 ohm), so the electro-thermal loop gain is about 0.14, well below 0.5. A 38 ohm rppd in series with each base and a 9.4 fF coupling capacitor make the interstage high-pass, which holds Rollett K above 1 near 20 GHz (doc/failures.md).
+Each unit has a 3.12 kohm rppd ballast in its base feed, a 12 ohm rppd in series with its base and an 8.0 fF cap_cmim coupling capacitor. The coupling capacitors are the series arm of the interstage, so they stay small (see the cascade split below). The series resistor is 20 um wide, which adds about 1.7 fF to the substrate at each end. The thermal bench (bench/thermal.sp) adds a small power into the thermal node of one unit at its 1.0 mA bias and reads the collector current that the loop returns. At fast_hot the unit runs 11.9 K above ambient and its electro-thermal loop gain is 0.14, well below 0.5.
 
-## Degeneration
+The output match is a 175 fF series DC block (CO) into a 100 pH shunt coil Lo at the 50 ohm port, with the 116 pH collector feed Lc2 resonating the collectors. The interstage bench drives the four group collectors together with the output stage biased off, so it sees the collector bus, the feed and the match into 50 ohm. It reads 24.4 + j8.9 ohm at slow_hot (27.7 ohm in parallel form, 443 ohm per emitter) and 1.10 dB of loss from the collectors to the load, of which the shunt coil Lo takes about 0.3 dB.
 
-Emitter degeneration sets the driver's input match. The real part of a degenerated stage's input is about ωT·Le, so Le1 = 18 pH with the base resistance of six emitters gives about 50 ohm, and Lb1 = 94 pH with the 320 fF DC block resonates the input capacitance. The output stage has only Le2 = 5 pH, because its stability comes from the base resistors and the high-pass interstage, and more degeneration cost gain at slow_hot.
+The emitter coil Le2 is 1 pH, the via stack at the root of the emitter bus. The bus itself degenerates the stage, as the next section describes.
 
-## Driver and cascade split
+## Array bus and group modes
 
-The cascade formula 1/OP1dB = 1/OP1dB,2 + 1/(OP1dB,1·G2) is meant to hold OP1dB,1·G2/OP1dB,2 at 3 or more at slow_hot. G2 runs from the driver collector to the output collector, interstage included. By hand, with G2 near 8 dB at slow_hot, OP1dB,1 must be at least 3 · 4.3 mW / 6.3 = 2.0 mW, which six emitters at 1.0 mA give on a 67 ohm load line (6 × 0.335 mW at slow_cold).
+The four groups sit in a row. The base, collector and emitter buses of netlist/comla.spice run from their roots at the centre of the row through a 16 pH trunk to a branch point and a 6 pH branch to each group, a floor-plan estimate. The parameter tree_scale scales every segment, so that you can check a drawn length early, for example with `signoff sim signoff/comla.toml sparam --corner slow_hot --at tree_scale=1.5`. The emitter bus alone puts about 9.5 pH in series with the emitters of the whole array.
 
-The interstage as built does not present that load line. The interstage bench (bench/interstage.sp) drives the driver collector with a test current and reads G2 = 7.7 dB and 15.6 − j5.4 ohm at tt, 6.2 dB and 13.3 − j4.4 ohm at slow_hot. On 16 ohm the six emitters carry about 0.55 mW at 1 dB compression, so OP1dB,1·G2 is about 3.2 mW against an output stage that reaches 7 mW on its own (loadpull, 8.45 dBm at 25.6 ohm, tt). The amplifier therefore compresses in the driver, and the split is the reverse of the plan's. The rows still hold at every corner, with the least margin on op1db at slow_hot (3.1 dBm against 3 dBm). A search that forced at least 45 ohm at the driver collector brought G2 down to 1 dB and S21 at slow_hot to 9.3 dB, below the 10 dB row, because the unit coupling capacitors and base resistors that keep the interstage high-pass also set its impedance level. Moving the split back is the first task of the next pass (a larger driver with its input match re-tuned, or an interstage with a shunt inductor in place of the small coupling capacitors).
+| Tree scale, slow_hot | 0.6 | 1.0 | 1.5 |
+|---|---|---|---|
+| S21 at 60 GHz (sparam) | 15.2 dB | 14.2 dB | 13.1 dB |
+| Pout at the 4 dBm-linear drive (drive) | 3.49 dBm | 3.48 dBm | 3.43 dBm |
+
+A mode in which the groups swing against each other leaves the bus roots still, so the ports and Rollett K cannot see it. Three 50 ohm rppd resistors (RG1 to RG3, 4 um wide, 0.5 um long) join neighbouring group inputs. They carry no DC and, with the groups driven alike, no signal. A search of the linear model over RG put the largest odd-mode impedance at its lowest near 50 to 75 ohm. At 50 ohm the base modes peak at about 50 ohm near 290 GHz and the collector modes at about 190 ohm near 240 GHz, against 240 ohm and 400 ohm with the inputs left unjoined.
+
+The group_modes bench (bench/group_modes.sp) shows these modes in two ways, once with each coil loss form (see stability below), and keeps the worse result.
+
+- It drives the group inputs, and then the group collectors, with +1 A and −1 A in three patterns (outer groups against inner groups, left pair against right pair, alternate groups) from 1 to 450 GHz. The pattern impedance is the weighted sum of the four group voltages over 4. Its real part must be positive at every frequency, because a group-difference mode that returns power at some frequency is a negative resistance. The least real part lies at 1 GHz, where the bus coils join the groups through their metal resistance.
+- It kicks the input of group 1 with 10 mA for 1 ps and follows the spread of the four group voltages about their mean, at the inputs and at the collectors, each from its value before the kick. The spread 350 ps after the kick over the spread just after it must stay below 0.01, which is 40 dB of decay. A group-difference oscillation at any frequency in the sweep would hold it near 1.
+
+| group_modes, schematic | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Least real part, inputs | 0.041 ohm | 0.041 ohm | 0.041 ohm | 0.041 ohm | 0.041 ohm |
+| Least real part, collectors | 0.041 ohm | 0.041 ohm | 0.041 ohm | 0.041 ohm | 0.041 ohm |
+| Kick decay, inputs | 3.5e-6 | 3.5e-6 | 3.5e-6 | 3.4e-6 | 3.5e-6 |
+| Kick decay, collectors | 1.0e-6 | 4.2e-7 | 9.2e-7 | 2.6e-6 | 8.3e-6 |
+
+## Input match and degeneration
+
+The driver's input match is a shunt coil Lp1 of 151 pH at the input port, a 10 pH strap Lb1 to the driver cell, one 102 fF cap_cmim per emitter as the DC block, and the emitter coil Le1 = 25 pH. The real part of a degenerated stage's input is about ωT·Le, so Le1 sets the input level and also linearises the driver. Lp1 carries no DC, since each emitter has its own DC block, and it gives the input port a DC path to ground. At 1 GHz both ports reflect almost fully through Lp1 and Lo, so |Δ| reaches its largest value there (0.985), bounded by the loss of those coils.
+
+## Driver emitters
+
+The six driver emitters each have their own base. Each is fed from the bias line through its own 3.12 kohm rppd, the value of the reference unit's ballast, so the mirror is exactly 1:6, and each takes the RF through its own cap_cmim. The idle bench reads 6.00 mA in the driver at tt. At fast_hot the thermal bench reads an electro-thermal loop gain of 0.14 for one driver emitter, the same as for an output unit.
+
+## Driver, interstage and cascade split
+
+The cascade formula 1/OP1dB = 1/OP1dB,2 + 1/(OP1dB,1·G2) is held to OP1dB,1·G2/OP1dB,2 of at least 2 at slow_hot, where gain is lowest, so that the output array and not the driver sets the compression. G2 runs from the driver collector to the output collector. Each stage of n emitters on a load of parallel resistance Rp compresses at n times the emitter figure of the device curve above on n·Rp. Both stages then do best near 330 to 400 ohm per emitter, that is about 60 ohm at the driver collector and 25 ohm at the output collectors. With both there, the ratio is 6/16 of G2, so G2 must reach 7.3 dB.
+
+The interstage is a high-pass L section. The driver collector feed Lc1 = 44 pH is its shunt arm and resonates the driver's output capacitance, a 3 pH strap Ls1 joins the driver collector to the root of the base bus, and the unit coupling capacitors (8.0 fF each, 128 fF in all) are its series arm. The section raises the array input of a few ohms to about 50 ohm at the driver collector and holds the gain down below the band, which keeps K above 1 near 20 GHz without the collector shunt resistor and shunt capacitor of the first cut. Both have left comla_drv. Larger coupling capacitors lowered the driver load towards the 16 ohm of the first cut.
+
+The interstage bench (bench/interstage.sp) measures each load with the stage that it loads biased off, so that the test current sees only the network and not the driver's or the array's own output conductance, which the first version of the bench included. It prints the loads, G2 and the ratio.
+
+| interstage, schematic | tt | slow_hot |
+|---|---|---|
+| Driver load | 58.4 + j13.8 ohm | 51.2 − j3.4 ohm |
+| Output collector load | 23.5 + j9.1 ohm | 24.4 + j8.9 ohm |
+| G2, driver collector to load | 7.35 dB | 6.05 dB |
+| G2, driver collector to output collector | 8.28 dB | 7.15 dB |
+| OP1dB,1 (driver) | 1.95 mW | 1.95 mW |
+| OP1dB,2 (output stage) | 5.21 mW | 4.70 mW |
+| OP1dB,1·G2/OP1dB,2 | 2.52 | 2.15 |
+
+The figures at tt use the slow_hot emitter curve, so only the slow_hot ratio is a row (cascade_split). The drive bench agrees with the split. At slow_hot, at the 4 dBm-linear drive, the gain from the driver input to the driver collector falls by 0.18 dB and the gain from the driver collector to the load by 0.29 dB (a hand run of the whole amplifier over 8 ns).
+
+## Band and gain
+
+The passives were searched on a linear model of the amplifier built from the small-signal admittances of one npn13G2 at 1.0 mA at each corner, with the kit's capacitor and rppd values and rppd's substrate capacitance, and then confirmed with the S-parameter and drive benches. The search held S11, K and |Δ| at all five corners with both coil loss forms, S21 at slow_hot, the ratio and the output load, and the tree scales 0.6 and 1.5. The model agrees with ngspice within 0.2 dB in S21.
+
+| sparam, schematic | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| S21 at 60 GHz | 17.5 dB | 15.7 dB | 14.2 dB | 19.8 dB | 18.6 dB |
+| Peak of S21 | 18.3 dB at 56 GHz | 17.4 dB at 54 GHz | 15.8 dB at 54 GHz | 19.9 dB at 59 GHz | 18.7 dB at 59 GHz |
+| Worst S11, 57 to 64 GHz | −13.1 dB | −16.8 dB | −17.8 dB | −9.9 dB | −10.3 dB |
+| Least K, 1 to 150 GHz | 2.10 | 2.15 | 2.66 | 1.89 | 2.12 |
+| Largest \|Δ\|, 1 to 150 GHz | 0.985 | 0.985 | 0.985 | 0.985 | 0.985 |
+
+## Coil loss and stability
+
+comla_coil puts the loss that brings its Q to 15 at 60 GHz in parallel, so Q falls above 60 GHz and the model damps the top of the sweep more than a metal strap would. A bench that sets coil_series_loss = 1 after its includes gets the loss in series instead, where Q rises with frequency. A coil of 100 L bypasses the extra series resistor at DC, so the DC drop stays that of the metal. The series form is more lossy than a strap below a few GHz, so neither form alone is a safe bound, and stability is judged on both. The sparam_series bench repeats the S-parameter run with the series form (rows rollett_k_series and rollett_delta_series), and the group_modes bench runs both forms.
+
+| sparam_series, schematic | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Least K, 1 to 150 GHz | 2.26 | 2.42 | 2.96 | 1.94 | 2.16 |
+| Largest \|Δ\|, 1 to 150 GHz | 0.777 | 0.777 | 0.777 | 0.777 | 0.777 |
+
+## Drive
+
+| drive, schematic | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Pout at the 4 dBm-linear drive | 3.72 dBm | 3.63 dBm | 3.48 dBm | 3.82 dBm | 3.79 dBm |
+| Peak VCE of any HBT at that drive | 1.41 V | 1.37 V | 1.36 V | 1.46 V | 1.46 V |
+| PAE at that drive | 8.7% | 9.0% | 8.6% | 8.4% | 8.2% |
+| DC power at that drive | 26.4 mW | 24.7 mW | 24.9 mW | 28.3 mW | 28.6 mW |
+| Pout at the 6 dBm-linear drive | 5.57 dBm | 5.42 dBm | 5.19 dBm | 5.72 dBm | 5.66 dBm |
+
+At slow_hot the output falls 0.52 dB short of the linear 4 dBm, 0.02 dB more than the 3.5 dBm aimed at. The array then delivers about 3.1 mW at its collectors, 75% of the class-A limit V1·Idc/2 = 4.1 mW, and its compression there hardly moves with its load. In hand runs of the whole amplifier over 8 ns at slow_hot, eight candidate sets of passives with output loads from 20 to 36 ohm gave 3.41 to 3.51 dBm, and the 15 ns drive bench reads 0.07 dB less than such a run, as the emitters heat under drive.
+
+## Overdrive and maximum ratings
+
+`make overdrive` runs bench/overdrive.sp at tt and fast_cold. It steps the available input power in 1 dB steps from that corner's 4 dBm-linear drive to 6 dB above it and prints Pout, gain and PAE (measure/drive.py) and the peak VCE of the driver, the output array and both reference units over the last 2 ns of each 15 ns run.
+
+| Step above the compression drive | 0 dB | 1 dB | 2 dB | 3 dB | 4 dB | 5 dB | 6 dB |
+|---|---|---|---|---|---|---|---|
+| tt, available input power | −13.5 dBm | −12.5 dBm | −11.5 dBm | −10.5 dBm | −9.5 dBm | −8.5 dBm | −7.5 dBm |
+| tt, Pout | 3.72 dBm | 4.65 dBm | 5.57 dBm | 6.45 dBm | 7.22 dBm | 7.84 dBm | 8.35 dBm |
+| tt, peak VCE of the output array | 1.41 V | 1.46 V | 1.52 V | 1.58 V | 1.64 V | 1.69 V | 1.74 V |
+| tt, peak VCE of the driver | 1.24 V | 1.27 V | 1.31 V | 1.34 V | 1.38 V | 1.43 V | 1.47 V |
+| fast_cold, available input power | −15.8 dBm | −14.8 dBm | −13.8 dBm | −12.8 dBm | −11.8 dBm | −10.8 dBm | −9.8 dBm |
+| fast_cold, Pout | 3.82 dBm | 4.78 dBm | 5.72 dBm | 6.65 dBm | 7.54 dBm | 8.30 dBm | 8.91 dBm |
+| fast_cold, peak VCE of the output array | 1.46 V | 1.51 V | 1.57 V | 1.63 V | 1.70 V | 1.77 V | 1.83 V |
+| fast_cold, peak VCE of the driver | 1.30 V | 1.33 V | 1.37 V | 1.41 V | 1.45 V | 1.50 V | 1.56 V |
+
+The reference units stay between 0.90 V and 0.96 V. The output array reaches 1.6 V first, at about 3.4 dB above the compression drive at tt (−10.1 dBm available) and 2.6 dB above it at fast_cold (−13.3 dBm), interpolated between steps. The largest step that kept every HBT at or under 1.6 V was −10.5 dBm at tt and −13.8 dBm at fast_cold. The absolute maximum input power of the datasheet is therefore −13.8 dBm available from 50 ohm, the fast_cold figure. The rating was measured at tt and fast_cold only, and fast_hot, with the same supply and slightly less gain, was not run.
 
 ## Bias loop
 
@@ -50,22 +153,23 @@ Each stage mirrors a 1.0 mA reference from a unit in the middle of its array, wi
 
 | Budget | Plan | Schematic | Bench and corner |
 |---|---|---|---|
-| S21 at 60 GHz, tt | 18.3 dB | 16.6 dB | sparam, tt |
-| S21 at 60 GHz, slow_hot | about 15 dB | 12.5 dB | sparam, slow_hot |
-| Pout at 4 dBm linear drive, slow_cold | 4.5 dBm | 3.31 dBm | drive, slow_cold |
-| Pout at 4 dBm linear drive, slow_hot | | 3.10 dBm | drive, slow_hot |
-| Peak VCE at that drive, fast corners | 1.46 V | 1.45 V | drive, fast_cold |
-| DC power, tt | 36.8 mW | 24.8 mW | idle, tt |
-| PAE at the compression drive, tt | 5.8 to 7.6% | 8.3% | drive, tt |
+| S21 at 60 GHz, tt | 18.3 dB | 17.5 dB | sparam, tt |
+| S21 at 60 GHz, slow_hot | about 15 dB | 14.2 dB | sparam, slow_hot |
+| Pout at 4 dBm linear drive, slow_cold | 4.5 dBm | 3.63 dBm | drive, slow_cold |
+| Pout at 4 dBm linear drive, slow_hot | | 3.48 dBm | drive, slow_hot |
+| Peak VCE at that drive, fast corners | 1.46 V | 1.46 V | drive, fast_cold |
+| DC power, tt | 36.8 mW | 24.9 mW | idle, tt |
+| PAE at the compression drive, tt | 5.8 to 7.6% | 8.7% | drive, tt |
+| PAE at the compression drive, worst corner | | 8.2% | drive, fast_hot |
 
-The DC power is lower than planned because the array runs 16 mA instead of 23 mA and the driver 6 mA instead of 11 mA. The swing ratio of 2.0, not the 1.5 of the CMOS slides, is what allows the smaller array, and it moves PAE from the plan's principal risk to a margin of 1.5 points at slow_hot (7.5%). Pout at slow_cold falls 1.2 dB short of the plan's 4.5 dBm because the driver, not the array, sets the compression.
+The DC power is lower than planned because the array runs 16 mA instead of 23 mA and the driver 6 mA instead of 11 mA. The swing ratio of 2.0, not the 1.5 of the CMOS slides, is what allows the smaller array.
 
-## Open points of the first cut
+## Open points
 
-The items below are known and not yet mended. None of them misses a row on the schematic.
+The items below are known and not yet mended.
 
-- The driver sets the compression, as the cascade split above describes, and op1db has 0.1 dB of margin at slow_hot.
-- S21 peaks near 50 GHz (19.7 dB at tt) and is 16.6 dB at 60 GHz, so the response is centred low. The search of the passives weighted the 60 GHz gain at slow_hot and stability at fast_cold, not the shape of the band.
-- Le2 is only 5 pH. The drawn emitter strap of the array will add inductance of the same order, so the output stage must be tuned again once it is drawn.
+- Pout at the 4 dBm-linear drive is 3.48 dBm at slow_hot, 0.48 dB above the 3 dBm row and 0.02 dB under the 3.5 dBm aimed at for the layout. The array, not the split, limits it (see Drive above).
+- The bus segments are floor-plan estimates. The drawn lengths replace them, and the tree scale table above shows how far the gain and the compression move.
 - The output-stage bias current varies by 10.8% (sigma over mean, 16 mismatch samples at tt), mostly from the single reference unit. A reference of several units would reduce it.
 - At fast_hot the output-stage current is 4.5% above 16 times the reference, more than the 2% aimed at. The iref pin is at 1.22 V there (idle bench), so after the 500 ohm drop the reference collector sits near 0.72 V against 1.05 V on the array, an estimate from the pin voltage, and the reference runs cooler than the units it mirrors.
+- The func bench at tt shows the supply power rising to about 140 mW for 4 ns when the bias wakes after the standing bias, against 26 mW settled, the surge that the bias plan addresses with a path that closes the loop without vddl.

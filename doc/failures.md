@@ -25,3 +25,15 @@ The func bench first started from a 5% standing bias with ideal reference curren
 ## Load-pull hand value assumed a class-A swing of 2 Idc
 
 The first loadpull run put the hand value at 35.6 ohm against a swept optimum of 25.6 ohm, 28% apart. The hand value took Ipp as twice the idle current, but an HBT driven from a low impedance raises its mean current with drive and swings 2.76 times its idle current at 1 dB compression. The fix takes Ipp from a one-emitter load line run inside the bench, scaled by the 16 units, which is how the array was sized (doc/attempts/loadpull.md).
+
+## Output array bus cost 3 dB and centred the band low
+
+Splitting the output array into four groups with a base, collector and emitter bus of 16 pH trunks and 6 pH branches cut S21 at 60 GHz to 10.0 dB at slow_hot, with the peak 3 to 4 dB higher near 50 GHz. The emitter bus alone puts about 9.5 pH in series with the array emitters, which degenerates the output stage. The fix re-tuned every passive on a linear model of the amplifier and confirmed it with the benches: Le2 went from 5 pH to 1 pH, and the input match and interstage were rebuilt. S21 at slow_hot is 14.2 dB and the tt peak lies within 0.73 dB of the 60 GHz value.
+
+## Driver compressed before the output array
+
+With 16 ohm at the driver collector the driver ran out of current first. With the loads taken with the loading stage biased off, the interstage bench put OP1dB,1·G2/OP1dB,2 at 0.35 at slow_hot. The cause was a low-pass interstage whose small coupling capacitors and 38 ohm base resistors kept the array input at a few ohms, with a 411 ohm shunt across the driver feed. The fix is a high-pass L section: the driver feed coil as the shunt arm (44 pH), the unit coupling capacitors as the series arm (8.0 fF), and no shunt resistor or capacitor at the driver collector. The ratio is 2.15 at slow_hot and the driver load is 51 ohm.
+
+## Pout at slow_hot stayed 0.02 dB under 3.5 dBm
+
+The drive bench gives 3.48 dBm at the 4 dBm-linear drive at slow_hot. The array then works at 75% of its class-A limit, and eight sets of passives with output loads from 20 to 36 ohm, and a lower driver ballast, moved the figure by no more than 0.05 dB. The design keeps the set with the most gain margin. The 3 dBm row is met by 0.48 dB, and the remaining 0.02 dB is listed as an open point in doc/design.md.
