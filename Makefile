@@ -13,7 +13,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists test results signoff device plots crossings mismatch clean layout layout-png layout-check
+.PHONY: all setup netlists test results signoff device overdrive plots crossings mismatch clean layout layout-png layout-check
 
 all: netlists
 
@@ -65,6 +65,11 @@ crossings: setup netlists
 # Run 16 fixed-seed mismatch samples of drive and bias_step, outside CI
 mismatch: setup netlists
 	python3 scripts/mismatch.py
+
+# Drive from the compression drive to 6 dB above it, for the maximum ratings
+overdrive: setup netlists
+	signoff sim signoff/comla.toml overdrive --corner tt
+	signoff sim signoff/comla.toml overdrive --corner fast_cold
 
 clean:
 	rm -rf build

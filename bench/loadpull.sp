@@ -11,7 +11,7 @@ iprogram 0 program {iref_out}
 xreference iref program reference_rail comla_reference
 
 * output stage with its bus, emitter coil and collector feed
-xdut stage_in stage_col stage_out iref feed vddl 0 group1 group2 group3 group4 comla_array
+xdut stage_in stage_col stage_out iref feed vddl 0 comla_array
 rout stage_out 0 1meg
 
 * 50 ohm source
@@ -21,30 +21,37 @@ rsource source stage_in 50
 * Each group collector gets a probe, tuning elements and a quarter of the
 * swept load, so that the bus carries no RF and the load is the one that the
 * load line of the transistors sees.
-iprobe1 0 group1 dc 0 ac 0
-ltune_group1 group1 tune1 1u
+iprobe1 0 xdut.col1 dc 0 ac 0
+ltune1 xdut.col1 tune1 1u
 ctune_block1 tune1 0 100p
-ctune_group1 group1 0 1a
-cload_block1 group1 stage_load1 100p
+ctune1 xdut.col1 0 1a
+cload_block1 xdut.col1 stage_load1 100p
 rtuner1 stage_load1 0 1g
-iprobe2 0 group2 dc 0 ac 0
-ltune_group2 group2 tune2 1u
+iprobe2 0 xdut.col2 dc 0 ac 0
+ltune2 xdut.col2 tune2 1u
 ctune_block2 tune2 0 100p
-ctune_group2 group2 0 1a
-cload_block2 group2 stage_load2 100p
+ctune2 xdut.col2 0 1a
+cload_block2 xdut.col2 stage_load2 100p
 rtuner2 stage_load2 0 1g
-iprobe3 0 group3 dc 0 ac 0
-ltune_group3 group3 tune3 1u
+iprobe3 0 xdut.col3 dc 0 ac 0
+ltune3 xdut.col3 tune3 1u
 ctune_block3 tune3 0 100p
-ctune_group3 group3 0 1a
-cload_block3 group3 stage_load3 100p
+ctune3 xdut.col3 0 1a
+cload_block3 xdut.col3 stage_load3 100p
 rtuner3 stage_load3 0 1g
-iprobe4 0 group4 dc 0 ac 0
-ltune_group4 group4 tune4 1u
+iprobe4 0 xdut.col4 dc 0 ac 0
+ltune4 xdut.col4 tune4 1u
 ctune_block4 tune4 0 100p
-ctune_group4 group4 0 1a
-cload_block4 group4 stage_load4 100p
+ctune4 xdut.col4 0 1a
+cload_block4 xdut.col4 stage_load4 100p
 rtuner4 stage_load4 0 1g
+
+* probes of the five collectors for the tuning
+esense1 sense1 0 xdut.col1 0 1
+esense2 sense2 0 xdut.col2 0 1
+esense3 sense3 0 xdut.col3 0 1
+esense4 sense4 0 xdut.col4 0 1
+esense5 sense5 0 emitter_col 0 1
 
 * One npn13G2 emitter beside the array, tuned the same way and loaded with
 * the array's load times the number of units. Its own optimum, scaled back by
@@ -56,10 +63,10 @@ vemitter_supply emitter_supply 0 {vdd}
 lemitter_choke emitter_supply emitter_col 50n
 vemitter_probe emitter_col emitter_collector 0
 xemitter emitter_collector emitter_base 0 0 npn13G2 Nx=1
-iemitter_probe 0 emitter_col dc 0 ac 0
-ltune_emitter_col emitter_col emitter_tune 1u
-cemitter_tune_block emitter_tune 0 100p
-ctune_emitter_col emitter_col 0 1a
+iprobe5 0 emitter_col dc 0 ac 0
+ltune5 emitter_col emitter_tune 1u
+ctune_block5 emitter_tune 0 100p
+ctune5 emitter_col 0 1a
 cemitter_block emitter_col emitter_load 1p
 remitter_load emitter_load 0 1g
 vemitter_bias emitter_bias 0 dc 0.88
@@ -86,7 +93,7 @@ op
 let idle_a = i(vmeter)
 let emitter_idle_a = i(vemitter_probe)
 let units = idle_a/emitter_idle_a
-let vce_a = (v(group1) - v(xdut.emit1) + v(group2) - v(xdut.emit2) + v(group3) - v(xdut.emit3) + v(group4) - v(xdut.emit4))/4
+let vce_a = (v(xdut.col1) - v(xdut.emit1) + v(xdut.col2) - v(xdut.emit2) + v(xdut.col3) - v(xdut.emit3) + v(xdut.col4) - v(xdut.emit4))/4
 set idle = "$&idle_a"
 set units = "$&units"
 echo "idle_a $&idle_a" > loadpull.params
@@ -94,35 +101,34 @@ echo "emitter_idle_a $&emitter_idle_a" >> loadpull.params
 echo "vce_idle_v $&vce_a" >> loadpull.params
 destroy all
 
-* tune out the collector susceptance of each group and of the emitter
-foreach probe iprobe1 iprobe2 iprobe3 iprobe4 iemitter_probe
-  alter $probe ac = 1
+* tune out the collector susceptance of each group and of the emitter (5)
+foreach probe 1 2 3 4 5
+  alter iprobe{$probe} ac = 1
 end
 ac lin 1 60g 60g
 let omega = 2*pi*60e9
-foreach node group1 group2 group3 group4 emitter_col
-  let susceptance = imag(1/v($node))
+foreach probe 1 2 3 4 5
+  let susceptance = imag(1/v(sense{$probe}))
   if susceptance > 0
     let tuning = 1/(omega*susceptance)
-    alter ltune_{$node} = $&tuning
-    echo "ltune_{$node} $&tuning" >> loadpull.params
+    alter ltune{$probe} = $&tuning
+    echo "ltune{$probe} $&tuning" >> loadpull.params
   else
     let tuning = -susceptance/omega
-    alter ctune_{$node} = $&tuning
-    echo "ctune_{$node} $&tuning" >> loadpull.params
+    alter ctune{$probe} = $&tuning
+    echo "ctune{$probe} $&tuning" >> loadpull.params
   end
-end
-foreach probe iprobe1 iprobe2 iprobe3 iprobe4 iemitter_probe
-  alter $probe ac = 0
+  alter iprobe{$probe} ac = 0
 end
 alter vsource ac = 1
 destroy all
 
 * Drive each load from 15 dB below to 6 dB above the input that would give
 * the class-A power 0.35 V x Idc at small-signal gain. The 1 dB point lies
-* 2 to 3 dB above that input at every load. Each level runs 3 ns, since the
-* heating and the bias loop still move the power by 0.05 dB at 2 ns. The emitter's drive follows in
-* the same steps from 90 mV, below its 1 dB point of about 120 mV.
+* 2 to 3 dB above that input at every load. The emitter's drive follows in
+* the same steps from 90 mV, below its 1 dB point of about 120 mV. Each level
+* runs 3 ns, since the heating and the bias loop still move the power by
+* 0.05 dB at 2 ns.
 echo "load_ohm pin_dbm emitter_v file" > sweep.txt
 foreach resistance 16 19.8 24.5 30.3 37.5 46.4
   let quarter = 4*$resistance
