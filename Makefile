@@ -47,11 +47,12 @@ test: setup
 	python3 -m pytest -q tests
 
 # Run every bench at one corner and print the results table
-results: setup netlists
+results: setup layout
 	python3 scripts/results.py --corner $(CORNER) $(BENCHES)
 
-signoff: netlists
+signoff: setup layout
 	signoff run signoff/comla.toml
+	signoff run signoff/comla_core.toml
 
 # Size the output emitter from one npn13G2 emitter
 device:
@@ -59,15 +60,15 @@ device:
 	signoff sim signoff/comla.toml device --corner slow_cold
 
 # Run the short benches at the crossings of the ranges, outside CI
-crossings: setup netlists
+crossings: setup layout
 	python3 scripts/crossings.py sparam idle bias_step drive func --zero func
 
 # Run 16 fixed-seed mismatch samples of drive and bias_step, outside CI
-mismatch: setup netlists
+mismatch: setup layout
 	python3 scripts/mismatch.py
 
 # Drive from the compression drive to 6 dB above it, for the maximum ratings
-overdrive: setup netlists
+overdrive: setup layout
 	signoff sim signoff/comla.toml overdrive --corner tt
 	signoff sim signoff/comla.toml overdrive --corner fast_cold
 
@@ -75,7 +76,7 @@ clean:
 	rm -rf build
 
 # Plot the tt S-parameters for the README
-plots: setup netlists
+plots: setup layout
 	signoff sim signoff/comla.toml sparam --corner tt
 	python3 scripts/plots.py build/signoff/comla.sim.sparam/spec/sparam/tt doc/sparam_tt.png \
 		--label "schematic, signoff sim sparam at tt"
