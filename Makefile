@@ -9,6 +9,7 @@ CELLS := comla_drv comla_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := sparam drive idle func bias_step interstage loadpull device
 CORNER ?= tt
+JOBS ?= 8
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 export KLAYOUT_PATH
@@ -61,7 +62,7 @@ device:
 
 # Run the short benches at the crossings of the ranges, outside CI
 crossings: setup layout
-	python3 scripts/crossings.py sparam idle bias_step drive func --zero func
+	python3 scripts/crossings.py sparam idle bias_step drive func --zero func --jobs $(JOBS)
 
 # Run 16 fixed-seed mismatch samples of drive and bias_step, outside CI
 mismatch: setup layout

@@ -41,6 +41,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--zero", nargs="*", default=[], help="power-up benches also run from exactly zero")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="runs side by side")
     args = parser.parse_args()
 
     write_config(CONFIG, corner_text(), "scripts/crossings.py")
@@ -49,7 +50,7 @@ def main():
         jobs += [(bench, corner, ["--at", "standing=0"]) for corner in ("tt", *ZERO_START, "slow_cold", "fast_cold")]
 
     # run side by side, one ngspice each
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: simulate(CONFIG, *job), jobs))
 
     failed = 0
