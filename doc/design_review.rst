@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan of Comla was reviewed against the specification before any design work. Each finding below was worked as a concrete failing case, and the plan was fixed before the cells were drawn up. No limit was eased. The table keeps each finding by its number in the review record, the fix that the design carries, and the bench that covers it. The figures in the last column come from the schematic, from one run of ``signoff run signoff/comla.toml`` or from ``signoff sim signoff/comla.toml BENCH --corner CORNER``, at the corner named. Nothing is drawn yet, so no figure is from an extracted layout.
+The plan of Comla was reviewed against the specification before any design work (DR1 to DR10). After the first cut met every binding row on the schematic, the changed plan was reviewed again (CR1 to CR7), a second review of the plan raised the output array's bus (SR1), and a review of the first cut's netlists and waveforms led to seven repairs (RP1 to RP7). Before the core was drawn, the design notes and netlists were read once more against the specification (GR1 to GR11). Each finding was worked as a concrete failing case, and no limit was eased.
+
+Figures name their run. ``signoff sim signoff/comla.toml BENCH --corner CORNER`` runs one bench at one corner. Unless a row says schematic, the figures come from the extracted layout of both stage cells with the drawn bus coils of netlist/comla.spice, which is what signoff/comla.toml simulates.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -16,49 +21,238 @@ The plan of Comla was reviewed against the specification before any design work.
      - The knee was taken at the idle current. The collector is lowest at the current peak, where 132 ohm of emitter and collector resistance per emitter (151 ohm at wcs) raise the knee by about 0.18 V, so the output 1 dB point fell to about 1 dBm and the load-pull optimum moved 32% from the hand value.
      - serious
      - The device bench measures the knee at the top of the current swing on a load line, and the swing ratio at 1 dB compression. The array is sized from those figures at 1.0 mA per emitter, which keeps the peak current under the model's 3 mA.
-     - device bench (tt: peak-fT current 2.60 mA, knee 0.43 V, swing ratio 2.07; slow_cold: 2.43 mA, 0.44 V, 2.00); drive at slow_cold (3.31 dBm); loadpull (25.6 ohm against 25.8 ohm, 0.8%)
+     - device (tt: peak-fT current 2.60 mA, knee 0.43 V, swing ratio 2.07); drive and loadpull, corner runs below
    * - DR2
      - The coil loss resistor was in series and carried the collector current, dropping 50 to 90 mV of headroom.
      - serious
-     - The coil model has the metal's DC resistance in series and a parallel resistor for the rest of the loss, with Q = 15 at 60 GHz. The load line subtracts the coil DC drops.
-     - idle prints the output collector-emitter voltage (0.998 V at tt, 0.948 V at slow_cold); drive at slow_cold (3.31 dBm); sparam K at fast_cold from 1 GHz (1.79)
+     - comla_coil has the metal's DC resistance in series and a parallel resistor for the rest of the loss (Q = 15 at 60 GHz). The series loss form exists only for the stability runs, and bypasses its extra resistor at DC.
+     - idle prints the collector-emitter voltage of each stage; sparam_series; corner runs below
    * - DR3
      - The budget charged the references at 1.0 V, but the iref pins sit near 1.5 V and the helpers draw from vddl.
      - serious
      - Every bench that reports power charges each reference at its pin voltage and the helpers at vddl.
-     - idle and drive print each supply's power (tt: 24.8 mW, of which vcc 21.8 mW, vddl 0.17 mW, iref1 1.37 mW, iref2 1.38 mW); pae at every corner
+     - idle and drive print each supply's power; corner runs below
    * - DR4
      - The cascade split used a second-stage gain that the gain budget did not contain, so the driver was too small at slow_hot.
      - serious
-     - G2 runs from the driver collector to the output collector and includes the interstage loss. The driver is sized for a ratio of 3 at slow_hot.
-     - drive at slow_hot (3.10 dBm); interstage G2 7.7 dB at tt and 6.2 dB at slow_hot
+     - G2 runs from the driver collector to the output collector and includes the interstage loss. The split is set through the interstage (RP1), with the ratio held at 2 or more at slow_hot.
+     - interstage at slow_hot (row cascade_split)
    * - DR5
      - Without an interstage network the driver saw the output array's input (20 to 28 ohm) instead of its load line.
      - serious
-     - A low-pass L section (shunt cap_cmim at the driver collector, Lc1 as feed, series Ls1), with the unit coupling capacitors and base resistors of the output array as part of the network. It presents about 16 ohm rather than the driver's load line, so the driver sets the compression. This stays open for the next pass (design notes, cascade split).
-     - interstage at the driver collector: 15.6 − j5.4 ohm at tt, 13.3 − j4.4 ohm at slow_hot; sparam s21 12.5 dB at slow_hot
+     - A high-pass L section: Lc1 as the shunt arm at the driver collector and the output units' coupling capacitors as the series arm. The first cut's low-pass section gave the driver 16 ohm and was replaced (RP1).
+     - interstage at tt and slow_hot
    * - DR6
      - The stage current follows the bias line through each base's ballast and coupling capacitor, which filters ringing, so an unstable bias loop could pass the bias_step bench.
      - serious
      - bias_step takes the overshoot of each reference collector current and each bias line as well as each stage current, and prints the worst.
-     - bias_step (5.7% at tt, 10.7% at fast_cold)
+     - bias_step; corner runs below
    * - DR7
      - npn13G2 self-heating stalls at exactly zero current in the cold, so a power-up from zero gives no figure, and a short run measures gain while the bias still settles.
      - serious
-     - func starts from a standing bias of 5%, ramps with 1 ns edges, settles for 15 ns and then applies the tone.
-     - func (16.5 dB at tt, 14.0 dB at slow_cold, 20.0 dB at fast_cold); a start from zero is a crossing run outside CI
+     - func starts from a standing bias of 5%, ramps with 1 ns edges, settles for 15 ns and then applies the tone. Starts from exactly zero are crossing runs outside CI.
+     - func; doc/crossings.md (zero starts at tt, 0 C typical, slow_cold, fast_cold)
    * - DR8
      - The reference unit ran hotter than the array because its collector sat at the iref pin voltage.
      - minor
-     - An rppd from the iref pin to the reference collector brings the reference's collector-emitter voltage near the array's.
-     - idle iout_ma against 16 times the current into iref2: +1.1% at tt, −0.8% at slow_cold, +4.5% at fast_hot, so the 2% aim is missed at fast_hot
+     - A diode-connected sg13_lv_pmos per reference unit, from the iref pin to its collector, brings the reference's collector-emitter voltage near the array's and follows the pin over process and temperature.
+     - idle prints the reference and array collector-emitter voltages and the mirror errors; corner runs below
    * - DR9
      - A 3 ns drive transient measured a bias still drifting with the 5 ns thermal time constant.
      - minor
      - drive runs 15 ns and measures the last 1 ns. The window before it must agree within 0.05 dB, or the measurement fails.
-     - drive prints both windows (W1 and W2 agree within 0.001 dB at tt)
+     - drive prints both windows
    * - DR10
      - The array's bus inductance (11 to 50 pH) is not extracted by Magic.
      - minor
-     - col and emit ports sit at the centre of the row, and the drawn bus and strap enter netlist/comla.spice as coils.
-     - sparam and drive at slow_hot and fast_cold after layout (not drawn yet)
+     - The array is split into four groups (SR1). The bus segments take their values from the drawn strap lengths and enter netlist/comla.spice as coils, with the stubs inside the cells.
+     - sparam and drive on the extracted core; corner runs below
+
+Corner runs of DR1 to DR10
+--------------------------
+
+@@CORNERS@@
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR1
+     - More reference units and a larger driver cost PAE. Each 1 mA output reference unit costs about 0.4 points at slow_hot, and a 15-emitter driver about 7.6 mW more.
+     - serious
+     - The split moved through the interstage (RP1), not through a larger driver, which stays at six emitters and 6 mA. The output stage has two reference units, the driver one.
+     - @@CR1@@
+   * - CR2
+     - A compliant reference does not stop the power-up surge, because nothing sinks the reference current while vddl is down, so the pin rests high and the woken follower lifts the bias line.
+     - serious
+     - A bleed resistor did not work, because the follower conducts in reverse into a low vddl (doc/failures.md). A clamp sinks each reference while vddl is down, and a vddl-good detector holds it until vddl can carry the followers.
+     - @@CR2@@
+   * - CR3
+     - The loop's crossing frequency scales with the number of reference units, so several units ring.
+     - serious
+     - Each unit brings its own ballast, collector diode, 5.4 pF iref capacitor and 89 ohm zero resistor, so the loop gain and the capacitance scale together.
+     - @@CR3@@
+   * - CR4
+     - Group-to-group modes leave the ports still, so K cannot see them, and the coil's parallel loss damps them too much at the top of the sweep.
+     - serious
+     - 50 ohm rppd resistors (RG1 to RG3) join neighbouring group inputs. The stability runs repeat with the coil loss in series, and the worse result is kept.
+     - @@CR4@@
+   * - CR5
+     - A 1.6 V compliance leaves 70 mV at slow_cold, and a row on the pin voltage cannot fail with such a source.
+     - serious
+     - The bench reference is a current source on a 2.0 V rail (bench/reference.spice). The benches print the current delivered into each pin, bound at 99% of the programmed value.
+     - @@CR5@@
+   * - CR6
+     - A fixed collector resistor cannot hold the mirror ratio at both supply ends.
+     - minor
+     - A diode-connected sg13_lv_pmos per reference unit (DR8).
+     - @@CR6@@
+   * - CR7
+     - With the split moved back, the driver also nears 1.6 V in overdrive.
+     - minor
+     - The overdrive run prints both stages' peak collector-emitter voltage, and the rating takes the lower.
+     - @@CR7@@
+
+Output array bus
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SR1
+     - The output array in one row, with a capacitor beside each unit, is about 240 um long, so its end units sit about 60 pH from a centre port. End units are then driven and loaded out of phase with centre units, and the bus inductance that causes it was in no netlist.
+     - serious
+     - Four compact groups of four units with equal-length branches, each group with its own base, collector and emitter ports. The trunks and branches of all three buses are coils in netlist/comla.spice with values from the drawn lengths, and the match is tuned with them in place.
+     - @@SR1@@
+
+Repairs of the first cut
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RP1
+     - The interstage presented about 16 ohm to the driver, so the driver compressed first and op1db had 0.1 dB of margin at slow_hot.
+     - serious
+     - A high-pass interstage (DR5) with 8 fF unit coupling capacitors moves the split back to the output array.
+     - @@RP1@@
+   * - RP2
+     - S21 peaked at 50 to 54 GHz, 2 to 4 dB above its 60 GHz value.
+     - serious
+     - The passives were searched again with the band centred, on a linear model of the amplifier, and then on the extracted core.
+     - @@RP2@@
+   * - RP3
+     - At power-up the references charged the iref pins to their compliance while vddl was down, and vcc drew six times its idle power for about 5 ns.
+     - serious
+     - The bench references have a real compliance, and the clamp of CR2 holds the pins low until vddl is up. Rows power_up_surge and iref_delivered.
+     - @@RP3@@
+   * - RP4
+     - The output-stage current varied by 10.8% under mismatch, mostly from its single reference unit, and the mirror was 4.5% off at fast_hot.
+     - serious
+     - Two output reference units among the groups, and a tracking collector diode per unit (CR6).
+     - @@RP4@@
+   * - RP5
+     - Past the compression drive the output collector peaked over 1.6 V.
+     - serious
+     - ``make overdrive`` steps the drive to 6 dB above compression at tt and fast_cold, and the datasheet's absolute maximum input power is taken from it.
+     - @@RP5@@
+   * - RP6
+     - The load-pull wrote its decks in Python, parsed netlist values itself, and took its hand value from the search it was compared with.
+     - serious
+     - bench/loadpull.sp is a plain deck. The hand value comes from one ballasted emitter beside the array, swept on the array's loads times the number of units (doc/attempts/loadpull.md, attempt 4).
+     - @@RP6@@
+   * - RP7
+     - The driver's six emitters shared one base node behind one resistor, so nothing ballasted one emitter against another.
+     - serious
+     - Each driver emitter has its own 3.12 kohm ballast and its own DC block.
+     - @@RP7@@
+
+Review of the design notes and netlists
+---------------------------------------
+
+These findings come from reading doc/design.md, the schematics, netlist/comla.spice and the benches before the core was drawn. Nothing was simulated for the review itself. The last column gives the run that shows each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - GR1
+     - The load-pull's hand value returned the emitter's own load scaled by the number of units, whatever the optimum, so the row could not fail (attempt 3).
+     - serious
+     - The emitter's own optimum is found on its own sweep beside the array (attempt 4).
+     - @@GR1@@
+   * - GR2
+     - The bus values were floor-plan estimates (16 pH trunks) while the drawn trunks were 41 um long, and the port wire loads of the schematic stayed in the netlist beside the extracted cells.
+     - serious
+     - The bus coils take the drawn lengths and the stubs inside the cells, and the wire loads left the netlist.
+     - @@GR2@@
+   * - GR3
+     - The iref pins reached 1.645 V and 1.672 V at slow_cold, over the 1.6 V gate-bulk and drain-bulk limit of the thin-oxide follower and diodes on them.
+     - serious
+     - A 40 um follower and PMOS collector diodes lower the pin. Row iref_pin (at most 1.6 V).
+     - @@GR3@@
+   * - GR4
+     - The second output reference unit cost PAE at slow_hot, where the row had little margin.
+     - serious
+     - The retune of the passives recovered the margin.
+     - @@GR4@@
+   * - GR5
+     - The driver's bias varies by about 10% under mismatch with its single reference unit.
+     - minor
+     - With the split moved back the driver does not set the compression, so its spread moves op1db little. The mismatch runs show it.
+     - @@GR5@@
+   * - GR6
+     - The drawn cells predated the bias rework, signoff/comla_core.toml lacked the driver_bias_step bench, and signoff/pending did not list the core's rows.
+     - serious
+     - Both cells were redrawn to the current schematics, and the bench was added.
+     - @@GR6@@
+   * - GR7
+     - The clamp let go at a fixed fraction of vddl, so a vddl that paused between 0.45 V and 0.9 V released the pins before the followers could carry the bias.
+     - serious
+     - A vddl-good detector (0.73 vddl against one VBE) holds the clamp until vddl is past the level the followers need. func holds vddl at 0.7 V for 10 ns.
+     - @@GR7@@
+   * - GR8
+     - The schematic's label gave the group resistors as 65 ohm while the search had put the odd-mode optimum near 100 ohm.
+     - minor
+     - A new search of the linear model set RG to 50 ohm, and the label says so.
+     - @@GR8@@
+   * - GR9
+     - The group-mode runs of CR4 were not yet in the configuration.
+     - serious
+     - Rows group_odd_base, group_odd_col, group_kick_base and group_kick_col at every corner.
+     - @@GR9@@
+   * - GR10
+     - The load-pull compared loads at two planes, the array's tuned group collectors and an untuned emitter.
+     - minor
+     - The emitter's collector susceptance is tuned out as each group's is.
+     - @@GR10@@
+   * - GR11
+     - The zero starts of DR7 covered one corner, and signoff/pending and the attempt records had stale entries.
+     - minor
+     - Zero starts at tt, 0 C typical, slow_cold and fast_cold, and the records were brought up to date.
+     - @@GR11@@
