@@ -3,54 +3,67 @@ import os
 
 import pya
 
-# Device sizes and counts, equal to xschem/comla_drv.sch and xschem/comla_out.sch (w, l in um; mh adds its fingers)
-SIZES = {
+# Device sizes and counts, equal to xschem/comla_drv.sch and xschem/comla_out.sch (w, l in um; MOS adds fingers)
+RF = {
     "comla_drv": {
         "units": 6,
-        "cin": (14.6, 14.6),
-        "rb": (0.5, 0.97),
-        "rf": (2.0, 2.9),
-        "cs": (4.9, 4.9),
+        "cin": (5.5, 12.15),
+        "rb": (0.5, 5.8),
         "cd": (40.0, 40.0),
-        "cdl": (10.0, 10.0),
-        "mh": (40.0, 0.13, 8),
-        "rp": (0.5, 34.0),
-        "rbr": (0.5, 5.8),
-        "rd": (0.5, 0.7),
-        "ci": (60.0, 60.0),
-        "references": 1,
     },
     "comla_out": {
         "groups": 4,
         "units": 4,
-        "cc": (2.5, 2.5),
+        "cc": (2.26, 2.26),
         "rb": (0.5, 5.8),
-        "rs": (10.0, 1.2),
-        "rg": (2.0, 0.5),
-        "co": (10.5, 10.5),
+        "rs": (20.0, 0.65),
+        "rs_pieces": 2,
+        "rg": (4.0, 0.5),
+        "co": (10.74, 10.74),
         "cd": (40.0, 40.0),
-        "cdl": (10.0, 10.0),
-        "mh": (40.0, 0.13, 8),
+    },
+}
+
+BIAS = {
+    "comla_drv": {
+        "references": 1,
+        "mh": (5.0, 0.13, 1),
         "rp": (0.5, 34.0),
         "rbr": (0.5, 5.8),
-        "rd": (0.5, 0.7),
+        "md": (300.0, 0.13, 30),
         "ci": (60.0, 60.0),
-        "references": 1,
+        "rz": (4.0, 1.1),
+        "mpc": (2.0, 0.45, 1),
+        "mnc": (1.0, 0.5, 1),
+        "mc": (50.0, 0.45, 5),
+        "cdl": (10.0, 10.0),
+    },
+    "comla_out": {
+        "references": 2,
+        "mh": (5.0, 0.13, 1),
+        "rp": (0.5, 34.0),
+        "rbr": (0.5, 5.8),
+        "md": (300.0, 0.13, 30),
+        "ci": (60.0, 60.0),
+        "rz": (4.0, 1.1),
+        "mpc": (2.0, 0.45, 1),
+        "mnc": (1.0, 0.5, 1),
+        "mc": (50.0, 0.45, 5),
+        "cdl": (10.0, 10.0),
     },
 }
 
 # Floor plan (um)
 UNIT_PITCH = 7.0
-GROUP_PITCH = 30.0
-STRAP = 4.0  # port straps and bars on TopMetal1 and TopMetal2
-REFERENCE_X = 8.5  # reference units either side of CO
-IREF_Y = 5.3  # iref line on Metal3, between the collector stacks and the top edge
+STRAP = 4.0  # port stubs on TopMetal1 and TopMetal2
+CHANNEL = (1.0, 1.8)  # band between the emitter and collector stacks of a row, free on Metal3 and Metal4
 
 GRID = 0.005
 OUTPUT = os.environ.get("LAYOUT_DIR", "build/layout")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "EXTBlock": (111, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0),
@@ -90,11 +103,23 @@ class Box:
     def y(self):
         return (self.bottom + self.top) / 2
 
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
     def grown(self, margin):
         return Box(self.left - margin, self.bottom - margin, self.right + margin, self.top + margin)
 
     def __repr__(self):
         return f"({self.left:g}, {self.bottom:g}; {self.right:g}, {self.top:g})"
+
+
+def around(x, y, width, height):
+    return Box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 class Device:
@@ -210,6 +235,13 @@ class Sheet:
         return path
 
 
+def merge_implant(sheet, units):
+    """Join the pSD of neighbouring transistors, so that no narrow gap is left between them."""
+    implant = sorted((unit["q"].extent("pSD") for unit in units), key=lambda box: box.left)
+    for a, b in zip(implant, implant[1:]):
+        sheet.rect("pSD", a.right - 0.5, max(a.bottom, b.bottom), b.left + 0.5, min(a.top, b.top))
+
+
 # Emitter unit
 
 def emitter_unit(sheet, x, collector=True):
@@ -235,253 +267,133 @@ def emitter_unit(sheet, x, collector=True):
         sheet.stack(stack, "Metal1", "Metal5")
         for side in (-1, 1):
             sheet.rect("TopVia1", x + side * 0.21, bar_bottom + 0.42, x + side * 0.63, bar_bottom + 0.84)
-    return {"q": q, "base": base, "collector": top_pad, "bar_bottom": bar_bottom}
+    return {"q": q, "x": x, "base": base, "collector": top_pad, "emitter": emitter, "bar_bottom": bar_bottom}
 
+
+def row_bars(sheet, units, reach=1.2):
+    """Collector bar (TopMetal1) and emitter bar (TopMetal2) over units, ending reach past the outer ones."""
+    left = min(unit["x"] for unit in units) - reach
+    right = max(unit["x"] for unit in units) + reach
+    bar_bottom = units[0]["bar_bottom"]
+    top = bar_bottom + STRAP
+    collector = sheet.rect("TopMetal1", left, bar_bottom, right, top)
+    emitter = sheet.rect("TopMetal2", left, -0.95, right, 1.45)
+    return collector, emitter, top
+
+
+def emitter_stub(sheet, x, top):
+    """TopMetal2 stub from the emitter bar to the top edge at x."""
+    return sheet.rect("TopMetal2", x - STRAP / 2, -0.95, x + STRAP / 2, top)
+
+
+def channel_tap(sheet, unit, metal):
+    """Join a unit's emitter stack to a wire on metal in the channel above it."""
+    emitter = unit["emitter"]
+    sheet.rect(metal, emitter.left, emitter.top - 0.3, emitter.right, CHANNEL[1])
+
+
+# Output unit
 
 def output_unit(sheet, x, sizes):
     """One output unit at x: emitter unit, RS into the base, RB from the bias line, CC from the group input."""
     unit = emitter_unit(sheet, x)
     base = unit["base"]
-
-    # Turn RS so that its width runs downwards, its EXTBlock 0.31 um clear of the transistor's pSD (EXTB.c)
     w, l = sizes["rs"]
-    rs = sheet.resistor(sizes["rs"], x + l / 2, -4.0 - w, rotation=1)
-    heads = rs.boxes("Metal1")
-    left, right = heads[0], heads[-1]
-    sheet.rect("Metal1", left.left, left.top - 0.2, left.right, base.top)
-    sheet.rect("Metal1", min(left.left, base.left), base.bottom, max(left.right, base.right), base.top)
+    pieces = sizes["rs_pieces"]
+    height = w / pieces
+    top = -4.0
 
-    # Stack bb from RS to the CC bottom plate
-    bb = sheet.stack(Box(right.left, right.bottom - 1.1, right.left + 0.9, right.bottom + 0.1), "Metal1", "Metal5")
+    # Turn the RS pieces so that their width runs downwards, mirrored about x, base heads outside
+    heads = []
+    if pieces == 1:
+        rs = sheet.resistor((height, l), x + l / 2, top - height, rotation=1)
+        outer, inner = rs.boxes("Metal1")[0], rs.boxes("Metal1")[-1]
+        heads.append((outer, inner))
+        extension = rs.extent("EXTBlock")
+    elif pieces == 2:
+        span = l + 2 * 0.61
+        gap = 0.3
+        left = sheet.resistor((height, l), x - gap / 2 - 0.61, top - height, rotation=1)
+        right = sheet.resistor((height, l), x + gap / 2 + 0.61 + l, top - height, rotation=1)
+        a, b = left.boxes("Metal1"), right.boxes("Metal1")
+        heads.append((a[0], a[-1]))
+        heads.append((b[-1], b[0]))
+        extension = Box(x - gap / 2 - span, top - height - 0.2, x + gap / 2 + span, top + 0.2)
+        sheet.fill("EXTBlock", extension)
+        sheet.rect("pSD", extension.left + 0.02, top - height - 0.18, extension.right - 0.02, top + 0.18)
+    else:
+        raise RuntimeError(f"{sheet.name}: RS is drawn in one or two pieces, not {pieces}")
+
+    # Take the base heads up to the base strip
+    for outer, _ in heads:
+        sheet.rect("Metal1", outer.left, outer.top - 0.2, outer.right, base.top)
+    reach = Box(min(h[0].left for h in heads), base.bottom, max(h[0].right for h in heads), base.top)
+    sheet.rect("Metal1", min(reach.left, base.left), base.bottom, max(reach.right, base.right), base.top)
+
+    # Join the inner heads at their foot into the bb stack
+    inner_left = min(h[1].left for h in heads)
+    inner_right = max(h[1].right for h in heads)
+    foot = min(h[1].bottom for h in heads)
+    if pieces == 2:
+        sheet.rect("Metal1", inner_left, foot, inner_right, foot + 1.0)
+        bb = sheet.stack(Box(x - 0.45, foot - 1.1, x + 0.45, foot + 0.1), "Metal1", "Metal5")
+        sheet.rect("Metal1", min(inner_left, bb.left), bb.top - 0.5, max(inner_right, bb.right), foot + 1.0)
+    else:
+        bb = sheet.stack(Box(inner_left, foot - 1.1, inner_left + 0.9, foot + 0.1), "Metal1", "Metal5")
 
     # Run RB beside RS from bb up to the bias line
-    extension = rs.extent("EXTBlock")
     rb = sheet.resistor(sizes["rb"], extension.right + 0.54, bb.bottom + 0.5)
     low, high = sorted(rb.boxes("Metal1"), key=lambda box: box.y)
     sheet.rect("Metal1", bb.right - 0.1, low.bottom, low.right, low.top)
+    sheet.rect("Metal1", bb.right - 0.1, bb.bottom, low.left + 0.1, low.top)
     bias = sheet.rect("Metal1", high.left, high.y - 0.25, high.right, high.y + 0.25)
     sheet.cuts("Metal1", bias)
 
     # Hang CC under bb, its bottom plate joined to the stack
     cw, cl = sizes["cc"]
     cc = sheet.capacitor(sizes["cc"], x - cw / 2, bb.bottom - 0.3 - cl)
-    unit.update(bias=bias, plate=cc.boxes("TopMetal1")[0], bottom=cc.extent("Metal5").bottom)
+    unit.update(bias=bias, plate=cc.boxes("TopMetal1")[0], bottom=cc.extent("Metal5").bottom,
+                right=rb.extent("EXTBlock").right, left=min(extension.left, x - cw / 2 - 0.6))
     return unit
 
 
-def group(sheet, center, sizes):
-    """Output units around center with their collector bar (TopMetal1), emitter bar (TopMetal2) and input bar (TopMetal1)."""
+def output_group(sheet, center, sizes):
+    """Output units around center with their collector, emitter and input bars."""
     count = sizes["units"]
     units = [output_unit(sheet, center + (i - (count - 1) / 2) * UNIT_PITCH, sizes) for i in range(count)]
-    half = (count - 1) / 2 * UNIT_PITCH + UNIT_PITCH / 2 - 0.2
-    bar_bottom = units[0]["bar_bottom"]
-    top = bar_bottom + STRAP
-    collector = sheet.rect("TopMetal1", center - half, bar_bottom, center + half, top)
-    emitter = sheet.rect("TopMetal2", center - half, -0.95, center + half, 1.45)
-    sheet.rect("TopMetal2", center - STRAP / 2, -0.95, center + STRAP / 2, top)
+    collector, emitter, top = row_bars(sheet, units)
+    emitter_stub(sheet, center, top)
 
-    # Merge the implant of neighbouring transistors
-    implant = [unit["q"].extent("pSD") for unit in units]
-    for a, b in zip(implant, implant[1:]):
-        sheet.rect("pSD", a.right - 0.5, a.bottom, b.left + 0.5, a.top)
-
-    # Join the CC top plates into the group input
+    # Join the CC top plates into the group input, widened below the plates to the TopMetal1 width
     plates = [unit["plate"] for unit in units]
-    inputs = sheet.rect("TopMetal1", plates[0].left, plates[0].bottom, plates[-1].right, plates[0].top)
+    inputs = sheet.rect("TopMetal1", plates[0].left, plates[0].top - 1.9, plates[-1].right, plates[0].top)
     return {"units": units, "center": center, "top": top, "collector": collector, "emitter": emitter,
             "input": inputs, "bottom": min(unit["bottom"] for unit in units)}
 
 
-# Bias section
-
-def reference(sheet, x, sizes, bias_y, iref_y, suffix=""):
-    """Reference unit QR at x: RBR from the bias line into its base (bref), RD from its collector (cref) to iref."""
-    unit = emitter_unit(sheet, x, collector=False)
-    q, base, collector = unit["q"], unit["base"], unit["collector"]
-    implant = q.extent("pSD")
-
-    # Hang RBR under the transistor; the EXTBlock reaches 0.61 um past the body and keeps 0.31 um from pSD
-    w, l = sizes["rbr"]
-    rbr = sheet.resistor(sizes["rbr"], x - w / 2, implant.bottom - 0.31 - 0.61 - l)
-    low, high = sorted(rbr.boxes("Metal1"), key=lambda box: box.y)
-    sheet.rect("Metal1", high.left, high.bottom, high.right, base.top)
-    sheet.rect("Metal1", base.left, base.bottom, base.right, base.top)
-    sheet.label("Metal1", "bref" + suffix, x, (high.top + base.bottom) / 2, port=False)
-    pad = sheet.rect("Metal1", low.left, low.y - 0.25, low.right, low.y + 0.25)
-    sheet.cuts("Metal1", pad)
-    sheet.rect("Metal2", x - 0.3, min(pad.bottom, bias_y) - 0.05, x + 0.3, max(pad.top, bias_y))
-
-    # Lay RD above the collector, clear of the implant, reaching towards the centre
-    w, l = sizes["rd"]
-    toward = 1 if x <= 0 else -1
-    origin = x + l + 0.28 if toward > 0 else x - 0.28
-    rd = sheet.resistor(sizes["rd"], origin, implant.top + 0.31 + 0.2, rotation=1)
-    heads = rd.boxes("Metal1")
-    near, far = (heads[0], heads[-1]) if toward > 0 else (heads[-1], heads[0])
-    sheet.rect("Metal1", x - 0.15, collector.bottom, x + 0.15, near.top)
-    sheet.rect("Metal1", collector.left, collector.bottom, collector.right, collector.top)
-    sheet.label("Metal1", "cref" + suffix, x, (collector.top + near.bottom) / 2, port=False)
-    pad = sheet.stack(Box(far.left - 0.1, far.bottom, far.right + 0.1, iref_y + 0.25), "Metal1", "Metal3")
-    return {"iref": pad, "implant": implant, "bottom": rbr.extent("EXTBlock").bottom}
-
-
-def follower(sheet, right, y, sizes):
-    """MH with its Activ ending at right, from y up: gate bar below, source bar (bias) and drain bar (vddl) on Metal2."""
-    w, l, fingers = sizes["mh"]
-    params = {"w": um(w), "l": um(l), "ng": str(fingers)}
-    width = sheet.measure("nmos", params, "Activ").right
-    mh = sheet.device("nmos", params, right - width, y)
-    stripes = mh.boxes("Metal1")
-    gates = mh.boxes("GatPoly")
-    active = mh.extent("Activ")
-
-    # Join the fingers below the Activ and contact the bar
-    poly = sheet.rect("GatPoly", gates[0].left, gates[0].bottom - 0.44, gates[-1].right, gates[0].bottom)
-    gate = sheet.rect("Metal1", poly.left, poly.bottom, poly.right, active.bottom - 0.2)
-    count = int((poly.right - poly.left - 0.2) / 0.5)
-    for i in range(count):
-        cx = poly.left + 0.2 + i * 0.5
-        sheet.rect("Cont", cx, poly.y - 0.08 - 0.01, cx + 0.16, poly.y + 0.08 - 0.01)
-
-    # Widen each stripe where its Via1 lands: sources low, drains high
-    source = sheet.rect("Metal2", active.left, active.bottom + 0.25, active.right, active.bottom + 0.85)
-    drain = sheet.rect("Metal2", active.left, active.top - 0.85, active.right, active.top - 0.25)
-    for i, stripe in enumerate(stripes):
-        bar = source if i % 2 == 0 else drain
-        pad = sheet.rect("Metal1", stripe.x - 0.15, bar.bottom + 0.05, stripe.x + 0.15, bar.top - 0.05)
-        sheet.cuts("Metal1", pad)
-    return {"gate": gate, "source": source, "drain": drain, "active": active}
-
-
-def tie(sheet, x, y, width):
-    """Substrate tie of the given width with its Metal1 centred at (x, y)."""
-    ptap = sheet.device("ptap1", {"w": um(width), "l": "0.78u"}, x - width / 2, y - 0.39)
-    return ptap.boxes("Metal1")[0]
-
-
-def bias_end(sheet, sizes, row_left, bias_y, iref_y, top, iref_reach):
-    """Follower MH, CDL, RP and CI to the left of the row, with the bias line and the iref line."""
-    mh = follower(sheet, row_left - 1.5, bias_y + 4.0, sizes)
-    source = mh["source"]
-    sheet.rect("Metal2", source.right - 0.6, bias_y - 0.3, source.right, source.top)
-
-    # Take the gate up to the iref line
-    gate = mh["gate"]
-    pad = sheet.stack(Box(gate.left - 0.1, gate.bottom - 0.6, gate.left + 0.8, gate.top), "Metal1", "Metal3")
-    sheet.rect("Metal3", pad.left, pad.bottom, pad.right, iref_y)
-
-    # Place CDL left of the follower, fed from its drain bar
-    drain = mh["drain"]
-    vddl = Box(mh["active"].left - 1.0 - 1.9, drain.y - 0.95, mh["active"].left - 1.0, drain.y + 0.95)
-    sheet.rect("Metal2", vddl.left, drain.bottom, drain.right, drain.top)
-    sheet.stack(vddl, "Metal2", "Metal5")
-    sheet.cuts("Metal5", vddl)
-    cw, cl = sizes["cdl"]
-    cdl = sheet.capacitor(sizes["cdl"], vddl.left - 0.3 - 0.6 - cw, top - 0.6 - cl)
-    cdl_plate, cdl_metal = cdl.boxes("TopMetal1")[0], cdl.extent("Metal5")
-    sheet.rect("TopMetal1", cdl_plate.right - 0.1, vddl.bottom, vddl.right, vddl.top)
-    sheet.label("TopMetal1", "vddl", cdl_plate.x, cdl_plate.y)
-
-    # Hang RP from the bias line beside CI
-    w, l = sizes["rp"]
-    rp = sheet.resistor(sizes["rp"], cdl_metal.left - 1.5 - w, bias_y - 0.28 - l)
-    low, high = sorted(rp.boxes("Metal1"), key=lambda box: box.y)
-    sheet.cuts("Metal1", sheet.rect("Metal1", high.left, bias_y - 0.25, high.right, bias_y + 0.25))
-    sheet.rect("Metal2", high.left, bias_y - 0.3, source.right, bias_y + 0.3)
-
-    # Place CI at the left end: top plate to iref, bottom plate to CDL, RP and the ground rail
-    cw, cl = sizes["ci"]
-    ci = sheet.capacitor(sizes["ci"], rp.extent("EXTBlock").left - 3.0 - 0.6 - cw, top - 0.6 - cl)
-    ci_plate, ci_metal = ci.boxes("TopMetal1")[0], ci.extent("Metal5")
-    iref = Box(ci_metal.right + 0.3, ci_plate.top - 1.9, ci_metal.right + 2.2, ci_plate.top)
-    sheet.stack(iref, "Metal3", "Metal5")
-    sheet.cuts("Metal5", iref)
-    sheet.rect("TopMetal1", ci_plate.right - 0.1, iref.bottom, iref.right, iref.top)
-    sheet.rect("Metal3", iref.left, iref_y - 0.25, iref_reach, iref_y + 0.25)
-    sheet.label("TopMetal1", "iref", ci_plate.x, ci_plate.y)
-    sheet.rect("Metal5", ci_metal.right - 0.1, cdl_metal.bottom, cdl_metal.left + 0.1, cdl_metal.bottom + 2.0)
-    ground = sheet.stack(Box(ci_metal.right - 0.4, low.bottom - 0.3, ci_metal.right + 1.0, low.top + 0.3), "Metal1", "Metal5")
-    sheet.rect("Metal1", ground.right - 0.1, low.bottom, low.right, low.top)
-    sheet.rect("Metal5", ground.left, ground.bottom, ground.right, max(ground.top, ci_metal.bottom + 1.0))
-    return {"ci": ci_metal, "bias": high.left}
-
-
-def ground_rail(sheet, rail, west, east, ties):
-    """Metal2 rail between the Metal5 plates at west and east, with substrate ties centred at ties."""
-    left = sheet.stack(Box(west - 0.4, rail.bottom, west + 1.0, rail.top), "Metal2", "Metal5")
-    right = sheet.stack(Box(east - 1.0, rail.bottom, east + 0.4, rail.top), "Metal2", "Metal5")
-    sheet.rect("Metal2", left.left, rail.bottom, right.right, rail.top)
-    for x in ties:
-        metal = tie(sheet, x, rail.y, 6.0)
-        sheet.cuts("Metal1", sheet.rect("Metal1", metal.left, rail.bottom, metal.right, rail.top))
-    sheet.label("Metal2", "gnd", ties[0], rail.y)
-
-
-def decoupling(sheet, sizes, left, top):
-    """CD with its bottom plate from left, top-aligned: vcc on its top plate."""
-    cw, cl = sizes["cd"]
-    cd = sheet.capacitor(sizes["cd"], left + 0.6, top - 0.6 - cl)
-    plate = cd.boxes("TopMetal1")[0]
-    sheet.label("TopMetal1", "vcc", plate.x, plate.y)
-    return {"plate": plate, "metal": cd.extent("Metal5")}
-
-
-# Output stage
-
-def draw_out():
-    sizes = SIZES["comla_out"]
-    sheet = Sheet("comla_out")
-    count = sizes["groups"]
-    offset = REFERENCE_X + 2.5 * UNIT_PITCH
-    centers = [(i - (count - 1) / 2) * GROUP_PITCH for i in range(count)]
-    centers = [c + (offset - GROUP_PITCH / 2) * (1 if c > 0 else -1) for c in centers]
-    groups = [group(sheet, c, sizes) for c in centers]
-    first, last = groups[0], groups[-1]
-    top = first["top"]
-    bias_y = first["units"][0]["bias"].y
-
-    # Place the reference units beside the inner groups, emitters on emit2 (and emit3 for a second one)
-    references = sizes["references"]
-    if references not in (1, 2):
-        raise RuntimeError(f"comla_out: the floor plan has room for 1 or 2 reference units, not {references}")
-    refs = []
-    for n, side in enumerate((-1, 1)[:references], 1):
-        x = side * REFERENCE_X
-        ref = reference(sheet, x, sizes, bias_y, IREF_Y, str(n) if references > 1 else "")
-        neighbour = groups[count // 2 + (side - 1) // 2]
-        unit = neighbour["units"][0 if side > 0 else -1]["q"].extent("pSD")
-        bar = neighbour["emitter"]
-        sheet.rect("TopMetal2", bar.left + 1 if side > 0 else bar.right - 1, bar.bottom, x - side * 1.05, bar.top)
-        implant = ref["implant"]
-        if side > 0:
-            sheet.rect("pSD", implant.right - 0.5, unit.bottom, unit.left + 0.5, unit.top)
-        else:
-            sheet.rect("pSD", unit.right - 0.5, unit.bottom, implant.left + 0.5, unit.top)
-        refs.append(ref)
-
-    # Centre CO: col on its top plate, out raised from its bottom plate to TopMetal2
+def output_coupler(sheet, sizes, top, inner):
+    """CO in the centre gap: col on its top plate at the top edge, out raised from its bottom plate to TopMetal2."""
     cw, cl = sizes["co"]
     co = sheet.capacitor(sizes["co"], -cw / 2, top - STRAP / 2 - 0.01 - cl)
     plate = co.boxes("TopMetal1")[0]
+    metal5 = co.extent("Metal5")
+    if metal5.right + 0.21 > inner:
+        raise RuntimeError(f"comla_out: CO ({metal5}) does not fit the centre gap (inner units at +-{inner:g})")
     sheet.rect("TopMetal1", -STRAP / 2, plate.top - 0.1, STRAP / 2, top)
-    lower = co.extent("Metal5").bottom
     upper = Box(-1.2, plate.bottom - 1.64 - 2.0, 1.2, plate.bottom - 1.64)
     vias = Box(-1.2, upper.bottom - 1.9, 1.2, upper.bottom)
-    sheet.rect("Metal5", -1.2, vias.bottom, 1.2, lower + 0.1)
+    sheet.rect("Metal5", -1.2, vias.bottom, 1.2, metal5.bottom + 0.1)
     sheet.rect("TopMetal1", -1.2, vias.bottom, 1.2, upper.top)
     sheet.cuts("Metal5", vias)
     sheet.cuts("TopMetal1", upper)
     sheet.rect("TopMetal2", -STRAP / 2, vias.bottom, STRAP / 2, top)
     sheet.edge("TopMetal1", "col", 0, top)
     sheet.edge("TopMetal2", "out", 0, top)
+    return Box(metal5.left, vias.bottom, metal5.right, top)
 
-    # Label the group ports at the top edge
-    for i, g in enumerate(groups, 1):
-        sheet.edge("TopMetal1", f"col{i}", g["center"], top)
-        sheet.edge("TopMetal2", f"emit{i}", g["center"], top)
 
-    # Join neighbouring group inputs through RG under the CC row, reached by TopMetal1 from each input bar
-    stack_top = min(g["bottom"] for g in groups) - 0.3
+def group_links(sheet, groups, sizes, stack_top):
+    """RG between neighbouring group inputs, under the CC row, reached by TopMetal1 from each input bar."""
     stack_bottom = stack_top - 1.9
     w, l = sizes["rg"]
     for a, b in zip(groups, groups[1:]):
@@ -500,21 +412,383 @@ def draw_out():
             sheet.rect("TopVia1", pad.x - 0.21, pad.y - 0.21, pad.x + 0.21, pad.y + 0.21)
             sheet.rect("Metal1", min(head.left, via.left), via.bottom, max(head.right, via.right), via.top)
             sheet.rect("Metal1", head.left, min(head.bottom, via.bottom), head.right, max(head.top, via.top))
+    return stack_bottom
 
-    # Run the input stubs down to the bottom edge
-    rail = Box(0, stack_bottom - 1.6, 0, stack_bottom - 0.6)
+
+# Driver unit
+
+def driver_unit(sheet, x, sizes):
+    """One driver emitter at x: CIN right under its base, RB under CIN from the base to the bias line."""
+    unit = emitter_unit(sheet, x)
+    base = unit["base"]
+
+    # Raise the base into the CIN bottom plate just under the transistor
+    top = -4.0
+    stack = sheet.stack(Box(x - 0.45, top - 0.9, x + 0.45, top), "Metal1", "Metal5")
+    sheet.fill("Metal1", Box(min(stack.left, base.left), base.bottom, max(stack.right, base.right), base.top))
+    sheet.rect("Metal1", stack.left, stack.top - 0.1, stack.right, base.top)
+    cw, cl = sizes["cin"]
+    cin = sheet.capacitor(sizes["cin"], x - cw / 2, stack.bottom + 0.3 - 0.6 - cl)
+    metal5 = cin.extent("Metal5")
+
+    # Feed the base from RB under CIN through a Metal2 strip below the plate
+    w, l = sizes["rb"]
+    rb = sheet.resistor(sizes["rb"], x - w / 2, metal5.bottom - 1.0 - l)
+    low, high = sorted(rb.boxes("Metal1"), key=lambda box: box.y)
+    head = sheet.rect("Metal1", high.left, high.y - 0.25, high.right, high.y + 0.25)
+    sheet.cuts("Metal1", head)
+    feed = sheet.rect("Metal2", x - 0.3, head.bottom - 0.05, x + 0.3, stack.y)
+    bias = sheet.rect("Metal1", low.left, low.y - 0.25, low.right, low.y + 0.25)
+    sheet.cuts("Metal1", bias)
+    unit.update(bias=bias, plate=cin.boxes("TopMetal1")[0], cin=metal5, feed=feed,
+                right=max(metal5.right, rb.extent("EXTBlock").right), bottom=rb.extent("EXTBlock").bottom)
+    return unit
+
+
+# Bias section: follower MH, RP, reference units with RBR, MD, CI and RZ, the power-down clamp, CDL
+
+def gate_bar(sheet, device, below=True):
+    """Join a MOS device's gates by a poly bar outside its Activ, with a contacted Metal1 bar over it."""
+    gates = device.boxes("GatPoly")
+    active = device.extent("Activ")
+    left, right = gates[0].left, gates[-1].right
+    if right - left < 0.5:
+        left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
+    if below:
+        sheet.rect("GatPoly", gates[0].left, gates[0].bottom - 0.5, gates[-1].right, gates[0].bottom)
+        poly = sheet.rect("GatPoly", left, gates[0].bottom - 0.5, right, gates[0].bottom - 0.06)
+        metal = sheet.rect("Metal1", poly.left, poly.bottom, poly.right, active.bottom - 0.2)
+    else:
+        sheet.rect("GatPoly", gates[0].left, gates[0].top, gates[-1].right, gates[0].top + 0.5)
+        poly = sheet.rect("GatPoly", left, gates[0].top + 0.06, right, gates[0].top + 0.5)
+        metal = sheet.rect("Metal1", poly.left, active.top + 0.2, poly.right, poly.top)
+    count = max(1, int((poly.right - poly.left - 0.2) / 0.5))
+    for i in range(count):
+        cx = poly.left + 0.2 + i * 0.5 if count > 1 else poly.x - 0.08
+        sheet.rect("Cont", cx, poly.y - 0.08, cx + 0.16, poly.y + 0.08)
+    return metal
+
+
+def channel_bars(sheet, device, lower_stripes, upper_stripes):
+    """Metal2 bars across a MOS device's Activ, low and high, each joined by Via1 to the stripes it owns."""
+    stripes = device.boxes("Metal1")
+    active = device.extent("Activ")
+    lower = sheet.rect("Metal2", active.left, active.bottom + 0.25, active.right, active.bottom + 0.85)
+    upper = sheet.rect("Metal2", active.left, active.top - 0.85, active.right, active.top - 0.25)
+    for bar, owned in ((lower, lower_stripes), (upper, upper_stripes)):
+        for i in owned:
+            stripe = stripes[i]
+            pad = sheet.rect("Metal1", stripe.x - 0.15, bar.bottom + 0.05, stripe.x + 0.15, bar.top - 0.05)
+            sheet.cuts("Metal1", pad)
+    return lower, upper, stripes
+
+
+def mos(sheet, pcell, size, x, y):
+    """A MOS PCell with its Activ's lower left corner at (x, y)."""
+    w, l, fingers = size
+    params = {"w": um(w), "l": um(l), "ng": str(fingers)}
+    origin = sheet.measure(pcell, params, "Activ")
+    return sheet.device(pcell, params, x - origin.left, y - origin.bottom)
+
+
+def tie(sheet, x, y, width):
+    """Substrate tie of the given width with its Metal1 centred at (x, y)."""
+    ptap = sheet.device("ptap1", {"w": um(width), "l": "0.78u"}, x - width / 2, y - 0.39)
+    return ptap.boxes("Metal1")[0]
+
+
+def dot(sheet, x, y, bottom, top, size=0.6):
+    """A small via stack at (x, y) from metal bottom to metal top."""
+    return sheet.stack(around(x, y, size, size), bottom, top)
+
+
+def hv(sheet, device, margin=0.7):
+    """Grow the thick-oxide marker of a high-voltage device over its gate bars."""
+    oxide = device.extent("ThickGateOx")
+    return sheet.fill("ThickGateOx", oxide.grown(margin))
+
+
+def reference_units(sheet, sizes, x_first, bias_y):
+    """Reference units QR in line with the row, left of x_first, each with RBR under it and cref raised."""
+    references = []
+    for k in range(sizes["references"]):
+        x = x_first - (k + 1) * UNIT_PITCH
+        unit = emitter_unit(sheet, x, collector=False)
+        base, collector = unit["base"], unit["collector"]
+        implant = unit["q"].extent("pSD")
+        suffix = str(k + 1)
+
+        # Hang RBR under the transistor; the EXTBlock reaches 0.61 um past the body and keeps 0.31 um from pSD
+        w, l = sizes["rbr"]
+        rbr = sheet.resistor(sizes["rbr"], x - w / 2, implant.bottom - 0.31 - 0.61 - l)
+        low, high = sorted(rbr.boxes("Metal1"), key=lambda box: box.y)
+        sheet.rect("Metal1", high.left, high.bottom, high.right, base.top)
+        sheet.rect("Metal1", base.left, base.bottom, base.right, base.top)
+        sheet.label("Metal1", "bref" + suffix, x, (high.top + base.bottom) / 2, port=False)
+        pad = sheet.rect("Metal1", low.left, low.y - 0.25, low.right, low.y + 0.25)
+        sheet.cuts("Metal1", pad)
+        sheet.rect("Metal2", x - 0.3, min(pad.bottom, bias_y) - 0.05, x + 0.3, max(pad.top, bias_y + 0.3))
+
+        # Raise the collector to Metal3 above the emitter channel
+        riser = sheet.rect("Metal1", x - 0.3, collector.bottom, x + 0.3, CHANNEL[1] + 1.1)
+        cref = dot(sheet, x, CHANNEL[1] + 0.75, "Metal1", "Metal3", 0.7)
+        sheet.label("Metal1", "cref" + suffix, x, collector.y, port=False)
+        sheet.rect("pSD", implant.right - 0.5, implant.bottom, implant.right + UNIT_PITCH - implant.width + 0.5, implant.top)
+        references.append({"unit": unit, "x": x, "cref": cref, "implant": implant,
+                           "bottom": rbr.extent("EXTBlock").bottom, "metal": ("Metal3", "Metal4")[k % 2]})
+    return references
+
+
+def mos_pads(sheet, device, assignment, reach=0.3):
+    """Via1 pads on the stripes of a one-finger MOS: assignment maps stripe index to 'high' or 'low'."""
+    stripes = device.boxes("Metal1")
+    active = device.extent("Activ")
+    pads = {}
+    for i, where in assignment.items():
+        stripe = stripes[i]
+        y = active.top - 0.35 if where == "high" else active.bottom + 0.35
+        pad = sheet.rect("Metal1", stripe.x - 0.15, y - 0.25, stripe.x + 0.15, y + 0.25)
+        sheet.cuts("Metal1", pad)
+        pads[i] = sheet.rect("Metal2", pad.left - 0.05, pad.bottom - 0.05, pad.right + 0.05, pad.top + 0.05)
+    return pads
+
+
+def bias_section(sheet, sizes, x_first, bias_y, top):
+    """The bias section of one stage, left of the unit at x_first: follower, reference units, diodes, CI, clamp.
+
+    The reference units stand in line with the row, so that their emitters reach the array along the channel.
+    Everything else lies further left or above the row's top edge.
+    """
+    references = reference_units(sheet, sizes, x_first, bias_y)
+    refs_left = min(ref["implant"].left for ref in references)
+
+    # Stack the diodes MD above the references: sources (cref) on the low bars, drains and gates (iref) high
+    params = {"w": um(sizes["md"][0]), "l": um(sizes["md"][1]), "ng": str(sizes["md"][2])}
+    width = sheet.measure("nmos", params, "Activ").width
+    md_right = x_first - UNIT_PITCH / 2 - 0.2
+    level = top + 2.0
+    diodes = []
+    for ref in references:
+        md = mos(sheet, "nmos", sizes["md"], md_right - width, level)
+        stripes = md.boxes("Metal1")
+        active = md.extent("Activ")
+        source, drain, _ = channel_bars(sheet, md, range(0, len(stripes), 2), range(1, len(stripes), 2))
+        gate = gate_bar(sheet, md, below=False)
+        sheet.cuts("Metal1", Box(gate.left, gate.bottom, gate.right, gate.top))
+        drain = sheet.rect("Metal2", active.left, drain.bottom, active.right, gate.top + 0.05)
+
+        # Bring cref up on Metal3 into the source bar
+        x = ref["x"]
+        sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, source.top)
+        dot(sheet, x, source.y, "Metal2", "Metal3")
+        diodes.append({"drain": drain, "source": source, "active": active})
+        level = gate.top + 1.2
+    md_left = min(d["active"].left for d in diodes)
+    iref_y = diodes[0]["drain"].y
+
+    # Place the clamp switches MC left of the first diode, drains (iref) on its drain line, sources (gnd) low
+    w, l, fingers = sizes["mc"]
+    params = {"w": um(w), "l": um(l), "ng": str(fingers)}
+    mc_width = sheet.measure("nmosHV", params, "Activ").width
+    x = md_left - 4.0
+    switches = []
+    for k in range(len(references)):
+        mc = mos(sheet, "nmosHV", sizes["mc"], x - mc_width, top + 2.0)
+        stripes = mc.boxes("Metal1")
+        ground, drain, _ = channel_bars(sheet, mc, range(0, len(stripes), 2), range(1, len(stripes), 2))
+        gate = gate_bar(sheet, mc, below=True)
+        switches.append({"device": mc, "ground": ground, "drain": drain, "gate": gate})
+        x -= mc_width + 2.2
+    oxide = Box(min(s["device"].extent("ThickGateOx").left for s in switches) - 0.1,
+                min(s["gate"].bottom for s in switches) - 0.5,
+                max(s["device"].extent("ThickGateOx").right for s in switches) + 0.1,
+                max(s["device"].extent("ThickGateOx").top for s in switches))
+    sheet.fill("ThickGateOx", oxide)
+    column_right = max(s["device"].extent("Activ").right for s in switches)
+    column_left = min(min(s["device"].extent("Activ").left for s in switches), column_right - 10.0)
+    sheet.rect("Metal2", column_left, iref_y - 0.3, diodes[0]["active"].left + 0.1, iref_y + 0.3)
+    clamp = sheet.rect("Metal1", column_left, switches[0]["gate"].bottom, column_right, switches[0]["gate"].top)
+    ground_y = switches[0]["ground"].y
+    sheet.rect("Metal2", column_left, ground_y - 0.3, column_right + 2.5, ground_y + 0.3)
+
+    # Join the other diodes' drains down the iref spine on Metal3, right of the switches
+    spine = column_right + 1.0
+    for d in diodes:
+        sheet.rect("Metal2", spine - 0.3, d["drain"].bottom, d["drain"].left + 0.1, d["drain"].top)
+        dot(sheet, spine, d["drain"].y, "Metal2", "Metal3")
+
+    # Draw the clamp inverter under the switches: an ntap and MPC in one NWell (body on iref), then MNC
+    ground_x = column_right + 2.2
+    level = switches[0]["gate"].bottom - 6.0
+    ntap = sheet.device("ntap1", {"w": "1u", "l": "0.78u"}, column_left + 0.3, level + 0.6)
+    ntap_metal = ntap.boxes("Metal1")[0]
+    mpc = mos(sheet, "pmosHV", sizes["mpc"], column_left + 3.0, level)
+    mnc = mos(sheet, "nmos", sizes["mnc"], column_left + 7.0, level)
+    well = ntap.extent("NWell")
+    sheet.fill("NWell", Box(well.left, min(well.bottom, mpc.extent("NWell").bottom), mpc.extent("NWell").right, max(well.top, mpc.extent("NWell").top)))
+    sheet.fill("ThickGateOx", mpc.extent("ThickGateOx").grown(0.5))
+    gates = [gate_bar(sheet, device) for device in (mpc, mnc)]
+    vddl_bar = sheet.rect("Metal1", gates[0].left, gates[0].bottom, gates[1].right, gates[0].top)
+    p_stripes, n_stripes = mpc.boxes("Metal1"), mnc.boxes("Metal1")
+    sheet.rect("Metal1", ntap_metal.left, p_stripes[0].top - 0.6, p_stripes[0].right, p_stripes[0].top)
+    sheet.rect("Metal1", ntap_metal.left, ntap_metal.bottom, ntap_metal.right, p_stripes[0].top)
+    join = sheet.rect("Metal1", p_stripes[1].left, level + 0.1, n_stripes[0].right, level + 0.9)
+    clamp_x = join.x
+    dot(sheet, clamp_x, join.y, "Metal1", "Metal3")
+    sheet.rect("Metal3", clamp_x - 0.3, join.y, clamp_x + 0.3, clamp.top)
+    dot(sheet, clamp_x, clamp.y, "Metal1", "Metal3", 0.42)
+    pads = mos_pads(sheet, mpc, {0: "high"})
+    sheet.rect("Metal2", pads[0].left, pads[0].bottom, spine + 0.3, pads[0].top)
+    dot(sheet, spine, pads[0].y, "Metal2", "Metal3")
+    pads = mos_pads(sheet, mnc, {1: "low"})
+    sheet.rect("Metal2", pads[1].left, pads[1].bottom, ground_x + 0.3, pads[1].top)
+    dot(sheet, ground_x, pads[1].y, "Metal1", "Metal2")
+
+    # Put the follower MH under the inverter: gate on iref, drain on vddl, source on the bias line
+    mh = mos(sheet, "nmos", sizes["mh"], column_left + 8.1, level - 2.0 - sizes["mh"][0])
+    gate = gate_bar(sheet, mh)
+    gate = dot(sheet, gate.x, gate.bottom - 0.2, "Metal1", "Metal3")
+    sheet.rect("Metal3", gate.x, gate.y - 0.3, spine + 0.3, gate.y + 0.3)
+    pads = mos_pads(sheet, mh, {0: "low", 1: "high"})
+    sheet.rect("Metal2", pads[1].left, pads[1].bottom, pads[1].right, vddl_bar.top)
+    drop = pads[0].x - 1.2
+    sheet.rect("Metal2", drop - 0.3, pads[0].bottom, pads[0].right, pads[0].top)
+    sheet.rect("Metal2", drop - 0.3, bias_y - 0.3, drop + 0.3, pads[0].top)
+    pads[0] = Box(drop - 0.3, pads[0].bottom, drop + 0.3, pads[0].top)
+    sheet.rect("Metal3", spine - 0.3, gate.y - 0.3, spine + 0.3, diodes[-1]["drain"].y + 0.3)
+    bias_left = pads[0].left
+
+    # Hang CDL under the bias line: top plate to vddl through a Metal5 island, bottom plate to ground
+    cw, cl = sizes["cdl"]
+    cdl = sheet.capacitor(sizes["cdl"], column_left + 0.6, bias_y - 1.5 - 0.6 - cl)
+    plate, metal5 = cdl.boxes("TopMetal1")[0], cdl.extent("Metal5")
+    island = Box(column_right + 1.7, bias_y + 0.8, column_right + 3.6, bias_y + 2.7)
+    sheet.stack(island, "Metal2", "Metal5")
+    sheet.cuts("Metal5", island)
+    sheet.rect("TopMetal1", plate.right - 0.1, plate.top - 1.9, island.right, plate.top)
+    sheet.rect("TopMetal1", island.right - 1.9, plate.top - 1.9, island.right, island.top)
+    sheet.rect("Metal2", island.left, island.bottom, island.left + 0.6, vddl_bar.top)
+    sheet.rect("Metal2", vddl_bar.right - 0.6, vddl_bar.bottom, island.left + 0.6, vddl_bar.top)
+    dot(sheet, vddl_bar.right - 0.3, vddl_bar.y, "Metal1", "Metal2", 0.42)
+    sheet.label("TopMetal1", "vddl", plate.x, plate.y)
+    cdl_metal5 = metal5
+
+    # Run the ground spine down the right of the column into the rail under CDL
+    rail_y = metal5.bottom - 1.5
+    dot(sheet, ground_x, ground_y, "Metal1", "Metal2")
+
+    # Hang RP from the bias line down the left of the column
+    w, l = sizes["rp"]
+    rp_x = column_left - 2.0
+    rp = sheet.resistor(sizes["rp"], rp_x - w / 2, bias_y - 0.25 - l)
+    low, high = sorted(rp.boxes("Metal1"), key=lambda box: box.y)
+    sheet.cuts("Metal1", sheet.rect("Metal1", high.left, bias_y - 0.25, high.right, bias_y + 0.25))
+    sheet.rect("Metal2", high.left, bias_y - 0.3, bias_left, bias_y + 0.3)
+    rail_y = min(rail_y, low.y)
+    metal5 = cdl_metal5
+    sheet.stack(Box(metal5.left, metal5.bottom, metal5.left + 2.0, metal5.bottom + 1.0), "Metal1", "Metal5")
+    sheet.rect("Metal1", metal5.left, rail_y - 0.3, metal5.left + 2.0, metal5.bottom + 1.0)
+    sheet.rect("Metal1", low.left, low.bottom, ground_x + 0.3, low.top)
+    sheet.rect("Metal1", ground_x - 0.3, rail_y - 0.3, ground_x + 0.3, ground_y + 0.3)
+
+    # Put one CI per reference unit left of RP, top plates joined (iref), each bottom plate to ground through RZ
+    cw, cl = sizes["ci"]
+    right = rp.extent("EXTBlock").left - 1.5
+    ceiling = diodes[-1]["drain"].top
+    plates = []
+    resistors = []
+    for k in range(len(references)):
+        ci = sheet.capacitor(sizes["ci"], right - 0.6 - cw, ceiling - 0.6 - cl)
+        plate, metal5 = ci.boxes("TopMetal1")[0], ci.extent("Metal5")
+        plates.append(plate)
+        w, l = sizes["rz"]
+        rz = sheet.resistor(sizes["rz"], metal5.x - w / 2, metal5.bottom - 2.0 - l)
+        low, high = sorted(rz.boxes("Metal1"), key=lambda box: box.y)
+        sheet.stack(Box(high.left, high.bottom, high.right, metal5.bottom + 1.0), "Metal1", "Metal5")
+        sheet.rect("Metal1", low.left, rail_y - 0.3, low.right, low.top)
+        sheet.label("Metal1", f"zero{k + 1}", high.x, high.y, port=False)
+        resistors.append((rz.extent("EXTBlock").left - 1.0, rz.extent("EXTBlock").right + 1.0))
+        right = metal5.left - 1.0
+    sheet.rect("TopMetal1", plates[-1].left, plates[0].top - 2.0, plates[0].right, plates[0].top)
+    sheet.label("TopMetal1", "iref", plates[0].x, plates[0].y)
+
+    # Reach the iref line from the first plate through a Metal5 island right of it
+    island = Box(plates[0].right + 1.7, plates[0].top - 1.9, plates[0].right + 3.6, plates[0].top)
+    sheet.stack(island, "Metal2", "Metal5")
+    sheet.cuts("Metal5", island)
+    sheet.rect("TopMetal1", plates[0].right - 0.1, island.bottom, island.right, island.top)
+    sheet.rect("Metal2", island.left, island.top - 0.6, column_left - 0.4, island.top)
+    sheet.rect("Metal2", column_left - 1.0, min(iref_y, island.top) - 0.3, column_left - 0.4, max(iref_y, island.top))
+    sheet.rect("Metal2", column_left - 1.0, iref_y - 0.3, column_left + 0.1, iref_y + 0.3)
+
+    # Lay the ground rail with substrate ties under everything
+    rail_left = right
+    sheet.rect("Metal1", rail_left, rail_y - 0.3, ground_x + 0.3, rail_y + 0.3)
+    keepout = [(rp.extent("EXTBlock").left - 1.0, rp.extent("EXTBlock").right + 1.0)] + resistors
+    x = rail_left + 4.0
+    while x < ground_x - 4.0:
+        if all(x + 3.5 < a or x - 3.5 > b for a, b in keepout):
+            tie(sheet, x, rail_y, 6.0)
+            x += 12.0
+        else:
+            x += 1.0
+    sheet.label("Metal1", "gnd", rail_left + 4.0, rail_y)
+    return {"references": references, "left": rail_left, "iref_y": iref_y, "spine": spine,
+            "clamp": clamp, "ground_y": ground_y, "bias_left": bias_left, "rail_y": rail_y}
+
+
+# Output stage
+
+def draw_out():
+    sizes = RF["comla_out"]
+    sheet = Sheet("comla_out")
+    count = sizes["groups"]
+    units = sizes["units"]
+    group_pitch = units * UNIT_PITCH
+
+    # Leave a centre gap for CO between the inner groups
+    co_plate = sheet.measure("cmim", {"w": um(sizes["co"][0]), "l": um(sizes["co"][1])}, "TopMetal1")
+    co_metal5 = sheet.measure("cmim", {"w": um(sizes["co"][0]), "l": um(sizes["co"][1])}, "Metal5")
+    inner = max(co_metal5.width / 2 + 0.21 + 1.05, co_plate.width / 2 + 1.64 + 1.2) + 0.1
+    centers = [side * (inner + (units - 1) / 2 * UNIT_PITCH + i * group_pitch) for side in (-1, 1) for i in range(count // 2)]
+    centers.sort()
+    groups = [output_group(sheet, c, sizes) for c in centers]
+    merge_implant(sheet, [unit for g in groups[:count // 2] for unit in g["units"]])
+    merge_implant(sheet, [unit for g in groups[count // 2:] for unit in g["units"]])
+    top = groups[0]["top"]
+    bias_y = groups[0]["units"][0]["bias"].y
+
+    output_coupler(sheet, sizes, top, inner - 1.05)
+
+    # Label the group ports at the top edge
     for i, g in enumerate(groups, 1):
-        sheet.rect("TopMetal1", g["center"] - STRAP / 2, rail.bottom, g["center"] + STRAP / 2, g["input"].top)
-        sheet.edge("TopMetal1", f"in{i}", g["center"], rail.bottom)
+        sheet.edge("TopMetal1", f"col{i}", g["center"], top)
+        sheet.edge("TopMetal2", f"emit{i}", g["center"], top)
 
-    # Add the bias section, bias line, decoupling and ground rail
-    row_left = first["units"][0]["q"].extent("pSD").left
-    end = bias_end(sheet, sizes, row_left, bias_y, IREF_Y, top, max(ref["iref"].right for ref in refs))
-    bias = sheet.rect("Metal2", end["bias"], bias_y - 0.3, last["units"][-1]["bias"].right + 0.3, bias_y + 0.3)
-    sheet.label("Metal2", "bias", first["center"], bias_y, port=False)
-    right = max(last["collector"].right, bias.right, last["units"][-1]["q"].extent("pSD").right)
-    cd = decoupling(sheet, sizes, right + 2.0, top)
-    ground_rail(sheet, rail, end["ci"].right, cd["metal"].left, [g["center"] + side * 8 for g in groups for side in (-1, 1)])
+    # Join neighbouring group inputs through RG and run the input stubs down to the bottom edge
+    stack_top = min(g["bottom"] for g in groups) - 0.3
+    stack_bottom = group_links(sheet, groups, sizes, stack_top)
+    bottom = stack_bottom - 0.6
+    for i, g in enumerate(groups, 1):
+        sheet.rect("TopMetal1", g["center"] - STRAP / 2, bottom, g["center"] + STRAP / 2, g["input"].top)
+        sheet.edge("TopMetal1", f"in{i}", g["center"], bottom)
+
+    # Add the bias section left of the row, with the bias line and the reference emitters along the row
+    first = groups[0]["units"][0]
+    bias = bias_section(sheet, BIAS["comla_out"], first["x"], bias_y, top)
+    last = groups[-1]["units"][-1]
+    sheet.rect("Metal2", bias["bias_left"], bias_y - 0.3, last["bias"].right + 0.3, bias_y + 0.3)
+    sheet.label("Metal2", "bias", first["x"], bias_y, port=False)
+    targets = [groups[count // 2 - 1]["units"][0], groups[count // 2]["units"][0]]
+    for ref, target in zip(bias["references"], targets):
+        metal = ref["metal"]
+        channel_tap(sheet, ref["unit"], metal)
+        channel_tap(sheet, target, metal)
+        sheet.rect(metal, ref["unit"]["emitter"].left, CHANNEL[0], target["emitter"].right, CHANNEL[1])
+
+    # Close the row with CD at the right end, its bottom plate tied to the substrate
+    right = max(last["right"], last["collector"].right) + 2.0
+    decoupling(sheet, RF["comla_out"], right, top)
     sheet.save()
     return sheet
 
@@ -522,94 +796,52 @@ def draw_out():
 # Driver stage
 
 def draw_drv():
-    sizes = SIZES["comla_drv"]
+    sizes = RF["comla_drv"]
     sheet = Sheet("comla_drv")
     count = sizes["units"]
-    slots = [(i - count / 2) * UNIT_PITCH for i in range(count + 1)]
-    middle = slots[count // 2]
-    units = [emitter_unit(sheet, x) for x in slots if x != middle]
-    top = units[0]["bar_bottom"] + STRAP
-    bias_y = -7.5
+    units = [driver_unit(sheet, (i - (count - 1) / 2) * UNIT_PITCH, sizes) for i in range(count)]
+    merge_implant(sheet, units)
+    collector, emitter, top = row_bars(sheet, units)
+    emitter_stub(sheet, 0, top)
+    sheet.edge("TopMetal1", "col", 0, top)
+    sheet.edge("TopMetal2", "emit", 0, top)
+    bias_y = units[0]["bias"].y
 
-    # Put the reference unit in the middle of the row, its emitter on emit
-    if sizes["references"] != 1:
-        raise RuntimeError(f"comla_drv: the floor plan has room for one reference unit, not {sizes['references']}")
-    ref = reference(sheet, middle, sizes, bias_y, IREF_Y)
-    implant = [unit["q"].extent("pSD") for unit in units]
-    implant.insert(count // 2, ref["implant"])
-    for a, b in zip(implant, implant[1:]):
-        sheet.rect("pSD", a.right - 0.5, a.bottom, b.left + 0.5, a.top)
+    # Join the CIN top plates along their foot and run the input stub down to the bottom edge
+    plates = [unit["plate"] for unit in units]
+    inputs = sheet.rect("TopMetal1", plates[0].left, plates[0].bottom, plates[-1].right, plates[0].bottom + 2.0)
+    bottom = min(unit["bottom"] for unit in units) - 0.6
+    sheet.rect("TopMetal1", -STRAP / 2, bottom, STRAP / 2, inputs.top)
+    sheet.edge("TopMetal1", "in", 0, bottom)
 
-    # Bar the collectors (TopMetal1) and emitters (TopMetal2) over the row
-    left, right = slots[0] - UNIT_PITCH / 2 + 0.2, slots[-1] + UNIT_PITCH / 2 - 0.2
-    collector = sheet.rect("TopMetal1", left, units[0]["bar_bottom"], right, top)
-    sheet.rect("TopMetal2", left, -0.95, right, 1.45)
-    sheet.rect("TopMetal2", middle - STRAP / 2, -0.95, middle + STRAP / 2, top)
-    sheet.edge("TopMetal1", "col", middle, top)
-    sheet.edge("TopMetal2", "emit", middle, top)
+    # Add the bias section left of the row, with the bias line and the reference emitter along the row
+    first, last = units[0], units[-1]
+    bias = bias_section(sheet, BIAS["comla_drv"], first["x"], bias_y, top)
+    sheet.rect("Metal2", bias["bias_left"], bias_y - 0.3, last["bias"].right + 0.3, bias_y + 0.3)
+    sheet.label("Metal2", "bias", first["x"], bias_y, port=False)
+    for ref in bias["references"]:
+        metal = ref["metal"]
+        channel_tap(sheet, ref["unit"], metal)
+        channel_tap(sheet, first, metal)
+        sheet.rect(metal, ref["unit"]["emitter"].left, CHANNEL[0], first["emitter"].right, CHANNEL[1])
 
-    # Drop the base strips to the shared base bar
-    w, l = sizes["rb"]
-    rb_y = ref["implant"].bottom - 0.31 - 0.61 - l
-    bar = Box(slots[0] - 0.3, rb_y + l + 0.28 - 0.3, slots[-1] + 0.3, rb_y + l + 0.28 + 0.3)
-    sheet.fill("Metal2", bar)
-    for unit in units:
-        base = unit["base"]
-        strip = sheet.rect("Metal1", base.x - 0.3, bar.bottom, base.x + 0.3, base.top)
-        sheet.cuts("Metal1", Box(strip.left, bar.bottom, strip.right, bar.top))
-
-    # Feed the base bar through RB from the bias line, beside the reference
-    x = middle - UNIT_PITCH / 2
-    rb = sheet.resistor(sizes["rb"], x - w / 2, rb_y)
-    low, high = sorted(rb.boxes("Metal1"), key=lambda box: box.y)
-    sheet.cuts("Metal1", sheet.rect("Metal1", high.left, bar.bottom + 0.05, high.right, bar.top - 0.05))
-    pad = sheet.rect("Metal1", low.left, low.y - 0.25, low.right, low.y + 0.25)
-    sheet.cuts("Metal1", pad)
-    sheet.rect("Metal2", x - 0.3, bias_y, x + 0.3, pad.top)
-
-    # Hang CIN under the row: base on its bottom plate, in on its top plate
-    cw, cl = sizes["cin"]
-    cin_top = min(bias_y - 0.3, ref["bottom"], rb.extent("EXTBlock").bottom) - 1.0
-    cin = sheet.capacitor(sizes["cin"], middle - cw / 2, cin_top - 0.6 - cl)
-    cin_plate, cin_metal = cin.boxes("TopMetal1")[0], cin.extent("Metal5")
-    feed = middle - UNIT_PITCH * 0.75
-    sheet.stack(Box(feed - 0.5, bar.bottom, feed + 0.5, bar.top), "Metal2", "Metal3")
-    sheet.rect("Metal3", feed - 0.5, cin_metal.top, feed + 0.5, bar.top)
-    sheet.stack(Box(feed - 0.5, cin_metal.top - 0.1, feed + 0.5, cin_metal.top + 1.0), "Metal3", "Metal5")
-    rail = Box(0, cin_metal.bottom - 1.6, 0, cin_metal.bottom - 0.6)
-    sheet.rect("TopMetal1", middle - STRAP / 2, rail.bottom, middle + STRAP / 2, cin_plate.top)
-    sheet.edge("TopMetal1", "in", middle, rail.bottom)
-
-    # Add the bias section and bias line
-    row_left = implant[0].left
-    end = bias_end(sheet, sizes, row_left, bias_y, IREF_Y, top, ref["iref"].right)
-    sheet.rect("Metal2", end["bias"], bias_y - 0.3, middle + 0.3, bias_y + 0.3)
-    sheet.label("Metal2", "bias", slots[0], bias_y, port=False)
-
-    # Feed the collector bar from vcc through RF, beside the row
-    w, l = sizes["rf"]
-    x = implant[-1].right + 1.0
-    rf = sheet.resistor(sizes["rf"], x, units[0]["bar_bottom"] + 0.4 - l - 0.43)
-    low, high = sorted(rf.boxes("Metal1"), key=lambda box: box.y)
-    upper = sheet.stack(Box(x, high.bottom, x + w, high.bottom + 1.9), "Metal1", "Metal5")
-    sheet.cuts("Metal5", upper)
-    lower = sheet.stack(Box(x, low.top - 1.0 - 1.9, x + w, low.top - 1.0), "Metal1", "Metal5")
-    sheet.rect("Metal1", x, lower.bottom, x + w, low.top)
-    sheet.cuts("Metal5", lower)
-
-    # Put CS beside RF, its top plate on the collector bar
-    cw, cl = sizes["cs"]
-    cs = sheet.capacitor(sizes["cs"], x + w + 0.3 + 0.6, top - 0.6 - cl)
-    cs_plate, cs_metal = cs.boxes("TopMetal1")[0], cs.extent("Metal5")
-    sheet.rect("TopMetal1", collector.right - 0.1, collector.bottom, cs_plate.left + 0.1, collector.top)
-
-    # Close with CD at the right end and the vcc strap from RF under CS
-    cd = decoupling(sheet, sizes, cs_metal.right + 0.5, top)
-    sheet.rect("Metal5", cs_metal.right - 0.1, cs_metal.bottom, cd["metal"].left + 0.1, cs_metal.bottom + 1.0)
-    sheet.rect("TopMetal1", lower.left, lower.bottom, cd["plate"].left + 0.1, lower.top)
-    ground_rail(sheet, rail, end["ci"].right, cd["metal"].left, [slots[0], slots[-1]])
+    # Close the row with CD at the right end
+    right = max(last["right"], collector.right) + 2.0
+    decoupling(sheet, sizes, right, top)
     sheet.save()
     return sheet
+
+
+def decoupling(sheet, sizes, left, top):
+    """CD from left, top-aligned: vcc on its top plate, bottom plate tied to the substrate beside it."""
+    cw, cl = sizes["cd"]
+    cd = sheet.capacitor(sizes["cd"], left + 0.6, top - 0.6 - cl)
+    plate, metal5 = cd.boxes("TopMetal1")[0], cd.extent("Metal5")
+    sheet.label("TopMetal1", "vcc", plate.x, plate.y)
+    post = sheet.stack(Box(metal5.left + 1.0, metal5.bottom - 1.0, metal5.left + 7.0, metal5.bottom + 1.0), "Metal1", "Metal5")
+    tie(sheet, post.x, post.bottom - 0.8, 6.0)
+    sheet.rect("Metal1", post.left, post.bottom - 1.0, post.right, post.top)
+    return metal5
 
 
 def main():

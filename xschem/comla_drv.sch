@@ -12,7 +12,7 @@ C {ipin.sym} 60 -810 0 0 {name=p4 lab=iref sim_pinnumber=4}
 C {iopin.sym} 60 -780 0 0 {name=p5 lab=vcc sim_pinnumber=5}
 C {iopin.sym} 60 -750 0 0 {name=p6 lab=vddl sim_pinnumber=6}
 C {iopin.sym} 60 -720 0 0 {name=p7 lab=gnd sim_pinnumber=7}
-C {sg13g2_pr/cap_cmim.sym} 200 -500 0 0 {name=CIN[6..1] model=cap_cmim w=8.18e-6 l=8.18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -500 0 0 {name=CIN[6..1] model=cap_cmim w=5.5e-6 l=12.15e-6 m=1 spiceprefix=X}
 N 200 -530 200 -550 {lab=in}
 C {lab_pin.sym} 200 -550 0 1 {name=l1 sig_type=std_logic lab=in}
 C {sg13g2_pr/rppd.sym} 480 -540 0 0 {name=RB[6..1] w=0.5e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=3.12k}
