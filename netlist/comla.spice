@@ -5,14 +5,14 @@
 
 * input match and driver, up to the driver collector d1
 .subckt comla_front rfin d1 iref1 vcc vddl gnd
-xlb1 rfin in1s comla_coil l=10p rdc=0.015
-xlp1 rfin gnd comla_coil l=151p rdc=0.2265
+xlb1 rfin in1s comla_coil l=11.1p rdc=0.01665
+xlp1 rfin gnd comla_coil l=103.7p rdc=0.1555
 xdrv in1 d1 e1 iref1 vcc vddl gnd comla_drv
-xle1 e1s gnd comla_coil l=25p rdc=0.0375
+xle1 e1s gnd comla_coil l=23.5p rdc=0.03525
 
 * The driver feed is also the shunt arm of the high-pass interstage, whose
 * series arm is the coupling capacitor of each output unit.
-xlc1 vcc d1 comla_coil l=44p rdc=0.066
+xlc1 vcc d1 comla_coil l=35.6p rdc=0.0534
 
 * Stubs inside the drawn driver, which extraction leaves out: the input stub
 * (TopMetal1, 10.1 um from the CIN bar to the port) and the emitter stub
@@ -64,14 +64,14 @@ xout_strap outs out comla_coil l=7.07p rdc=0.047
 
 * emitter coil and collector feed
 xle2 e2 gnd comla_coil l=1p rdc=0.0015
-xlc2 vcc c2 comla_coil l=116p rdc=0.174
+xlc2 vcc c2 comla_coil l=124.8p rdc=0.1872
 .ends comla_array
 
 * interstage strap, output array and output match
 .subckt comla_back d1 rfout iref2 vcc vddl gnd
-xls1 d1 in2 comla_coil l=3p rdc=0.0045
+xls1 d1 in2 comla_coil l=3.1p rdc=0.00465
 xarray in2 c2 rfout iref2 vcc vddl gnd comla_array
-xlo rfout gnd comla_coil l=100p rdc=0.15
+xlo rfout gnd comla_coil l=137.8p rdc=0.2067
 .ends comla_back
 
 .subckt comla rfin rfout iref1 iref2 vcc vddl gnd
