@@ -3,12 +3,14 @@ Comla power-up in both orders and a small 60 GHz tone
 .include reference.spice
 .param standing=0.05 first=0.5n second=8.5n ramp=1n tone_start=24.5n
 .param vddl_at={first} references_at={second}
+.param plateau={vddl} hold=10n
 
 * Supplies and references ramp up from a standing bias of a few percent, since
 * npn13G2 self-heating stalls at zero current. vcc comes up first, and vddl
-* and the references at separate times, in the order the run sets.
+* and the references at separate times, in the order the run sets. vddl can
+* stop at a plateau on its way up.
 vcc vcc 0 pwl(0 {standing*vdd} {first} {standing*vdd} {first+ramp} {vdd})
-vddl vddl 0 pwl(0 {standing*vddl} {vddl_at} {standing*vddl} {vddl_at+ramp} {vddl})
+vddl vddl 0 pwl(0 {standing*vddl} {vddl_at} {standing*vddl} {vddl_at+ramp} {plateau} {vddl_at+ramp+hold} {plateau} {vddl_at+2*ramp+hold} {vddl})
 vrail reference_rail 0 {reference_rail}
 iprogram1 0 program1 pwl(0 {standing*iref_drv} {references_at} {standing*iref_drv} {references_at+ramp} {iref_drv})
 xreference1 iref1_source program1 reference_rail comla_reference
@@ -27,7 +29,7 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) v(program1) v(program2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.xarray.col1 xdut.xback.xarray.emit1 xdut.xback.xarray.col2 xdut.xback.xarray.emit2 xdut.xback.xarray.col3 xdut.xback.xarray.emit3 xdut.xback.xarray.col4 xdut.xback.xarray.emit4
+save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) v(program1) v(program2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.col1 xdut.xback.xarray.emit1 xdut.xback.col2 xdut.xback.xarray.emit2 xdut.xback.col3 xdut.xback.xarray.emit3 xdut.xback.col4 xdut.xback.xarray.emit4
 
 * vddl first, then the references
 tran 0.25p 26.5n 0 0.25p
@@ -42,14 +44,16 @@ meas tran programmed1_late avg programmed1 from=22.5n to=24.5n
 meas tran programmed2_late avg programmed2 from=22.5n to=24.5n
 meas tran iref1_v avg v(iref1) from=22.5n to=24.5n
 meas tran iref2_v avg v(iref2) from=22.5n to=24.5n
+meas tran iref1_peak_late max v(iref1) from=0 to=24.5n
+meas tran iref2_peak_late max v(iref2) from=0 to=24.5n
 let p_vcc = -v(vcc)*i(vcc)
 let p_vddl = -v(vddl)*i(vddl)
 let p_iref = v(iref1)*i(vmeter1) + v(iref2)*i(vmeter2)
 let vce_drv = v(xdut.d1) - v(xdut.xfront.e1)
-let vce_out1 = v(xdut.xback.xarray.col1) - v(xdut.xback.xarray.emit1)
-let vce_out2 = v(xdut.xback.xarray.col2) - v(xdut.xback.xarray.emit2)
-let vce_out3 = v(xdut.xback.xarray.col3) - v(xdut.xback.xarray.emit3)
-let vce_out4 = v(xdut.xback.xarray.col4) - v(xdut.xback.xarray.emit4)
+let vce_out1 = v(xdut.xback.col1) - v(xdut.xback.xarray.emit1)
+let vce_out2 = v(xdut.xback.col2) - v(xdut.xback.xarray.emit2)
+let vce_out3 = v(xdut.xback.col3) - v(xdut.xback.xarray.emit3)
+let vce_out4 = v(xdut.xback.col4) - v(xdut.xback.xarray.emit4)
 wrdata func.txt v(rfout) p_vcc p_vddl p_iref vce_drv vce_out1 vce_out2 vce_out3 vce_out4
 echo "pin_dbm -20" > func.params
 let vcc_peak_ratio_vddl_first = peak_late/settled_late
@@ -76,30 +80,69 @@ let p_vcc = -v(vcc)*i(vcc)
 let p_vddl = -v(vddl)*i(vddl)
 let p_iref = v(iref1)*i(vmeter1) + v(iref2)*i(vmeter2)
 let vce_drv = v(xdut.d1) - v(xdut.xfront.e1)
-let vce_out1 = v(xdut.xback.xarray.col1) - v(xdut.xback.xarray.emit1)
-let vce_out2 = v(xdut.xback.xarray.col2) - v(xdut.xback.xarray.emit2)
-let vce_out3 = v(xdut.xback.xarray.col3) - v(xdut.xback.xarray.emit3)
-let vce_out4 = v(xdut.xback.xarray.col4) - v(xdut.xback.xarray.emit4)
+let vce_out1 = v(xdut.xback.col1) - v(xdut.xback.xarray.emit1)
+let vce_out2 = v(xdut.xback.col2) - v(xdut.xback.xarray.emit2)
+let vce_out3 = v(xdut.xback.col3) - v(xdut.xback.xarray.emit3)
+let vce_out4 = v(xdut.xback.col4) - v(xdut.xback.xarray.emit4)
 wrdata func_early.txt v(rfout) p_vcc p_vddl p_iref vce_drv vce_out1 vce_out2 vce_out3 vce_out4
 echo "pin_dbm -20" > func_early.params
 let vcc_peak_ratio_references_first = peak_early/settled_early
 let iref1_delivered_early_pct = 100*delivered1_early/programmed1_early
 let iref2_delivered_early_pct = 100*delivered2_early/programmed2_early
+meas tran iref1_peak_early max v(iref1) from=0 to=24.5n
+meas tran iref2_peak_early max v(iref2) from=0 to=24.5n
 
-* take the worst of both orders
+* vddl stops at 0.7 V for 10 ns with the references up, then completes its
+* ramp. The clamp must hold the pins until vddl can carry the followers. No
+* tone, so a coarser step will do.
+alterparam vddl_at=0.5n
+alterparam references_at=0.5n
+alterparam plateau=0.7
+alterparam tone_start=1
+reset
+tran 1p 26.5n 0 1p
+let ivcc = -i(vcc)
+meas tran peak_pause max ivcc from=0 to=26.5n
+meas tran settled_pause avg ivcc from=24.5n to=26.5n
+meas tran iref1_plateau_v avg v(iref1) from=10.5n to=11.5n
+meas tran iref2_plateau_v avg v(iref2) from=10.5n to=11.5n
+meas tran iref1_peak_pause max v(iref1) from=0 to=26.5n
+meas tran iref2_peak_pause max v(iref2) from=0 to=26.5n
+let vcc_peak_ratio_pause = peak_pause/settled_pause
+
+* take the worst of the three power-ups
 let vcc_peak_ratio_vddl_first = tran1.vcc_peak_ratio_vddl_first
-let iref1_delivered_pct = tran1.iref1_delivered_pct
-let iref2_delivered_pct = tran1.iref2_delivered_pct
-let iref1_v = tran1.iref1_v
-let iref2_v = tran1.iref2_v
+let vcc_peak_ratio_references_first = tran2.vcc_peak_ratio_references_first
 let a = vcc_peak_ratio_vddl_first
 let b = vcc_peak_ratio_references_first
+let a = (a + b + abs(a - b))/2
+let b = vcc_peak_ratio_pause
 let vcc_peak_ratio = (a + b + abs(a - b))/2
+print vcc_peak_ratio_vddl_first vcc_peak_ratio_references_first vcc_peak_ratio_pause vcc_peak_ratio
+
+* take the least delivered reference of both orders
+let iref1_delivered_pct = tran1.iref1_delivered_pct
+let iref2_delivered_pct = tran1.iref2_delivered_pct
+let iref1_delivered_early_pct = tran2.iref1_delivered_early_pct
+let iref2_delivered_early_pct = tran2.iref2_delivered_early_pct
 let a = (iref1_delivered_pct + iref2_delivered_pct - abs(iref1_delivered_pct - iref2_delivered_pct))/2
 let b = (iref1_delivered_early_pct + iref2_delivered_early_pct - abs(iref1_delivered_early_pct - iref2_delivered_early_pct))/2
 let iref_delivered_pct = (a + b - abs(a - b))/2
-print vcc_peak_ratio_vddl_first vcc_peak_ratio_references_first vcc_peak_ratio
 print iref1_delivered_pct iref2_delivered_pct iref1_delivered_early_pct iref2_delivered_early_pct iref_delivered_pct
-print iref1_v iref2_v iref1_vddl_down_v iref2_vddl_down_v
+
+* pins settled, while vddl is down and on the plateau
+let iref1_v = tran1.iref1_v
+let iref2_v = tran1.iref2_v
+let iref1_vddl_down_v = tran2.iref1_vddl_down_v
+let iref2_vddl_down_v = tran2.iref2_vddl_down_v
+print iref1_v iref2_v iref1_vddl_down_v iref2_vddl_down_v iref1_plateau_v iref2_plateau_v
+
+* take the highest pin of the three power-ups
+let a = (tran1.iref1_peak_late + tran1.iref2_peak_late + abs(tran1.iref1_peak_late - tran1.iref2_peak_late))/2
+let b = (tran2.iref1_peak_early + tran2.iref2_peak_early + abs(tran2.iref1_peak_early - tran2.iref2_peak_early))/2
+let a = (a + b + abs(a - b))/2
+let b = (iref1_peak_pause + iref2_peak_pause + abs(iref1_peak_pause - iref2_peak_pause))/2
+let iref_peak_v = (a + b + abs(a - b))/2
+print iref_peak_v
 .endc
 .end

@@ -64,5 +64,9 @@ let iref2_delivered_pct = 100*delivered2_a/programmed2_a
 let idrv_ratio_error_pct = 100*(idrv_a/(6*delivered1_a/units_drv) - 1)
 let iout_ratio_error_pct = 100*(iout_a/(16*delivered2_a/units_out) - 1)
 print iref1_delivered_pct iref2_delivered_pct idrv_ratio_error_pct iout_ratio_error_pct
+
+* highest iref pin: the gate of each follower and the drain of each clamp switch sit on it
+let iref_max_v = (iref1_v + iref2_v + abs(iref1_v - iref2_v))/2
+print iref1_v iref2_v iref_max_v
 .endc
 .end

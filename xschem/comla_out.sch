@@ -153,7 +153,7 @@ C {lab_pin.sym} 5040 -510 0 1 {name=lb12 sig_type=std_logic lab=vddl}
 N 5040 -430 5040 -410 {lab=gnd}
 C {lab_pin.sym} 5040 -410 0 1 {name=lb13 sig_type=std_logic lab=gnd}
 T {vddl decoupling} 4980 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MH l=0.13e-6 w=5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MH l=0.13e-6 w=40e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 70 320 50 {lab=vddl}
 C {lab_pin.sym} 320 50 0 1 {name=lb1 sig_type=std_logic lab=vddl}
 N 280 100 260 100 {lab=iref}
@@ -162,7 +162,7 @@ N 320 130 320 150 {lab=bias}
 C {lab_pin.sym} 320 150 0 1 {name=lb3 sig_type=std_logic lab=bias}
 N 320 100 360 100 {lab=gnd}
 C {lab_pin.sym} 360 100 0 1 {name=lb4 sig_type=std_logic lab=gnd}
-T {5 um follower: its VGS is what MD tracks} 200 -10 0 0 0.25 0.25 {}
+T {40 um follower: keeps the pin under 1.55 V at slow_cold} 200 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=RP w=0.5e-6 l=34e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=17.6k}
 N 320 230 320 210 {lab=bias}
 C {lab_pin.sym} 320 210 0 1 {name=lb5 sig_type=std_logic lab=bias}
@@ -183,15 +183,15 @@ N 920 310 920 330 {lab=emit3,emit2 bus=true}
 C {lab_pin.sym} 920 330 0 1 {name=lb11 sig_type=std_logic lab=emit3,emit2}
 N 920 280 960 280 {lab=gnd}
 C {lab_pin.sym} 960 280 0 1 {name=lb12 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 80 0 0 {name=MD[2..1] l=0.13e-6 w=300e-6 ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 0 {name=MD[2..1] l=0.13e-6 w=2400e-6 ng=240 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 920 50 920 30 {lab=iref}
 C {lab_pin.sym} 920 30 0 1 {name=lb13 sig_type=std_logic lab=iref}
-N 880 80 860 80 {lab=iref}
-C {lab_pin.sym} 860 80 0 0 {name=lb14 sig_type=std_logic lab=iref}
+N 880 80 860 80 {lab=cref[2..1] bus=true}
+C {lab_pin.sym} 860 80 0 0 {name=lb14 sig_type=std_logic lab=cref[2..1]}
 N 920 110 920 130 {lab=cref[2..1] bus=true}
 C {lab_pin.sym} 920 130 0 1 {name=lb15 sig_type=std_logic lab=cref[2..1]}
-N 920 80 960 80 {lab=gnd}
-C {lab_pin.sym} 960 80 0 1 {name=lb16 sig_type=std_logic lab=gnd}
+N 920 80 960 80 {lab=iref}
+C {lab_pin.sym} 960 80 0 1 {name=lb16 sig_type=std_logic lab=iref}
 C {sg13g2_pr/cap_cmim.sym} 1200 120 0 0 {name=CI[2..1] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 N 1200 90 1200 70 {lab=iref}
 C {lab_pin.sym} 1200 70 0 1 {name=lb17 sig_type=std_logic lab=iref}
@@ -204,35 +204,103 @@ N 1200 310 1200 330 {lab=gnd}
 C {lab_pin.sym} 1200 330 0 1 {name=lb20 sig_type=std_logic lab=gnd}
 T {reference ballast, same as one output unit} 600 380 0 0 0.25 0.25 {}
 T {reference units beside groups 2 and 3, mirror 16:2} 840 410 0 0 0.25 0.25 {}
-T {300 um diode per unit: VCE near the array's, tracks MH} 820 -40 0 0 0.25 0.25 {}
+T {PMOS diode per unit, body on the pin: reference VCE near the array's} 820 -40 0 0 0.25 0.25 {}
 T {5.4 pF per unit: crossing below 0.5 GHz} 1140 -30 0 0 0.25 0.25 {}
 T {89 ohm: loop zero below the crossing} 1240 350 0 0 0.25 0.25 {}
+T {clamp: sinks the reference while vddl is down} 1420 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 40 0 0 {name=MPC l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1520 10 1520 -10 {lab=iref}
-C {lab_pin.sym} 1520 -10 0 1 {name=lb21 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1520 -10 0 1 {name=lc1 sig_type=std_logic lab=iref}
 N 1480 40 1460 40 {lab=vddl}
-C {lab_pin.sym} 1460 40 0 0 {name=lb22 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 1460 40 0 0 {name=lc2 sig_type=std_logic lab=vddl}
 N 1520 70 1520 90 {lab=clamp}
-C {lab_pin.sym} 1520 90 0 1 {name=lb23 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 1520 90 0 1 {name=lc3 sig_type=std_logic lab=clamp}
 N 1520 40 1560 40 {lab=iref}
-C {lab_pin.sym} 1560 40 0 1 {name=lb24 sig_type=std_logic lab=iref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 220 0 0 {name=MNC l=0.5e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1520 190 1520 170 {lab=clamp}
-C {lab_pin.sym} 1520 170 0 1 {name=lb25 sig_type=std_logic lab=clamp}
-N 1480 220 1460 220 {lab=vddl}
-C {lab_pin.sym} 1460 220 0 0 {name=lb26 sig_type=std_logic lab=vddl}
-N 1520 250 1520 270 {lab=gnd}
-C {lab_pin.sym} 1520 270 0 1 {name=lb27 sig_type=std_logic lab=gnd}
-N 1520 220 1560 220 {lab=gnd}
-C {lab_pin.sym} 1560 220 0 1 {name=lb28 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 130 0 0 {name=MC[2..1] l=0.45e-6 w=50e-6 ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1820 100 1820 80 {lab=iref}
-C {lab_pin.sym} 1820 80 0 1 {name=lb29 sig_type=std_logic lab=iref}
-N 1780 130 1760 130 {lab=clamp}
-C {lab_pin.sym} 1760 130 0 0 {name=lb30 sig_type=std_logic lab=clamp}
-N 1820 160 1820 180 {lab=gnd}
-C {lab_pin.sym} 1820 180 0 1 {name=lb31 sig_type=std_logic lab=gnd}
-N 1820 130 1860 130 {lab=gnd}
-C {lab_pin.sym} 1860 130 0 1 {name=lb32 sig_type=std_logic lab=gnd}
-T {clamp: sinks the reference while vddl is down} 1420 -90 0 0 0.25 0.25 {}
-T {thick oxide: the pin reaches 1.7 V} 1420 330 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1560 40 0 1 {name=lc4 sig_type=std_logic lab=iref}
+T {MPC thick oxide: its gate sees the whole pin voltage} 1420 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1700 40 0 0 {name=RPU w=0.5e-6 l=96e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=49.5k}
+N 1700 10 1700 -10 {lab=vddl}
+C {lab_pin.sym} 1700 -10 0 1 {name=lc5 sig_type=std_logic lab=vddl}
+N 1700 70 1700 90 {lab=clamp}
+C {lab_pin.sym} 1700 90 0 1 {name=lc6 sig_type=std_logic lab=clamp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 40 0 0 {name=MC[2..1] l=0.13e-6 w=20e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1920 10 1920 -10 {lab=iref}
+C {lab_pin.sym} 1920 -10 0 1 {name=lc7 sig_type=std_logic lab=iref}
+N 1880 40 1860 40 {lab=clamp}
+C {lab_pin.sym} 1860 40 0 0 {name=lc8 sig_type=std_logic lab=clamp}
+N 1920 70 1920 90 {lab=gnd}
+C {lab_pin.sym} 1920 90 0 1 {name=lc9 sig_type=std_logic lab=gnd}
+N 1920 40 1960 40 {lab=gnd}
+C {lab_pin.sym} 1960 40 0 1 {name=lc10 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 40 0 0 {name=MNC l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2120 10 2120 -10 {lab=clamp}
+C {lab_pin.sym} 2120 -10 0 1 {name=lc11 sig_type=std_logic lab=clamp}
+N 2080 40 2060 40 {lab=ready}
+C {lab_pin.sym} 2060 40 0 0 {name=lc12 sig_type=std_logic lab=ready}
+N 2120 70 2120 90 {lab=gnd}
+C {lab_pin.sym} 2120 90 0 1 {name=lc13 sig_type=std_logic lab=gnd}
+N 2120 40 2160 40 {lab=gnd}
+C {lab_pin.sym} 2160 40 0 1 {name=lc14 sig_type=std_logic lab=gnd}
+T {RPU holds the clamp at vddl until ready rises} 1860 110 0 0 0.25 0.25 {}
+T {vddl good: 0.72 vddl against one VBE, with the NMOS thresholds cancelled in a matched pair} 1420 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1500 370 0 0 {name=RT1 w=0.5e-6 l=58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=29.9k}
+N 1500 340 1500 320 {lab=vddl}
+C {lab_pin.sym} 1500 320 0 1 {name=lc15 sig_type=std_logic lab=vddl}
+N 1500 400 1500 420 {lab=sense}
+C {lab_pin.sym} 1500 420 0 1 {name=lc16 sig_type=std_logic lab=sense}
+C {sg13g2_pr/rppd.sym} 1500 550 0 0 {name=RT2 w=0.5e-6 l=154e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=79.3k}
+N 1500 520 1500 500 {lab=sense}
+C {lab_pin.sym} 1500 500 0 1 {name=lc17 sig_type=std_logic lab=sense}
+N 1500 580 1500 600 {lab=gnd}
+C {lab_pin.sym} 1500 600 0 1 {name=lc18 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rppd.sym} 1700 370 0 0 {name=RD w=0.5e-6 l=194e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=99.8k}
+N 1700 340 1700 320 {lab=vddl}
+C {lab_pin.sym} 1700 320 0 1 {name=lc19 sig_type=std_logic lab=vddl}
+N 1700 400 1700 420 {lab=vbe}
+C {lab_pin.sym} 1700 420 0 1 {name=lc20 sig_type=std_logic lab=vbe}
+C {sg13g2_pr/npn13G2.sym} 1700 550 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
+N 1720 520 1720 500 {lab=vbe}
+C {lab_pin.sym} 1720 500 0 1 {name=lc21 sig_type=std_logic lab=vbe}
+N 1680 550 1660 550 {lab=vbe}
+C {lab_pin.sym} 1660 550 0 0 {name=lc22 sig_type=std_logic lab=vbe}
+N 1720 580 1720 600 {lab=gnd}
+C {lab_pin.sym} 1720 600 0 1 {name=lc23 sig_type=std_logic lab=gnd}
+N 1720 550 1760 550 {lab=gnd}
+C {lab_pin.sym} 1760 550 0 1 {name=lc24 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 370 0 0 {name=MPA l=0.5e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1920 340 1920 320 {lab=vddl}
+C {lab_pin.sym} 1920 320 0 1 {name=lc25 sig_type=std_logic lab=vddl}
+N 1880 370 1860 370 {lab=na}
+C {lab_pin.sym} 1860 370 0 0 {name=lc26 sig_type=std_logic lab=na}
+N 1920 400 1920 420 {lab=na}
+C {lab_pin.sym} 1920 420 0 1 {name=lc27 sig_type=std_logic lab=na}
+N 1920 370 1960 370 {lab=vddl}
+C {lab_pin.sym} 1960 370 0 1 {name=lc28 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 370 0 0 {name=MPB l=0.5e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2120 340 2120 320 {lab=vddl}
+C {lab_pin.sym} 2120 320 0 1 {name=lc29 sig_type=std_logic lab=vddl}
+N 2080 370 2060 370 {lab=na}
+C {lab_pin.sym} 2060 370 0 0 {name=lc30 sig_type=std_logic lab=na}
+N 2120 400 2120 420 {lab=ready}
+C {lab_pin.sym} 2120 420 0 1 {name=lc31 sig_type=std_logic lab=ready}
+N 2120 370 2160 370 {lab=vddl}
+C {lab_pin.sym} 2160 370 0 1 {name=lc32 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 550 0 0 {name=MNA l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1920 520 1920 500 {lab=na}
+C {lab_pin.sym} 1920 500 0 1 {name=lc33 sig_type=std_logic lab=na}
+N 1880 550 1860 550 {lab=sense}
+C {lab_pin.sym} 1860 550 0 0 {name=lc34 sig_type=std_logic lab=sense}
+N 1920 580 1920 600 {lab=gnd}
+C {lab_pin.sym} 1920 600 0 1 {name=lc35 sig_type=std_logic lab=gnd}
+N 1920 550 1960 550 {lab=gnd}
+C {lab_pin.sym} 1960 550 0 1 {name=lc36 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 550 0 0 {name=MNB l=2e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2120 520 2120 500 {lab=ready}
+C {lab_pin.sym} 2120 500 0 1 {name=lc37 sig_type=std_logic lab=ready}
+N 2080 550 2060 550 {lab=vbe}
+C {lab_pin.sym} 2060 550 0 0 {name=lc38 sig_type=std_logic lab=vbe}
+N 2120 580 2120 600 {lab=gnd}
+C {lab_pin.sym} 2120 600 0 1 {name=lc39 sig_type=std_logic lab=gnd}
+N 2120 550 2160 550 {lab=gnd}
+C {lab_pin.sym} 2160 550 0 1 {name=lc40 sig_type=std_logic lab=gnd}
+T {trips between the follower carry level and 1.05 V at every corner} 1420 640 0 0 0.25 0.25 {}
