@@ -29,7 +29,7 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) v(program1) v(program2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.col1 xdut.xback.xarray.emit1 xdut.xback.col2 xdut.xback.xarray.emit2 xdut.xback.col3 xdut.xback.xarray.emit3 xdut.xback.col4 xdut.xback.xarray.emit4
+save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) v(program1) v(program2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.xarray.col1 xdut.xback.xarray.emit1 xdut.xback.xarray.col2 xdut.xback.xarray.emit2 xdut.xback.xarray.col3 xdut.xback.xarray.emit3 xdut.xback.xarray.col4 xdut.xback.xarray.emit4
 
 * vddl first, then the references
 tran 0.25p 26.5n 0 0.25p
@@ -50,10 +50,10 @@ let p_vcc = -v(vcc)*i(vcc)
 let p_vddl = -v(vddl)*i(vddl)
 let p_iref = v(iref1)*i(vmeter1) + v(iref2)*i(vmeter2)
 let vce_drv = v(xdut.d1) - v(xdut.xfront.e1)
-let vce_out1 = v(xdut.xback.col1) - v(xdut.xback.xarray.emit1)
-let vce_out2 = v(xdut.xback.col2) - v(xdut.xback.xarray.emit2)
-let vce_out3 = v(xdut.xback.col3) - v(xdut.xback.xarray.emit3)
-let vce_out4 = v(xdut.xback.col4) - v(xdut.xback.xarray.emit4)
+let vce_out1 = v(xdut.xback.xarray.col1) - v(xdut.xback.xarray.emit1)
+let vce_out2 = v(xdut.xback.xarray.col2) - v(xdut.xback.xarray.emit2)
+let vce_out3 = v(xdut.xback.xarray.col3) - v(xdut.xback.xarray.emit3)
+let vce_out4 = v(xdut.xback.xarray.col4) - v(xdut.xback.xarray.emit4)
 wrdata func.txt v(rfout) p_vcc p_vddl p_iref vce_drv vce_out1 vce_out2 vce_out3 vce_out4
 echo "pin_dbm -20" > func.params
 let vcc_peak_ratio_vddl_first = peak_late/settled_late
@@ -80,10 +80,10 @@ let p_vcc = -v(vcc)*i(vcc)
 let p_vddl = -v(vddl)*i(vddl)
 let p_iref = v(iref1)*i(vmeter1) + v(iref2)*i(vmeter2)
 let vce_drv = v(xdut.d1) - v(xdut.xfront.e1)
-let vce_out1 = v(xdut.xback.col1) - v(xdut.xback.xarray.emit1)
-let vce_out2 = v(xdut.xback.col2) - v(xdut.xback.xarray.emit2)
-let vce_out3 = v(xdut.xback.col3) - v(xdut.xback.xarray.emit3)
-let vce_out4 = v(xdut.xback.col4) - v(xdut.xback.xarray.emit4)
+let vce_out1 = v(xdut.xback.xarray.col1) - v(xdut.xback.xarray.emit1)
+let vce_out2 = v(xdut.xback.xarray.col2) - v(xdut.xback.xarray.emit2)
+let vce_out3 = v(xdut.xback.xarray.col3) - v(xdut.xback.xarray.emit3)
+let vce_out4 = v(xdut.xback.xarray.col4) - v(xdut.xback.xarray.emit4)
 wrdata func_early.txt v(rfout) p_vcc p_vddl p_iref vce_drv vce_out1 vce_out2 vce_out3 vce_out4
 echo "pin_dbm -20" > func_early.params
 let vcc_peak_ratio_references_first = peak_early/settled_early
