@@ -1,4 +1,5 @@
 # Comla core layout
+import math
 import os
 
 import pya
@@ -27,28 +28,44 @@ RF = {
 BIAS = {
     "comla_drv": {
         "references": 1,
-        "mh": (5.0, 0.13, 1),
+        "mh": (40.0, 0.13, 8),
         "rp": (0.5, 34.0),
         "rbr": (0.5, 5.8),
-        "md": (300.0, 0.13, 30),
+        "md": (2400.0, 0.13, 240),
         "ci": (60.0, 60.0),
         "rz": (4.0, 1.1),
         "mpc": (2.0, 0.45, 1),
-        "mnc": (1.0, 0.5, 1),
-        "mc": (50.0, 0.45, 5),
+        "rpu": (0.5, 96.0),
+        "mc": (20.0, 0.13, 4),
+        "mnc": (2.0, 0.13, 1),
+        "rt1": (0.5, 58.0),
+        "rt2": (0.5, 154.0),
+        "rd": (0.5, 194.0),
+        "mpa": (1.0, 0.5, 1),
+        "mpb": (1.0, 0.5, 1),
+        "mna": (0.5, 2.0, 1),
+        "mnb": (0.5, 2.0, 1),
         "cdl": (10.0, 10.0),
     },
     "comla_out": {
         "references": 2,
-        "mh": (5.0, 0.13, 1),
+        "mh": (40.0, 0.13, 8),
         "rp": (0.5, 34.0),
         "rbr": (0.5, 5.8),
-        "md": (300.0, 0.13, 30),
+        "md": (2400.0, 0.13, 240),
         "ci": (60.0, 60.0),
         "rz": (4.0, 1.1),
         "mpc": (2.0, 0.45, 1),
-        "mnc": (1.0, 0.5, 1),
-        "mc": (50.0, 0.45, 5),
+        "rpu": (0.5, 96.0),
+        "mc": (20.0, 0.13, 4),
+        "mnc": (2.0, 0.13, 1),
+        "rt1": (0.5, 58.0),
+        "rt2": (0.5, 154.0),
+        "rd": (0.5, 194.0),
+        "mpa": (1.0, 0.5, 1),
+        "mpb": (1.0, 0.5, 1),
+        "mna": (0.5, 2.0, 1),
+        "mnb": (0.5, 2.0, 1),
         "cdl": (10.0, 10.0),
     },
 }
@@ -445,7 +462,19 @@ def driver_unit(sheet, x, sizes):
     return unit
 
 
-# Bias section: follower MH, RP, reference units with RBR, MD, CI and RZ, the power-down clamp, CDL
+# Bias section: follower MH, RP, reference units with RBR, MD, CI and RZ, the power-down clamp, the vddl detector, CDL
+#
+# The section lies left of the row. Its small devices stand in one line under a channel of Metal2 tracks, one a net,
+# which every terminal reaches by a Metal3 riser. The MD diodes stand in rows above the channel and CI, CDL and the
+# ground rail below it. Nothing of it lies above or below the RF row.
+
+TRACKS = ["gnd", "vddl", "bias", "clamp", "ready", "na", "sense", "vbe", "iref"]  # bottom to top; iref is on top for the MD rows
+TRACK_PITCH = 1.0
+RESISTOR_PIECE = 50.0  # longest straight piece of a folded rppd
+RESISTOR_PITCH = 1.4
+MD_FINGER = 20.0  # finger width of the drawn MD blocks
+MD_BLOCK = 30  # fingers per MD block
+
 
 def gate_bar(sheet, device, below=True):
     """Join a MOS device's gates by a poly bar outside its Activ, with a contacted Metal1 bar over it."""
@@ -502,14 +531,224 @@ def dot(sheet, x, y, bottom, top, size=0.6):
     return sheet.stack(around(x, y, size, size), bottom, top)
 
 
-def hv(sheet, device, margin=0.7):
-    """Grow the thick-oxide marker of a high-voltage device over its gate bars."""
-    oxide = device.extent("ThickGateOx")
-    return sheet.fill("ThickGateOx", oxide.grown(margin))
+def via2(sheet, x, y):
+    """One Via2 cut centred on the grid point nearest (x, y)."""
+    x, y = snap(x), snap(y)
+    return sheet.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+class Channel:
+    """Metal2 tracks of the bias section, one a net, and the Metal3 risers that reach them."""
+
+    def __init__(self, sheet, bottom):
+        self.sheet = sheet
+        self.y = {net: bottom + i * TRACK_PITCH for i, net in enumerate(TRACKS)}
+        self.top = self.y[TRACKS[-1]] + 0.25
+        self.reach = {net: [] for net in TRACKS}
+        self.metal3 = []
+
+    def claim(self, box, net):
+        """Record a Metal3 shape, refusing one that comes too near another net's."""
+        for other, owner in self.metal3:
+            if owner != net and box.left < other.right + 0.21 and other.left < box.right + 0.21 \
+                    and box.bottom < other.top + 0.21 and other.bottom < box.top + 0.21:
+                raise RuntimeError(f"{self.sheet.name}: Metal3 of {net} at {box} meets that of {owner} at {other}")
+        self.metal3.append((box, net))
+
+    def riser(self, net, x, y):
+        """Metal3 from a Metal3 point at (x, y) to the net's track, with a Via2 on the track."""
+        track = self.y[net]
+        box = self.sheet.rect("Metal3", x - 0.2, min(y, track) - 0.2, x + 0.2, max(y, track) + 0.2)
+        self.claim(box, net)
+        via2(self.sheet, x, track)
+        self.reach[net].append(x)
+        return box
+
+    def lead(self, net, metal1, y, column):
+        """From a Metal1 shape at height y by Metal2 to column, then a riser to the net's track."""
+        pad = self.sheet.rect("Metal1", metal1.x - 0.15, y - 0.2, metal1.x + 0.15, y + 0.2)
+        self.sheet.cuts("Metal1", pad)
+        self.sheet.rect("Metal2", min(pad.left, column - 0.25) - 0.05, y - 0.2, max(pad.right, column + 0.25) + 0.05, y + 0.2)
+        self.claim(around(column, y, 0.4, 0.4), net)
+        via2(self.sheet, column, y)
+        return self.riser(net, column, y)
+
+    def pin(self, net, x, y, size=0.46):
+        """A via stack from Metal1 to Metal3 at (x, y), then a riser."""
+        self.claim(around(x, y, size, size), net)
+        dot(self.sheet, x, y, "Metal1", "Metal3", size)
+        return self.riser(net, x, y)
+
+    def close(self, extent=()):
+        """Draw each track over the risers that reach it."""
+        for net, xs in self.reach.items():
+            xs = xs + [x for n, x in extent if n == net]
+            if xs:
+                self.sheet.rect("Metal2", min(xs) - 0.4, self.y[net] - 0.25, max(xs) + 0.4, self.y[net] + 0.25)
+                self.sheet.label("Metal2", net, min(xs), self.y[net], port=False)
+
+
+def transistor(channel, pcell, size, right, top, nets):
+    """A MOS hung from top with its right-hand columns ending at right.
+
+    nets are those of the even stripes, the odd stripes and the gate. The stripes leave to a column on either side
+    and the gate to a second column on the right. Returns the device and the left edge of its columns.
+    """
+    sheet = channel.sheet
+    w, l, fingers = size
+    params = {"w": um(w), "l": um(l), "ng": str(fingers)}
+    shape = sheet.measure(pcell, params, "Activ")
+    x = right - 2.1 - shape.width
+    device = mos(sheet, pcell, size, x, top - shape.height)
+    active = device.extent("Activ")
+    stripes = device.boxes("Metal1")
+    even, odd, gate_net = nets
+    if active.height >= 1.9:
+        lower, upper, _ = channel_bars(sheet, device, range(0, len(stripes), 2), range(1, len(stripes), 2))
+        sheet.rect("Metal2", active.left - 1.15, upper.bottom, active.left, upper.top)
+        sheet.rect("Metal2", active.right, lower.bottom, active.right + 1.15, lower.top)
+        for column, y, net in ((active.left - 0.9, upper.y, odd), (active.right + 0.9, lower.y, even)):
+            channel.claim(around(column, y, 0.4, 0.4), net)
+            via2(sheet, column, y)
+            channel.riser(net, column, y)
+    else:
+        channel.lead(even, stripes[0], active.y, active.left - 0.9)
+        channel.lead(odd, stripes[1], active.y, active.right + 0.9)
+    gate = gate_bar(sheet, device)
+    channel.lead(gate_net, gate, gate.y, active.right + 1.7)
+    return device, active.left - 1.3
+
+
+def well_tie(channel, net, x, y):
+    """An ntap1 centred at (x, y) with its own NWell, led to the net's track by a column on its left."""
+    ntap = channel.sheet.device("ntap1", {"w": "1u", "l": "0.78u"}, x - 0.5, y - 0.39)
+    metal = ntap.boxes("Metal1")[0]
+    channel.lead(net, metal, metal.y, x - 1.0)
+    return ntap.extent("NWell")
+
+
+def diode(channel, right, top):
+    """QD as a diode: collector and base on vbe, emitter on gnd. Returns its left edge."""
+    sheet = channel.sheet
+    x = right - 1.3 - 3.35
+    q = sheet.device("npn13G2", {"Nx": 1}, x, top - 3.78)
+    metal1 = q.boxes("Metal1")
+    collector = max(metal1, key=lambda box: box.y)
+    base = min(metal1, key=lambda box: box.y)
+    emitter = q.boxes("Metal2")[0]
+
+    # Join the collector to the base round the left of the emitter
+    sheet.rect("Metal1", base.left, base.bottom, base.left + 0.3, collector.top)
+    head = sheet.rect("Metal1", collector.left, collector.bottom, collector.right, collector.top + 0.45)
+    channel.lead("vbe", Box(head.left, head.bottom, head.left + 0.6, head.top), head.top - 0.25, x - 3.35 - 0.9)
+
+    # Take the emitter out to the right on Metal2
+    y = emitter.y
+    sheet.rect("Metal2", emitter.right - 0.1, y - 0.2, x + 3.35 + 1.15, y + 0.2)
+    column = x + 3.35 + 0.9
+    channel.claim(around(column, y, 0.4, 0.4), "gnd")
+    via2(sheet, column, y)
+    channel.riser("gnd", column, y)
+    return x - 3.35 - 1.3, q
+
+
+def folded_resistor(channel, size, right, top, ends, rail=None):
+    """An rppd cut into equal straight pieces in series, hung from top, its pieces ending at right.
+
+    ends are the nets of the first piece's top and of the last piece's free end. The last end is at the top when the
+    count of pieces is even; at the bottom it must be gnd, which runs down to the rail on Metal1.
+    Returns the left edge and the bottom of the pieces.
+    """
+    sheet = channel.sheet
+    w, l = size
+    pieces = math.ceil(l / RESISTOR_PIECE - 1e-9)
+    while (pieces % 2 and ends[1] != "gnd") or abs(snap(l / pieces) * pieces - l) > 1e-6:
+        pieces += 1
+    length = snap(l / pieces)
+    first = right - 0.5 - (pieces - 1) * RESISTOR_PITCH - w
+    heads = []
+    for i in range(pieces):
+        piece = sheet.resistor((w, length), first + i * RESISTOR_PITCH, top - 0.5 - length)
+        heads.append(sorted(piece.boxes("Metal1"), key=lambda box: box.y))
+    for i in range(pieces - 1):
+        end = 0 if i % 2 == 0 else 1
+        a, b = heads[i][end], heads[i + 1][end]
+        sheet.rect("Metal1", a.left, a.bottom, b.right, a.top)
+
+    # Lead both ends away
+    start = heads[0][1]
+    channel.pin(ends[0], start.x, start.top + 0.1)
+    last = heads[-1]
+    if pieces % 2 == 0:
+        channel.pin(ends[1], last[1].x, last[1].top + 0.1)
+    else:
+        sheet.rect("Metal1", last[0].left, rail, last[0].right, last[0].top)
+    return first - 1.0, heads[0][0].bottom
+
+
+def diode_rows(channel, sizes, references, right, bottom):
+    """The MD of each reference unit as one row of PMOS blocks in a shared NWell.
+
+    Each row's sources and body are iref, on a Metal2 bar along its foot; its drains and gates are its cref, on a bar
+    along its head, which the reference unit's collector reaches by a Metal3 riser. Returns the rows' extent.
+    """
+    sheet = channel.sheet
+    w, l, _ = sizes["md"]
+    fingers = round(w / MD_FINGER)
+    blocks = fingers // MD_BLOCK
+    if blocks * MD_BLOCK * MD_FINGER != w:
+        raise RuntimeError(f"{sheet.name}: MD of {w:g} um is no whole number of {MD_BLOCK} x {MD_FINGER:g} um blocks")
+    size = (MD_BLOCK * MD_FINGER, l, MD_BLOCK)
+    params = {"w": um(size[0]), "l": um(l), "ng": str(MD_BLOCK)}
+    width = sheet.measure("pmos", params, "Activ").width
+    gap = 3.0
+    left = right - blocks * width - (blocks - 1) * gap
+    y = bottom
+    feet = []
+    for ref in references:
+        for b in range(blocks):
+            md = mos(sheet, "pmos", size, left + b * (width + gap), y)
+            stripes = md.boxes("Metal1")
+            active = md.extent("Activ")
+            source, drain, _ = channel_bars(sheet, md, range(0, len(stripes), 2), range(1, len(stripes), 2))
+            gate = gate_bar(sheet, md, below=False)
+            sheet.cuts("Metal1", Box(gate.left, gate.bottom, gate.right, gate.top))
+            head = sheet.rect("Metal2", active.left, drain.bottom, active.right, gate.top + 0.05)
+
+        # Join the blocks' feet and heads along the row
+        foot = sheet.rect("Metal2", left - gap, source.bottom, right, source.top)
+        head = sheet.rect("Metal2", left, head.bottom, right, head.top)
+        feet.append(foot)
+
+        # Tie the body to the foot left of every block, close enough for the latch-up rule
+        for b in range(blocks):
+            x = left + b * (width + gap) - gap / 2
+            ntap = sheet.device("ntap1", {"w": "1u", "l": um(active.height)}, x - 0.5, active.bottom)
+            metal = ntap.boxes("Metal1")[0]
+            sheet.cuts("Metal1", Box(metal.left, source.bottom, metal.right, source.top))
+
+        # Bring the reference collector up into the head
+        x = ref["x"]
+        sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, drain.y + 0.3)
+        via2(sheet, x, drain.y)
+        sheet.label("Metal2", "cref" + ref["suffix"], x, drain.y, port=False)
+        y = gate.top + 1.5
+    top = y - 1.5
+
+    # Keep the well 1 um past every tie, which the buried-layer width rule asks for
+    well = Box(left - gap - 1.8, bottom - 1.4, right + 0.31, top + 1.0)
+    sheet.fill("NWell", well)
+
+    # Run iref down the left end through every foot into the channel
+    x = left - gap / 2
+    for foot in feet:
+        via2(sheet, x, foot.y)
+    channel.riser("iref", x, feet[-1].y)
+    return well
 
 
 def reference_units(sheet, sizes, x_first, bias_y):
-    """Reference units QR in line with the row, left of x_first, each with RBR under it and cref raised."""
+    """Reference units QR in line with the row, left of x_first, each with RBR under it and cref raised to Metal3."""
     references = []
     for k in range(sizes["references"]):
         x = x_first - (k + 1) * UNIT_PITCH
@@ -530,175 +769,99 @@ def reference_units(sheet, sizes, x_first, bias_y):
         sheet.rect("Metal2", x - 0.3, min(pad.bottom, bias_y) - 0.05, x + 0.3, max(pad.top, bias_y + 0.3))
 
         # Raise the collector to Metal3 above the emitter channel
-        riser = sheet.rect("Metal1", x - 0.3, collector.bottom, x + 0.3, CHANNEL[1] + 1.1)
+        sheet.rect("Metal1", x - 0.3, collector.bottom, x + 0.3, CHANNEL[1] + 1.1)
         cref = dot(sheet, x, CHANNEL[1] + 0.75, "Metal1", "Metal3", 0.7)
         sheet.label("Metal1", "cref" + suffix, x, collector.y, port=False)
         sheet.rect("pSD", implant.right - 0.5, implant.bottom, implant.right + UNIT_PITCH - implant.width + 0.5, implant.top)
-        references.append({"unit": unit, "x": x, "cref": cref, "implant": implant,
+        references.append({"unit": unit, "x": x, "cref": cref, "implant": implant, "suffix": suffix,
                            "bottom": rbr.extent("EXTBlock").bottom, "metal": ("Metal3", "Metal4")[k % 2]})
     return references
 
 
-def mos_pads(sheet, device, assignment, reach=0.3):
-    """Via1 pads on the stripes of a one-finger MOS: assignment maps stripe index to 'high' or 'low'."""
-    stripes = device.boxes("Metal1")
-    active = device.extent("Activ")
-    pads = {}
-    for i, where in assignment.items():
-        stripe = stripes[i]
-        y = active.top - 0.35 if where == "high" else active.bottom + 0.35
-        pad = sheet.rect("Metal1", stripe.x - 0.15, y - 0.25, stripe.x + 0.15, y + 0.25)
-        sheet.cuts("Metal1", pad)
-        pads[i] = sheet.rect("Metal2", pad.left - 0.05, pad.bottom - 0.05, pad.right + 0.05, pad.top + 0.05)
-    return pads
+def plate_island(sheet, plate, x):
+    """A Metal2 to Metal5 stack beside a capacitor's top plate at x, joined to the plate on TopMetal1."""
+    island = Box(x, plate.top - 1.9, x + 1.9, plate.top)
+    sheet.stack(island, "Metal2", "Metal5")
+    sheet.cuts("Metal5", island)
+    sheet.rect("TopMetal1", min(plate.right - 0.1, island.left), island.bottom, max(plate.left + 0.1, island.right), island.top)
+    return island
 
 
 def bias_section(sheet, sizes, x_first, bias_y, top):
-    """The bias section of one stage, left of the unit at x_first: follower, reference units, diodes, CI, clamp.
-
-    The reference units stand in line with the row, so that their emitters reach the array along the channel.
-    Everything else lies further left or above the row's top edge.
-    """
+    """The bias section of one stage, left of the unit at x_first. Returns its references and its edges."""
     references = reference_units(sheet, sizes, x_first, bias_y)
     refs_left = min(ref["implant"].left for ref in references)
-
-    # Stack the diodes MD above the references: sources (cref) on the low bars, drains and gates (iref) high
-    params = {"w": um(sizes["md"][0]), "l": um(sizes["md"][1]), "ng": str(sizes["md"][2])}
-    width = sheet.measure("nmos", params, "Activ").width
-    md_right = x_first - UNIT_PITCH / 2 - 0.2
-    level = top + 2.0
-    diodes = []
-    for ref in references:
-        md = mos(sheet, "nmos", sizes["md"], md_right - width, level)
-        stripes = md.boxes("Metal1")
-        active = md.extent("Activ")
-        source, drain, _ = channel_bars(sheet, md, range(0, len(stripes), 2), range(1, len(stripes), 2))
-        gate = gate_bar(sheet, md, below=False)
-        sheet.cuts("Metal1", Box(gate.left, gate.bottom, gate.right, gate.top))
-        drain = sheet.rect("Metal2", active.left, drain.bottom, active.right, gate.top + 0.05)
-
-        # Bring cref up on Metal3 into the source bar
-        x = ref["x"]
-        sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, source.top)
-        dot(sheet, x, source.y, "Metal2", "Metal3")
-        diodes.append({"drain": drain, "source": source, "active": active})
-        level = gate.top + 1.2
-    md_left = min(d["active"].left for d in diodes)
-    iref_y = diodes[0]["drain"].y
-
-    # Place the clamp switches MC left of the first diode, drains (iref) on its drain line, sources (gnd) low
-    w, l, fingers = sizes["mc"]
-    params = {"w": um(w), "l": um(l), "ng": str(fingers)}
-    mc_width = sheet.measure("nmosHV", params, "Activ").width
-    x = md_left - 4.0
-    switches = []
-    for k in range(len(references)):
-        mc = mos(sheet, "nmosHV", sizes["mc"], x - mc_width, top + 2.0)
-        stripes = mc.boxes("Metal1")
-        ground, drain, _ = channel_bars(sheet, mc, range(0, len(stripes), 2), range(1, len(stripes), 2))
-        gate = gate_bar(sheet, mc, below=True)
-        switches.append({"device": mc, "ground": ground, "drain": drain, "gate": gate})
-        x -= mc_width + 2.2
-    oxide = Box(min(s["device"].extent("ThickGateOx").left for s in switches) - 0.1,
-                min(s["gate"].bottom for s in switches) - 0.5,
-                max(s["device"].extent("ThickGateOx").right for s in switches) + 0.1,
-                max(s["device"].extent("ThickGateOx").top for s in switches))
-    sheet.fill("ThickGateOx", oxide)
-    column_right = max(s["device"].extent("Activ").right for s in switches)
-    column_left = min(min(s["device"].extent("Activ").left for s in switches), column_right - 10.0)
-    sheet.rect("Metal2", column_left, iref_y - 0.3, diodes[0]["active"].left + 0.1, iref_y + 0.3)
-    clamp = sheet.rect("Metal1", column_left, switches[0]["gate"].bottom, column_right, switches[0]["gate"].top)
-    ground_y = switches[0]["ground"].y
-    sheet.rect("Metal2", column_left, ground_y - 0.3, column_right + 2.5, ground_y + 0.3)
-
-    # Join the other diodes' drains down the iref spine on Metal3, right of the switches
-    spine = column_right + 1.0
-    for d in diodes:
-        sheet.rect("Metal2", spine - 0.3, d["drain"].bottom, d["drain"].left + 0.1, d["drain"].top)
-        dot(sheet, spine, d["drain"].y, "Metal2", "Metal3")
-
-    # Draw the clamp inverter under the switches: an ntap and MPC in one NWell (body on iref), then MNC
-    ground_x = column_right + 2.2
-    level = switches[0]["gate"].bottom - 6.0
-    ntap = sheet.device("ntap1", {"w": "1u", "l": "0.78u"}, column_left + 0.3, level + 0.6)
-    ntap_metal = ntap.boxes("Metal1")[0]
-    mpc = mos(sheet, "pmosHV", sizes["mpc"], column_left + 3.0, level)
-    mnc = mos(sheet, "nmos", sizes["mnc"], column_left + 7.0, level)
-    well = ntap.extent("NWell")
-    sheet.fill("NWell", Box(well.left, min(well.bottom, mpc.extent("NWell").bottom), mpc.extent("NWell").right, max(well.top, mpc.extent("NWell").top)))
-    sheet.fill("ThickGateOx", mpc.extent("ThickGateOx").grown(0.5))
-    gates = [gate_bar(sheet, device) for device in (mpc, mnc)]
-    vddl_bar = sheet.rect("Metal1", gates[0].left, gates[0].bottom, gates[1].right, gates[0].top)
-    p_stripes, n_stripes = mpc.boxes("Metal1"), mnc.boxes("Metal1")
-    sheet.rect("Metal1", ntap_metal.left, p_stripes[0].top - 0.6, p_stripes[0].right, p_stripes[0].top)
-    sheet.rect("Metal1", ntap_metal.left, ntap_metal.bottom, ntap_metal.right, p_stripes[0].top)
-    join = sheet.rect("Metal1", p_stripes[1].left, level + 0.1, n_stripes[0].right, level + 0.9)
-    clamp_x = join.x
-    dot(sheet, clamp_x, join.y, "Metal1", "Metal3")
-    sheet.rect("Metal3", clamp_x - 0.3, join.y, clamp_x + 0.3, clamp.top)
-    dot(sheet, clamp_x, clamp.y, "Metal1", "Metal3", 0.42)
-    pads = mos_pads(sheet, mpc, {0: "high"})
-    sheet.rect("Metal2", pads[0].left, pads[0].bottom, spine + 0.3, pads[0].top)
-    dot(sheet, spine, pads[0].y, "Metal2", "Metal3")
-    pads = mos_pads(sheet, mnc, {1: "low"})
-    sheet.rect("Metal2", pads[1].left, pads[1].bottom, ground_x + 0.3, pads[1].top)
-    dot(sheet, ground_x, pads[1].y, "Metal1", "Metal2")
-
-    # Put the follower MH under the inverter: gate on iref, drain on vddl, source on the bias line
-    mh = mos(sheet, "nmos", sizes["mh"], column_left + 8.1, level - 2.0 - sizes["mh"][0])
-    gate = gate_bar(sheet, mh)
-    gate = dot(sheet, gate.x, gate.bottom - 0.2, "Metal1", "Metal3")
-    sheet.rect("Metal3", gate.x, gate.y - 0.3, spine + 0.3, gate.y + 0.3)
-    pads = mos_pads(sheet, mh, {0: "low", 1: "high"})
-    sheet.rect("Metal2", pads[1].left, pads[1].bottom, pads[1].right, vddl_bar.top)
-    drop = pads[0].x - 1.2
-    sheet.rect("Metal2", drop - 0.3, pads[0].bottom, pads[0].right, pads[0].top)
-    sheet.rect("Metal2", drop - 0.3, bias_y - 0.3, drop + 0.3, pads[0].top)
-    pads[0] = Box(drop - 0.3, pads[0].bottom, drop + 0.3, pads[0].top)
-    sheet.rect("Metal3", spine - 0.3, gate.y - 0.3, spine + 0.3, diodes[-1]["drain"].y + 0.3)
-    bias_left = pads[0].left
-
-    # Hang CDL under the bias line: top plate to vddl through a Metal5 island, bottom plate to ground
-    cw, cl = sizes["cdl"]
-    cdl = sheet.capacitor(sizes["cdl"], column_left + 0.6, bias_y - 1.5 - 0.6 - cl)
-    plate, metal5 = cdl.boxes("TopMetal1")[0], cdl.extent("Metal5")
-    island = Box(column_right + 1.7, bias_y + 0.8, column_right + 3.6, bias_y + 2.7)
-    sheet.stack(island, "Metal2", "Metal5")
-    sheet.cuts("Metal5", island)
-    sheet.rect("TopMetal1", plate.right - 0.1, plate.top - 1.9, island.right, plate.top)
-    sheet.rect("TopMetal1", island.right - 1.9, plate.top - 1.9, island.right, island.top)
-    sheet.rect("Metal2", island.left, island.bottom, island.left + 0.6, vddl_bar.top)
-    sheet.rect("Metal2", vddl_bar.right - 0.6, vddl_bar.bottom, island.left + 0.6, vddl_bar.top)
-    dot(sheet, vddl_bar.right - 0.3, vddl_bar.y, "Metal1", "Metal2", 0.42)
-    sheet.label("TopMetal1", "vddl", plate.x, plate.y)
-    cdl_metal5 = metal5
-
-    # Run the ground spine down the right of the column into the rail under CDL
-    rail_y = metal5.bottom - 1.5
-    dot(sheet, ground_x, ground_y, "Metal1", "Metal2")
-
-    # Hang RP from the bias line down the left of the column
-    w, l = sizes["rp"]
-    rp_x = column_left - 2.0
-    rp = sheet.resistor(sizes["rp"], rp_x - w / 2, bias_y - 0.25 - l)
-    low, high = sorted(rp.boxes("Metal1"), key=lambda box: box.y)
-    sheet.cuts("Metal1", sheet.rect("Metal1", high.left, bias_y - 0.25, high.right, bias_y + 0.25))
-    sheet.rect("Metal2", high.left, bias_y - 0.3, bias_left, bias_y + 0.3)
-    rail_y = min(rail_y, low.y)
-    metal5 = cdl_metal5
-    sheet.stack(Box(metal5.left, metal5.bottom, metal5.left + 2.0, metal5.bottom + 1.0), "Metal1", "Metal5")
-    sheet.rect("Metal1", metal5.left, rail_y - 0.3, metal5.left + 2.0, metal5.bottom + 1.0)
-    sheet.rect("Metal1", low.left, low.bottom, ground_x + 0.3, low.top)
-    sheet.rect("Metal1", ground_x - 0.3, rail_y - 0.3, ground_x + 0.3, ground_y + 0.3)
-
-    # Put one CI per reference unit left of RP, top plates joined (iref), each bottom plate to ground through RZ
+    channel = Channel(sheet, top + 1.0)
+    line = top - 0.2
+    count = len(references)
     cw, cl = sizes["ci"]
-    right = rp.extent("EXTBlock").left - 1.5
-    ceiling = diodes[-1]["drain"].top
-    plates = []
-    resistors = []
-    for k in range(len(references)):
-        ci = sheet.capacitor(sizes["ci"], right - 0.6 - cw, ceiling - 0.6 - cl)
+    rail_y = line - cl - 1.2 - 2.0 - sizes["rz"][1] - 0.43 - 1.5
+
+    # Join the bias track to the row's bias line just left of the reference units
+    joint = refs_left - 1.0
+    channel.riser("bias", joint, bias_y)
+    via2(sheet, joint, bias_y)
+
+    # Hang RP and the follower MH next to the joint
+    cursor, _ = folded_resistor(channel, sizes["rp"], joint - 1.0, line, ("bias", "gnd"), rail_y)
+    mos_right = cursor - 0.5
+    _, cursor = transistor(channel, "nmos", sizes["mh"], cursor - 0.5, line, ("bias", "vddl", "iref"))
+
+    # Add the clamp: MC for every reference unit as one device, MNC, and MPC with its body on iref
+    w, l, fingers = sizes["mc"]
+    _, cursor = transistor(channel, "nmos", (w * count, l, fingers * count), cursor - 0.5, line, ("gnd", "iref", "clamp"))
+    _, cursor = transistor(channel, "nmos", sizes["mnc"], cursor - 0.5, line, ("gnd", "clamp", "ready"))
+    mpc, cursor = transistor(channel, "pmosHV", sizes["mpc"], cursor - 0.8, line, ("iref", "clamp", "vddl"))
+    oxide = sheet.fill("ThickGateOx", mpc.extent("ThickGateOx").grown(0.7))
+    tap = mpc.extent("Activ").left - 3.0
+    well = well_tie(channel, "iref", tap, mpc.extent("Activ").bottom + 0.4)
+    sheet.fill("NWell", Box(well.left, min(well.bottom, oxide.bottom), mpc.extent("NWell").right, mpc.extent("NWell").top))
+    cursor = tap - 1.9
+
+    # Add the detector: the PMOS mirror MPA, MPB on vddl, the NMOS pair MNA, MNB and the diode QD
+    mpa, cursor = transistor(channel, "pmos", sizes["mpa"], cursor - 0.5, line, ("vddl", "na", "na"))
+    mpb, cursor = transistor(channel, "pmos", sizes["mpb"], cursor - 0.5, line, ("vddl", "ready", "na"))
+    tap = cursor - 0.5
+    well = well_tie(channel, "vddl", tap, mpb.extent("Activ").y)
+    sheet.fill("NWell", Box(well.left, min(well.bottom, mpb.extent("NWell").bottom), mpa.extent("NWell").right, mpa.extent("NWell").top))
+    cursor = tap - 1.9
+    _, cursor = transistor(channel, "nmos", sizes["mna"], cursor - 0.5, line, ("gnd", "na", "sense"))
+    _, cursor = transistor(channel, "nmos", sizes["mnb"], cursor - 0.5, line, ("gnd", "ready", "vbe"))
+    cursor, _ = diode(channel, cursor - 0.5, line)
+    mos_left = cursor
+
+    # Tie the substrate under the transistors and drop the ties to the rail
+    tie_y = line - 9.0
+    x = mos_left + 3.5
+    while x + 3.0 < mos_right:
+        tie(sheet, x, tie_y, 6.0)
+        x += 7.0
+    sheet.rect("Metal1", mos_left + 0.5, tie_y - 0.3, x - 3.5, tie_y + 0.3)
+    sheet.rect("Metal1", mos_left + 0.5, rail_y, mos_left + 1.1, tie_y)
+    cursor = mos_left - 0.5
+
+    # Fold the long resistors of the clamp and the detector
+    for name, ends in (("rpu", ("vddl", "clamp")), ("rt1", ("vddl", "sense")), ("rt2", ("sense", "gnd")), ("rd", ("vddl", "vbe"))):
+        cursor, _ = folded_resistor(channel, sizes[name], cursor - 0.5, line, ends, rail_y)
+    ground_x = cursor - 0.5
+    channel.pin("gnd", ground_x, rail_y)
+
+    # Hang CDL left of the ground column: top plate on vddl, bottom plate to the rail
+    cw_dl, cl_dl = sizes["cdl"]
+    right = ground_x - 1.5 - 1.9 - 1.7
+    cdl = sheet.capacitor(sizes["cdl"], right - cw_dl, line - 0.6 - cl_dl)
+    plate, metal5 = cdl.boxes("TopMetal1")[0], cdl.extent("Metal5")
+    island = plate_island(sheet, plate, plate.right + 1.7)
+    channel.riser("vddl", island.x, island.y)
+    sheet.label("TopMetal1", "vddl", plate.x, plate.y)
+    post = sheet.stack(Box(metal5.left, metal5.bottom, metal5.left + 2.0, metal5.bottom + 1.0), "Metal1", "Metal5")
+    sheet.rect("Metal1", post.left, rail_y, post.right, post.top)
+
+    # Put one CI per reference unit left of CDL, top plates joined (iref), each bottom plate to the rail through RZ
+    right = metal5.left - 1.5 - 1.9 - 1.7 - 0.6
+    plates, keepout = [], [(ground_x - 1.0, ground_x + 1.0)]
+    for k in range(count):
+        ci = sheet.capacitor(sizes["ci"], right - cw, line - 0.6 - cl)
         plate, metal5 = ci.boxes("TopMetal1")[0], ci.extent("Metal5")
         plates.append(plate)
         w, l = sizes["rz"]
@@ -707,34 +870,29 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
         sheet.stack(Box(high.left, high.bottom, high.right, metal5.bottom + 1.0), "Metal1", "Metal5")
         sheet.rect("Metal1", low.left, rail_y - 0.3, low.right, low.top)
         sheet.label("Metal1", f"zero{k + 1}", high.x, high.y, port=False)
-        resistors.append((rz.extent("EXTBlock").left - 1.0, rz.extent("EXTBlock").right + 1.0))
+        keepout.append((rz.extent("EXTBlock").left - 1.0, rz.extent("EXTBlock").right + 1.0))
         right = metal5.left - 1.0
     sheet.rect("TopMetal1", plates[-1].left, plates[0].top - 2.0, plates[0].right, plates[0].top)
     sheet.label("TopMetal1", "iref", plates[0].x, plates[0].y)
+    island = plate_island(sheet, plates[0], plates[0].right + 1.7)
+    channel.riser("iref", island.x, island.y)
 
-    # Reach the iref line from the first plate through a Metal5 island right of it
-    island = Box(plates[0].right + 1.7, plates[0].top - 1.9, plates[0].right + 3.6, plates[0].top)
-    sheet.stack(island, "Metal2", "Metal5")
-    sheet.cuts("Metal5", island)
-    sheet.rect("TopMetal1", plates[0].right - 0.1, island.bottom, island.right, island.top)
-    sheet.rect("Metal2", island.left, island.top - 0.6, column_left - 0.4, island.top)
-    sheet.rect("Metal2", column_left - 1.0, min(iref_y, island.top) - 0.3, column_left - 0.4, max(iref_y, island.top))
-    sheet.rect("Metal2", column_left - 1.0, iref_y - 0.3, column_left + 0.1, iref_y + 0.3)
+    # Put the MD rows above the channel, left of the row
+    rows = diode_rows(channel, sizes, references, x_first - UNIT_PITCH / 2 - 0.5, channel.top + 1.5)
+    channel.close()
 
     # Lay the ground rail with substrate ties under everything
     rail_left = right
-    sheet.rect("Metal1", rail_left, rail_y - 0.3, ground_x + 0.3, rail_y + 0.3)
-    keepout = [(rp.extent("EXTBlock").left - 1.0, rp.extent("EXTBlock").right + 1.0)] + resistors
+    sheet.rect("Metal1", rail_left, rail_y - 0.3, joint - 1.0, rail_y + 0.3)
     x = rail_left + 4.0
-    while x < ground_x - 4.0:
+    while x < joint - 5.0:
         if all(x + 3.5 < a or x - 3.5 > b for a, b in keepout):
             tie(sheet, x, rail_y, 6.0)
             x += 12.0
         else:
             x += 1.0
     sheet.label("Metal1", "gnd", rail_left + 4.0, rail_y)
-    return {"references": references, "left": rail_left, "iref_y": iref_y, "spine": spine,
-            "clamp": clamp, "ground_y": ground_y, "bias_left": bias_left, "rail_y": rail_y}
+    return {"references": references, "left": rail_left, "bias_left": joint - 0.3, "rail_y": rail_y, "rows": rows}
 
 
 # Output stage
