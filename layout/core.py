@@ -465,15 +465,15 @@ def driver_unit(sheet, x, sizes):
 # Bias section: follower MH, RP, reference units with RBR, MD, CI and RZ, the power-down clamp, the vddl detector, CDL
 #
 # The section lies left of the row. Its small devices stand in one line under a channel of Metal2 tracks, one a net,
-# which every terminal reaches by a Metal3 riser. The MD diodes stand in rows above the channel and CI, CDL and the
+# which every terminal reaches by a Metal3 riser. The MD diodes stand in one row above the channel and CI, CDL and the
 # ground rail below it. Nothing of it lies above or below the RF row.
 
 TRACKS = ["gnd", "vddl", "bias", "clamp", "ready", "na", "sense", "vbe", "iref"]  # bottom to top; iref is on top for the MD rows
 TRACK_PITCH = 1.0
 RESISTOR_PIECE = 50.0  # longest straight piece of a folded rppd
 RESISTOR_PITCH = 1.4
-MD_FINGER = 20.0  # finger width of the drawn MD blocks
-MD_BLOCK = 30  # fingers per MD block
+MD_FINGER = 60.0  # finger width of the drawn MD blocks, wide to keep the extracted device count down
+MD_BLOCK = 20  # fingers per MD block
 
 
 def gate_bar(sheet, device, below=True):
@@ -547,17 +547,30 @@ class Channel:
         self.reach = {net: [] for net in TRACKS}
         self.metal3 = []
 
-    def claim(self, box, net):
-        """Record a Metal3 shape, refusing one that comes too near another net's."""
+    def clash(self, box, net):
+        """The first Metal3 shape of another net that comes too near box, or None."""
         for other, owner in self.metal3:
             if owner != net and box.left < other.right + 0.21 and other.left < box.right + 0.21 \
                     and box.bottom < other.top + 0.21 and other.bottom < box.top + 0.21:
-                raise RuntimeError(f"{self.sheet.name}: Metal3 of {net} at {box} meets that of {owner} at {other}")
+                return other, owner
+        return None
+
+    def claim(self, box, net):
+        """Record a Metal3 shape, refusing one that comes too near another net's."""
+        found = self.clash(box, net)
+        if found:
+            raise RuntimeError(f"{self.sheet.name}: Metal3 of {net} at {box} meets that of {found[1]} at {found[0]}")
         self.metal3.append((box, net))
 
-    def riser(self, net, x, y):
-        """Metal3 from a Metal3 point at (x, y) to the net's track, with a Via2 on the track."""
+    def riser(self, net, x, y, align=False):
+        """Metal3 from a Metal3 point at (x, y) to the net's track, with a Via2 on the track.
+
+        With align, a riser that starts on a wide shape moves onto a nearby riser of its net, so that their cuts
+        coincide.
+        """
         track = self.y[net]
+        if align:
+            x = next((other for other in self.reach[net] if abs(other - x) < 0.8), x)
         box = self.sheet.rect("Metal3", x - 0.2, min(y, track) - 0.2, x + 0.2, max(y, track) + 0.2)
         self.claim(box, net)
         via2(self.sheet, x, track)
@@ -686,11 +699,11 @@ def folded_resistor(channel, size, right, top, ends, rail=None):
     return first - 1.0, heads[0][0].bottom
 
 
-def diode_rows(channel, sizes, references, right, bottom):
-    """The MD of each reference unit as one row of PMOS blocks in a shared NWell.
+def diode_row(channel, sizes, references, right, bottom):
+    """The MD of every reference unit as blocks of PMOS fingers in one row, in a shared NWell.
 
-    Each row's sources and body are iref, on a Metal2 bar along its foot; its drains and gates are its cref, on a bar
-    along its head, which the reference unit's collector reaches by a Metal3 riser. Returns the rows' extent.
+    The sources and bodies are iref, on a Metal2 foot along the row. Each MD's drains and gates are its cref, on a
+    head over its own blocks, which the reference unit's collector reaches by Metal3. Returns the row's well.
     """
     sheet = channel.sheet
     w, l, _ = sizes["md"]
@@ -702,12 +715,15 @@ def diode_rows(channel, sizes, references, right, bottom):
     params = {"w": um(size[0]), "l": um(l), "ng": str(MD_BLOCK)}
     width = sheet.measure("pmos", params, "Activ").width
     gap = 3.0
-    left = right - blocks * width - (blocks - 1) * gap
-    y = bottom
-    feet = []
-    for ref in references:
+    count = len(references) * blocks
+    left = right - count * width - (count - 1) * gap
+
+    # Draw the blocks, the first reference unit's rightmost
+    heads = []
+    for k in range(len(references)):
         for b in range(blocks):
-            md = mos(sheet, "pmos", size, left + b * (width + gap), y)
+            x = right - (k * blocks + b + 1) * width - (k * blocks + b) * gap
+            md = mos(sheet, "pmos", size, x, bottom)
             stripes = md.boxes("Metal1")
             active = md.extent("Activ")
             source, drain, _ = channel_bars(sheet, md, range(0, len(stripes), 2), range(1, len(stripes), 2))
@@ -715,35 +731,37 @@ def diode_rows(channel, sizes, references, right, bottom):
             sheet.cuts("Metal1", Box(gate.left, gate.bottom, gate.right, gate.top))
             head = sheet.rect("Metal2", active.left, drain.bottom, active.right, gate.top + 0.05)
 
-        # Join the blocks' feet and heads along the row
-        foot = sheet.rect("Metal2", left - gap, source.bottom, right, source.top)
-        head = sheet.rect("Metal2", left, head.bottom, right, head.top)
-        feet.append(foot)
-
-        # Tie the body to the foot left of every block, close enough for the latch-up rule
-        for b in range(blocks):
-            x = left + b * (width + gap) - gap / 2
-            ntap = sheet.device("ntap1", {"w": "1u", "l": um(active.height)}, x - 0.5, active.bottom)
+            # Tie the body to the foot left of every block, close enough for the latch-up rule
+            ntap = sheet.device("ntap1", {"w": "1u", "l": um(active.height)}, x - gap / 2 - 0.5, active.bottom)
             metal = ntap.boxes("Metal1")[0]
             sheet.cuts("Metal1", Box(metal.left, source.bottom, metal.right, source.top))
-
-        # Bring the reference collector up into the head
-        x = ref["x"]
-        sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, drain.y + 0.3)
-        via2(sheet, x, drain.y)
-        sheet.label("Metal2", "cref" + ref["suffix"], x, drain.y, port=False)
-        y = gate.top + 1.5
-    top = y - 1.5
+        span = (x, right - k * blocks * (width + gap))
+        heads.append(sheet.rect("Metal2", span[0], head.bottom, span[1], head.top))
+    foot = sheet.rect("Metal2", left - gap, source.bottom, right, source.top)
+    top = gate.top
 
     # Keep the well 1 um past every tie, which the buried-layer width rule asks for
-    well = Box(left - gap - 1.8, bottom - 1.4, right + 0.31, top + 1.0)
-    sheet.fill("NWell", well)
+    well = sheet.fill("NWell", Box(left - gap - 1.8, bottom - 1.4, right + 0.31, top + 1.0))
 
-    # Run iref down the left end through every foot into the channel
+    # Bring each reference collector into its head, over the row where the head is not above it
+    for k, (ref, head) in enumerate(zip(references, heads)):
+        x = ref["x"]
+        if head.left + 0.5 <= x <= head.right - 0.5:
+            sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, head.y + 0.3)
+        else:
+            target = head.x
+            over = well.top + 0.6 + k * 1.2
+            sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, over + 0.3)
+            sheet.rect("Metal3", min(x, target) - 0.3, over - 0.3, max(x, target) + 0.3, over + 0.3)
+            sheet.rect("Metal3", target - 0.3, head.y - 0.3, target + 0.3, over + 0.3)
+            x = target
+        via2(sheet, x, head.y)
+        sheet.label("Metal2", "cref" + ref["suffix"], x, head.y, port=False)
+
+    # Run iref down the left end into the channel
     x = left - gap / 2
-    for foot in feet:
-        via2(sheet, x, foot.y)
-    channel.riser("iref", x, feet[-1].y)
+    via2(sheet, x, foot.y)
+    channel.riser("iref", x, foot.y)
     return well
 
 
@@ -794,8 +812,7 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
     channel = Channel(sheet, top + 1.0)
     line = top - 0.2
     count = len(references)
-    cw, cl = sizes["ci"]
-    rail_y = line - cl - 1.2 - 2.0 - sizes["rz"][1] - 0.43 - 1.5
+    rail_y = line - RESISTOR_PIECE - 2.5
 
     # Join the bias track to the row's bias line just left of the reference units
     joint = refs_left - 1.0
@@ -847,42 +864,52 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
     channel.pin("gnd", ground_x, rail_y)
 
     # Hang CDL left of the ground column: top plate on vddl, bottom plate to the rail
-    cw_dl, cl_dl = sizes["cdl"]
+    cw, cl = sizes["cdl"]
     right = ground_x - 1.5 - 1.9 - 1.7
-    cdl = sheet.capacitor(sizes["cdl"], right - cw_dl, line - 0.6 - cl_dl)
+    cdl = sheet.capacitor(sizes["cdl"], right - cw, line - 0.6 - cl)
     plate, metal5 = cdl.boxes("TopMetal1")[0], cdl.extent("Metal5")
     island = plate_island(sheet, plate, plate.right + 1.7)
-    channel.riser("vddl", island.x, island.y)
+    channel.riser("vddl", island.x, island.y, align=True)
     sheet.label("TopMetal1", "vddl", plate.x, plate.y)
     post = sheet.stack(Box(metal5.left, metal5.bottom, metal5.left + 2.0, metal5.bottom + 1.0), "Metal1", "Metal5")
     sheet.rect("Metal1", post.left, rail_y, post.right, post.top)
+    rail_left = metal5.left - 1.0
 
-    # Put one CI per reference unit left of CDL, top plates joined (iref), each bottom plate to the rail through RZ
-    right = metal5.left - 1.5 - 1.9 - 1.7 - 0.6
-    plates, keepout = [], [(ground_x - 1.0, ground_x + 1.0)]
+    # Put the MD row above the channel, left of the row, and the CI of each reference unit left of it
+    well = diode_row(channel, sizes, references, x_first - UNIT_PITCH / 2 - 0.5, channel.top + 1.5)
+    cw, cl = sizes["ci"]
+    params = {"w": um(cw), "l": um(cl)}
+    frame = sheet.measure("cmim", params, "Metal5")
+    plates = []
+    right = well.left - 1.0 - 1.9 - 1.7
     for k in range(count):
-        ci = sheet.capacitor(sizes["ci"], right - cw, line - 0.6 - cl)
+        ci = sheet.capacitor(sizes["ci"], right - frame.right, channel.top + 1.5 - frame.bottom)
         plate, metal5 = ci.boxes("TopMetal1")[0], ci.extent("Metal5")
         plates.append(plate)
-        w, l = sizes["rz"]
-        rz = sheet.resistor(sizes["rz"], metal5.x - w / 2, metal5.bottom - 2.0 - l)
-        low, high = sorted(rz.boxes("Metal1"), key=lambda box: box.y)
-        sheet.stack(Box(high.left, high.bottom, high.right, metal5.bottom + 1.0), "Metal1", "Metal5")
-        sheet.rect("Metal1", low.left, rail_y - 0.3, low.right, low.top)
-        sheet.label("Metal1", f"zero{k + 1}", high.x, high.y, port=False)
-        keepout.append((rz.extent("EXTBlock").left - 1.0, rz.extent("EXTBlock").right + 1.0))
-        right = metal5.left - 1.0
-    sheet.rect("TopMetal1", plates[-1].left, plates[0].top - 2.0, plates[0].right, plates[0].top)
-    sheet.label("TopMetal1", "iref", plates[0].x, plates[0].y)
-    island = plate_island(sheet, plates[0], plates[0].right + 1.7)
-    channel.riser("iref", island.x, island.y)
 
-    # Put the MD rows above the channel, left of the row
-    rows = diode_rows(channel, sizes, references, x_first - UNIT_PITCH / 2 - 0.5, channel.top + 1.5)
+        # Ground the bottom plate through RZ beside it
+        w, l = sizes["rz"]
+        x = metal5.left - 1.5 - w / 2
+        while channel.clash(Box(x - 0.5, channel.y["gnd"] - 0.2, x + 0.5, metal5.bottom + 2.0), "gnd"):
+            x -= 0.5
+        rz = sheet.resistor(sizes["rz"], x - w / 2, metal5.bottom + 2.0)
+        low, high = sorted(rz.boxes("Metal1"), key=lambda box: box.y)
+        post = sheet.stack(Box(metal5.left, high.bottom, metal5.left + 2.0, high.top + 0.7), "Metal1", "Metal5")
+        sheet.rect("Metal1", high.left, high.bottom, post.right, high.top)
+        sheet.label("Metal1", f"zero{k + 1}", high.x, high.y, port=False)
+        channel.pin("gnd", low.x, low.y)
+        right = rz.extent("EXTBlock").left - 1.5
+    sheet.rect("TopMetal1", plates[-1].left, plates[0].bottom, plates[0].right, plates[0].bottom + 2.0)
+    sheet.label("TopMetal1", "iref", plates[0].x, plates[0].y)
+    island = Box(plates[0].right + 1.7, plates[0].bottom, plates[0].right + 3.6, plates[0].bottom + 1.9)
+    sheet.stack(island, "Metal2", "Metal5")
+    sheet.cuts("Metal5", island)
+    sheet.rect("TopMetal1", plates[0].right - 0.1, island.bottom, island.right, island.top)
+    channel.riser("iref", island.x, island.y, align=True)
     channel.close()
 
     # Lay the ground rail with substrate ties under everything
-    rail_left = right
+    keepout = [(ground_x - 1.0, ground_x + 1.0)]
     sheet.rect("Metal1", rail_left, rail_y - 0.3, joint - 1.0, rail_y + 0.3)
     x = rail_left + 4.0
     while x < joint - 5.0:
@@ -892,7 +919,7 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
         else:
             x += 1.0
     sheet.label("Metal1", "gnd", rail_left + 4.0, rail_y)
-    return {"references": references, "left": rail_left, "bias_left": joint - 0.3, "rail_y": rail_y, "rows": rows}
+    return {"references": references, "bias_left": joint - 0.3}
 
 
 # Output stage
