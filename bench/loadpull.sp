@@ -71,7 +71,7 @@ cemitter_block emitter_col emitter_load 1p
 remitter_load emitter_load 0 1g
 vemitter_bias emitter_bias 0 dc 0.88
 remitter_ballast emitter_bias emitter_base 3.1k
-vemitter_drive emitter_drive 0 dc 0 sin(0 0 60g 0 0 0)
+vemitter_drive emitter_drive 0 dc 0 ac 0 sin(0 0 60g 0 0 0)
 remitter_drive emitter_drive emitter_feed 5
 cemitter_couple emitter_feed emitter_base 0.2p
 
@@ -95,6 +95,7 @@ let emitter_idle_a = i(vemitter_probe)
 let units = idle_a/emitter_idle_a
 let vce_a = (v(xdut.col1) - v(xdut.emit1) + v(xdut.col2) - v(xdut.emit2) + v(xdut.col3) - v(xdut.emit3) + v(xdut.col4) - v(xdut.emit4))/4
 set idle = "$&idle_a"
+set emitter_idle = "$&emitter_idle_a"
 set units = "$&units"
 echo "idle_a $&idle_a" > loadpull.params
 echo "emitter_idle_a $&emitter_idle_a" >> loadpull.params
@@ -121,14 +122,16 @@ foreach probe 1 2 3 4 5
   alter iprobe{$probe} ac = 0
 end
 alter vsource ac = 1
+alter vemitter_drive ac = 1
 destroy all
 
 * Drive each load from 15 dB below to 6 dB above the input that would give
 * the class-A power 0.35 V x Idc at small-signal gain. The 1 dB point lies
-* 2 to 3 dB above that input at every load. The emitter's drive follows in
-* the same steps from 90 mV, below its 1 dB point of about 120 mV. Each level
-* runs 3 ns, since the heating and the bias loop still move the power by
-* 0.05 dB at 2 ns.
+* 2 to 3 dB above that input at every load. The emitter's drive is set the
+* same way from its own gain and idle current, because its load is the
+* array's times the unit count, and a fixed drive would compress it below
+* the second level on the highest loads. Each level runs 3 ns, since the
+* heating and the bias loop still move the power by 0.05 dB at 2 ns.
 echo "load_ohm pin_dbm emitter_v file" > sweep.txt
 foreach resistance 16 19.8 24.5 30.3 37.5 46.4
   let quarter = 4*$resistance
@@ -141,12 +144,15 @@ foreach resistance 16 19.8 24.5 30.3 37.5 46.4
   let load_w = (mag(v(stage_load1))^2 + mag(v(stage_load2))^2 + mag(v(stage_load3))^2 + mag(v(stage_load4))^2)/(8*$resistance)
   let gain_db = 10*log10(load_w*8*50)
   let base_dbm = 10*log10(0.35*$idle/2/1e-3) - gain_db
+  let emitter_base_v = sqrt(0.35*$emitter_idle*$units*$resistance)/mag(v(emitter_load))
   set base = "$&base_dbm"
+  set emitter_level = "$&emitter_base_v"
+  echo "emitter_drive_v_$resistance $&emitter_base_v" >> loadpull.params
   destroy
   foreach offset -15 0 1 2 3 4 6
     let pin_dbm = $base + ($offset)
     let emf = sqrt(8*50*1e-3*10^(pin_dbm/10))
-    let amplitude = 0.09*10^(($offset)/20)
+    let amplitude = $emitter_level*10^(($offset)/20)
     alter @vsource[sin] = [ 0 $&emf 60g 0 0 0 ]
     alter @vemitter_drive[sin] = [ 0 $&amplitude 60g 0 0 0 ]
     save v(stage_load1) v(stage_load2) v(stage_load3) v(stage_load4) v(emitter_load)
