@@ -465,15 +465,15 @@ def driver_unit(sheet, x, sizes):
 # Bias section: follower MH, RP, reference units with RBR, MD, CI and RZ, the power-down clamp, the vddl detector, CDL
 #
 # The section lies left of the row. Its small devices stand in one line under a channel of Metal2 tracks, one a net,
-# which every terminal reaches by a Metal3 riser. The MD diodes stand in one row above the channel and CI, CDL and the
+# which every terminal reaches by a Metal3 riser. The MD diodes stand in rows above the channel and CI, CDL and the
 # ground rail below it. Nothing of it lies above or below the RF row.
 
 TRACKS = ["gnd", "vddl", "bias", "clamp", "ready", "na", "sense", "vbe", "iref"]  # bottom to top; iref is on top for the MD rows
 TRACK_PITCH = 1.0
 RESISTOR_PIECE = 50.0  # longest straight piece of a folded rppd
 RESISTOR_PITCH = 1.4
-MD_FINGER = 60.0  # finger width of the drawn MD blocks, wide to keep the extracted device count down
-MD_BLOCK = 20  # fingers per MD block
+MD_BLOCK = 30  # fingers per MD block, drawn at the schematic's finger width
+MD_COLUMNS = 4  # MD blocks per row
 
 
 def gate_bar(sheet, device, below=True):
@@ -699,69 +699,66 @@ def folded_resistor(channel, size, right, top, ends, rail=None):
     return first - 1.0, heads[0][0].bottom
 
 
-def diode_row(channel, sizes, references, right, bottom):
-    """The MD of every reference unit as blocks of PMOS fingers in one row, in a shared NWell.
+def diode_rows(channel, sizes, references, right, bottom):
+    """The MD of every reference unit as rows of PMOS blocks, in a shared NWell, each MD in its own rows.
 
-    The sources and bodies are iref, on a Metal2 foot along the row. Each MD's drains and gates are its cref, on a
-    head over its own blocks, which the reference unit's collector reaches by Metal3. Returns the row's well.
+    The sources and bodies are iref, on a Metal2 foot along each row. Each row's drains and gates are on a head
+    along its top, and the reference unit's collector rises on Metal3 through the heads of its own rows. Returns
+    the rows' well.
     """
     sheet = channel.sheet
-    w, l, _ = sizes["md"]
-    fingers = round(w / MD_FINGER)
+    w, l, fingers = sizes["md"]
+    finger = w / fingers
     blocks = fingers // MD_BLOCK
-    if blocks * MD_BLOCK * MD_FINGER != w:
-        raise RuntimeError(f"{sheet.name}: MD of {w:g} um is no whole number of {MD_BLOCK} x {MD_FINGER:g} um blocks")
-    size = (MD_BLOCK * MD_FINGER, l, MD_BLOCK)
+    if blocks * MD_BLOCK != fingers or blocks % MD_COLUMNS:
+        raise RuntimeError(f"{sheet.name}: MD of {fingers} fingers is no whole number of rows of {MD_COLUMNS} x {MD_BLOCK} fingers")
+    size = (MD_BLOCK * finger, l, MD_BLOCK)
     params = {"w": um(size[0]), "l": um(l), "ng": str(MD_BLOCK)}
     width = sheet.measure("pmos", params, "Activ").width
     gap = 3.0
-    count = len(references) * blocks
-    left = right - count * width - (count - 1) * gap
+    left = right - MD_COLUMNS * width - (MD_COLUMNS - 1) * gap
+    y = bottom
+    feet = []
+    for ref in references:
+        heads = []
+        for row in range(blocks // MD_COLUMNS):
+            for b in range(MD_COLUMNS):
+                x = left + b * (width + gap)
+                md = mos(sheet, "pmos", size, x, y)
+                stripes = md.boxes("Metal1")
+                active = md.extent("Activ")
+                source, drain, _ = channel_bars(sheet, md, range(0, len(stripes), 2), range(1, len(stripes), 2))
+                gate = gate_bar(sheet, md, below=False)
+                sheet.cuts("Metal1", Box(gate.left, gate.bottom, gate.right, gate.top))
+                head = sheet.rect("Metal2", active.left, drain.bottom, active.right, gate.top + 0.05)
 
-    # Draw the blocks, the first reference unit's rightmost
-    heads = []
-    for k in range(len(references)):
-        for b in range(blocks):
-            x = right - (k * blocks + b + 1) * width - (k * blocks + b) * gap
-            md = mos(sheet, "pmos", size, x, bottom)
-            stripes = md.boxes("Metal1")
-            active = md.extent("Activ")
-            source, drain, _ = channel_bars(sheet, md, range(0, len(stripes), 2), range(1, len(stripes), 2))
-            gate = gate_bar(sheet, md, below=False)
-            sheet.cuts("Metal1", Box(gate.left, gate.bottom, gate.right, gate.top))
-            head = sheet.rect("Metal2", active.left, drain.bottom, active.right, gate.top + 0.05)
+                # Tie the body to the foot left of every block, close enough for the latch-up rule
+                ntap = sheet.device("ntap1", {"w": "1u", "l": um(active.height)}, x - gap / 2 - 0.5, active.bottom)
+                metal = ntap.boxes("Metal1")[0]
+                sheet.cuts("Metal1", Box(metal.left, source.bottom, metal.right, source.top))
 
-            # Tie the body to the foot left of every block, close enough for the latch-up rule
-            ntap = sheet.device("ntap1", {"w": "1u", "l": um(active.height)}, x - gap / 2 - 0.5, active.bottom)
-            metal = ntap.boxes("Metal1")[0]
-            sheet.cuts("Metal1", Box(metal.left, source.bottom, metal.right, source.top))
-        span = (x, right - k * blocks * (width + gap))
-        heads.append(sheet.rect("Metal2", span[0], head.bottom, span[1], head.top))
-    foot = sheet.rect("Metal2", left - gap, source.bottom, right, source.top)
-    top = gate.top
+            # Join the blocks' feet and heads along the row
+            feet.append(sheet.rect("Metal2", left - gap, source.bottom, right, source.top))
+            heads.append(sheet.rect("Metal2", left, head.bottom, right, head.top))
+            y = gate.top + 1.5
+
+        # Bring the reference collector up through the heads of its rows
+        x = ref["x"]
+        sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, heads[-1].y + 0.3)
+        for head in heads:
+            via2(sheet, x, head.y)
+        sheet.label("Metal2", "cref" + ref["suffix"], x, heads[0].y, port=False)
+    top = y - 1.5
 
     # Keep the well 1 um past every tie, which the buried-layer width rule asks for
     well = sheet.fill("NWell", Box(left - gap - 1.8, bottom - 1.4, right + 0.31, top + 1.0))
 
-    # Bring each reference collector into its head, over the row where the head is not above it
-    for k, (ref, head) in enumerate(zip(references, heads)):
-        x = ref["x"]
-        if head.left + 0.5 <= x <= head.right - 0.5:
-            sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, head.y + 0.3)
-        else:
-            target = head.x
-            over = well.top + 0.6 + k * 1.2
-            sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, over + 0.3)
-            sheet.rect("Metal3", min(x, target) - 0.3, over - 0.3, max(x, target) + 0.3, over + 0.3)
-            sheet.rect("Metal3", target - 0.3, head.y - 0.3, target + 0.3, over + 0.3)
-            x = target
-        via2(sheet, x, head.y)
-        sheet.label("Metal2", "cref" + ref["suffix"], x, head.y, port=False)
-
-    # Run iref down the left end into the channel
+    # Run iref down the left end through every foot into the channel
     x = left - gap / 2
-    via2(sheet, x, foot.y)
-    channel.riser("iref", x, foot.y)
+    for foot in feet:
+        via2(sheet, x, foot.y)
+    sheet.rect("Metal3", x - 0.2, feet[0].y - 0.2, x + 0.2, feet[-1].y + 0.2)
+    channel.riser("iref", x, feet[0].y)
     return well
 
 
@@ -876,7 +873,7 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
     rail_left = metal5.left - 1.0
 
     # Put the MD row above the channel, left of the row, and the CI of each reference unit left of it
-    well = diode_row(channel, sizes, references, x_first - UNIT_PITCH / 2 - 0.5, channel.top + 1.5)
+    well = diode_rows(channel, sizes, references, x_first - UNIT_PITCH / 2 - 0.5, channel.top + 1.5)
     cw, cl = sizes["ci"]
     params = {"w": um(cw), "l": um(cl)}
     frame = sheet.measure("cmim", params, "Metal5")
