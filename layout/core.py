@@ -465,8 +465,8 @@ def driver_unit(sheet, x, sizes):
 # Bias section: follower MH, RP, reference units with RBR, MD, CI and RZ, the power-down clamp, the vddl detector, CDL
 #
 # The section lies left of the row. Its small devices stand in one line under a channel of Metal2 tracks, one a net,
-# which every terminal reaches by a Metal3 riser. The MD diodes stand in rows above the channel and CI, CDL and the
-# ground rail below it. Nothing of it lies above or below the RF row.
+# which every terminal reaches by a Metal3 riser. The MD rows and CI stand above the channel, and the ground rail
+# runs under the line.
 
 TRACKS = ["gnd", "vddl", "bias", "clamp", "ready", "na", "sense", "vbe", "iref"]  # bottom to top; iref is on top for the MD rows
 TRACK_PITCH = 1.0

@@ -57,3 +57,15 @@ With 16 ohm at the driver collector the driver ran out of current first. With th
 ## Pout at slow_hot stayed 0.02 dB under 3.5 dBm
 
 The drive bench gives 3.48 dBm at the 4 dBm-linear drive at slow_hot. The array then works at 75% of its class-A limit, and eight sets of passives with output loads from 20 to 36 ohm, and a lower driver ballast, moved the figure by no more than 0.05 dB. The design keeps the set with the most gain margin. The 3 dBm row is met by 0.48 dB, and the remaining 0.02 dB is listed as an open point in doc/design.md.
+
+## Load-pull post failed on the extracted output stage
+
+On the first drawn output stage the load-pull post stopped with "the emitter on 840 ohm compresses by 1 dB below its second drive level". The emitter beside the array is loaded with the array's load times the unit count, the array's idle current over the emitter's, and it was driven in fixed steps from 90 mV whatever its load. That drawing had one reference unit where the schematic and the bench reference have two, so the one unit took the whole 2 mA and the array idled above its 16 mA. Only a unit count of 27.7 (on the 30.3 ohm step) or 18.1 (on the 46.4 ohm step) puts 840 ohm on the emitter, against 16.1 on the redrawn cell. That drawing was not simulated again, so the count is read from the message. On such a load the emitter's swing runs out below 90 mV. The fix is in both places: the redrawn output stage has both reference units and idles at 16.1 mA (loadpull, tt, extracted), and the bench now sets the emitter's drive steps from its own small-signal gain and idle current on each load, the way it sets the array's (doc/attempts/loadpull.md).
+
+## Bias section layout failed DRC and LVS on the first pass
+
+The first drawing of the new bias section had three faults. The kit's latch-up rule (LU.a) wants every part of a PMOS within 20 um of a well tie, and the MD rows, 66 um long with one tie at their end, broke it. The well tie at the corner of the MD well left a buried-layer sliver under 1 um (NBL.a). RZ grounded through its own substrate tie counted as open in LVS, because a resistor fed only through the substrate is open. The fix puts a full-height ntap in every gap between MD blocks, keeps the well 1 um past every tie, and takes RZ to the ground track on metal.
+
+## Reference collectors 0.23 V low with wide MD fingers
+
+MD was first drawn with wider fingers than the schematic's (20 um, then 60 um, against 240 fingers of 10 um), to keep the extracted core small, since Magic extracts every finger as its own transistor. LVS compares only the total width and matched. On the extracted cells with 60 um fingers the reference collectors sat at 0.77 V against 1.05 V on the array at fast_cold (idle, extracted), and the output stage ran 5.3% above its 16:2 ratio (3.1% at tt), against 1.00 V and +0.8% on the schematic (idle, fast_cold, schematic). The cause is the kit's PMOS model, whose source-gate voltage at 1 mA depends strongly on the finger width: one sg13_lv_pmos of 2400 um reads 0.343 V at ff and 0 C with 240 fingers and 0.578 V with 40 fingers (a hand-run operating point). MD is now drawn at the schematic's 10 um fingers, 240 a diode.
