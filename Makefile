@@ -12,9 +12,10 @@ CORNER ?= tt
 JOBS ?= 8
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
+FINGERS := $(CELLS:%=build/fingers/%.spice)
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists test results signoff device overdrive plots crossings mismatch clean layout layout-png layout-check
+.PHONY: all setup netlists test results signoff device overdrive plots crossings mismatch clean layout gds layout-png layout-check
 
 all: netlists
 
@@ -30,11 +31,26 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
 
-# Draw both stage cells from the kit's PCells
-layout: netlists $(LAYOUTS)
+# Draw both stage cells from the kit's PCells, and extract them
+layout: netlists $(LAYOUTS) $(FINGERS)
 
 $(LAYOUTS) &: layout/core.py
 	klayout -zz -r layout/core.py
+
+# The drawing alone, without the extraction that refuses a layout which does
+# not match its schematic
+gds: $(LAYOUTS)
+
+# Extract with Magic, then merge each MOS's parallel fingers into one device
+# with ng fingers, as the schematic has it. The MD diodes alone come out as
+# 720 fingers, which made every transient about five times slower. Magic's
+# netlist goes to build/magic, since the sign-off configurations point the
+# benches at the merged one.
+$(FINGERS) &: $(LAYOUTS) $(NETLISTS) scripts/fingers.py signoff/comla_core.toml
+	@mkdir -p build/magic
+	sed '/^extracted = /d' signoff/comla_core.toml > build/magic/magic.toml
+	signoff extract build/magic/magic.toml --out build/magic/logs --to build/magic
+	for cell in $(CELLS); do python3 scripts/fingers.py build/magic/$$cell.spice build/fingers/$$cell.spice || exit 1; done
 
 # Picture each drawn cell for the documents
 layout-png: layout

@@ -48,7 +48,7 @@ def main():
         runs = {bench: pool.submit(run, bench, args.corner) for bench in args.benches}
         results = {bench: future.result() for bench, future in runs.items()}
 
-    print(f"| Figure ({args.corner}, schematic) | Value | Unit | Bench |")
+    print(f"| Figure ({args.corner}, extracted layout) | Value | Unit | Bench |")
     print("|---|---|---|---|")
     for bench in args.benches:
         figures = results[bench]
