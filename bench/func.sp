@@ -94,20 +94,25 @@ meas tran iref2_peak_early max v(iref2) from=0 to=24.5n
 
 * vddl stops at 0.7 V for 10 ns with the references up, then completes its
 * ramp. The clamp must hold the pins until vddl can carry the followers. No
-* tone, so a coarser step will do.
+* tone, so a coarser step will do. At slow_cold the vddl-good detector has
+* only about 35 mV of overdrive at the lowest vddl, so the bias comes up about
+* 15 ns after vddl does. The run goes on for 40 ns after the ramp, and the
+* lower of two windows counts as settled, so a bias still rising reads high.
 alterparam vddl_at=0.5n
 alterparam references_at=0.5n
 alterparam plateau=0.7
 alterparam tone_start=1
 reset
-tran 1p 26.5n 0 1p
+tran 1p 52.5n 0 1p
 let ivcc = -i(vcc)
-meas tran peak_pause max ivcc from=0 to=26.5n
-meas tran settled_pause avg ivcc from=24.5n to=26.5n
+meas tran peak_pause max ivcc from=0 to=52.5n
+meas tran settled_pause_early avg ivcc from=48.5n to=50.5n
+meas tran settled_pause_late avg ivcc from=50.5n to=52.5n
 meas tran iref1_plateau_v avg v(iref1) from=10.5n to=11.5n
 meas tran iref2_plateau_v avg v(iref2) from=10.5n to=11.5n
-meas tran iref1_peak_pause max v(iref1) from=0 to=26.5n
-meas tran iref2_peak_pause max v(iref2) from=0 to=26.5n
+meas tran iref1_peak_pause max v(iref1) from=0 to=52.5n
+meas tran iref2_peak_pause max v(iref2) from=0 to=52.5n
+let settled_pause = (settled_pause_early + settled_pause_late - abs(settled_pause_early - settled_pause_late))/2
 let vcc_peak_ratio_pause = peak_pause/settled_pause
 
 * take the worst of the three power-ups

@@ -23,6 +23,7 @@ SUPPLIES = ROOT / "bench" / "supplies.spice"
 # stage name, its cell and its iref pin at the top level
 STAGES = (("drv", "comla_drv", "iref1"), ("out", "comla_out", "iref2"))
 FOLLOWER = "xmh"
+FOLLOWER_CHANNEL = {"vddl", "bias"}
 BREAK_NODE = "loop_gate"
 
 START_HZ = 10.0
@@ -56,24 +57,35 @@ def break_loop(netlist_text: str, cell: str, follower: str = FOLLOWER) -> tuple[
     if end is None:
         raise MeasureError(f"subcircuit {cell} has no .ends")
 
-    # find the follower
-    found = [index for index in range(start + 1, end) if lines[index].split()[:1] and lines[index].split()[0].lower() == follower]
-    if not found:
-        raise MeasureError(f"{cell} has no {follower} line, so its loop cannot be opened")
+    # find the follower by name, or in an extracted cell by its nets, where
+    # it may come as several devices
+    body = [(index, lines[index].split()) for index in range(start + 1, end)]
+    found = [index for index, fields in body if fields[:1] and fields[0].lower() == follower]
     if len(found) > 1:
         raise MeasureError(f"{cell} has {len(found)} {follower} lines")
-    index = found[0]
-    fields = lines[index].split()
-    if len(fields) < 6 or "=" in "".join(fields[1:5]):
-        raise MeasureError(f"{cell}: {follower} line {lines[index]!r} has no drain, gate, source and bulk")
-
-    # move the gate and insert the probe
-    gate = fields[2]
+    if not found:
+        found = [index for index, fields in body
+                 if len(fields) > 5 and re.fullmatch(r"(?i)sg13_(lv|hv)_nmos", fields[5])
+                 and {fields[1].lower(), fields[3].lower()} == FOLLOWER_CHANNEL]
+    if not found:
+        raise MeasureError(f"{cell} has no {follower} line and no NMOS from vddl to bias, so its loop cannot be opened")
+    for index in found:
+        fields = lines[index].split()
+        if len(fields) < 6 or "=" in "".join(fields[1:5]):
+            raise MeasureError(f"{cell}: follower line {lines[index]!r} has no drain, gate, source and bulk")
+    gates = {lines[index].split()[2] for index in found}
+    if len(gates) > 1:
+        raise MeasureError(f"{cell}: the follower's devices have gates on {', '.join(sorted(gates))}")
+    gate = gates.pop()
     if gate.lower() == BREAK_NODE:
-        raise MeasureError(f"{cell}: {follower} is already opened")
-    fields[2] = BREAK_NODE
-    lines[index] = " ".join(fields)
-    lines.insert(index + 1, f"vloop {BREAK_NODE} {gate} dc 0 ac 1")
+        raise MeasureError(f"{cell}: the follower is already opened")
+
+    # move the gates and insert the probe
+    for index in found:
+        fields = lines[index].split()
+        fields[2] = BREAK_NODE
+        lines[index] = " ".join(fields)
+    lines.insert(found[-1] + 1, f"vloop {BREAK_NODE} {gate} dc 0 ac 1")
     return "\n".join(lines) + "\n", gate
 
 

@@ -118,8 +118,33 @@ def test_break_missing_cell_fails():
 
 
 def test_break_missing_follower_fails():
-    with pytest.raises(MeasureError, match="no xmh line"):
+    with pytest.raises(MeasureError, match="no xmh line and no NMOS"):
         break_loop(NETLIST.replace("XMH vddl iref bias gnd sg13_lv_nmos w=5e-6 l=0.13e-6 ng=1 m=1\nXCI1", "XCI1"), "comla_drv")
+
+
+def test_break_extracted_fingers():
+    extracted = NETLIST.replace(
+        "XMH vddl iref bias gnd sg13_lv_nmos w=5e-6 l=0.13e-6 ng=1 m=1\nXCI1",
+        "X271 bias iref vddl gnd sg13_lv_nmos w=2e-05 l=0.13u ng=4\n"
+        "X20 clamp vddl iref iref sg13_hv_pmos w=2e-06 l=0.45u ng=1\n"
+        "X283 vddl iref bias gnd sg13_lv_nmos w=2e-05 l=0.13u ng=4\nXCI1", 1)
+    opened, gate = break_loop(extracted, "comla_drv")
+    assert gate == "iref"
+    lines = opened.splitlines()
+    assert f"X271 bias {BREAK_NODE} vddl gnd sg13_lv_nmos w=2e-05 l=0.13u ng=4" in lines
+    assert "X20 clamp vddl iref iref sg13_hv_pmos w=2e-06 l=0.45u ng=1" in lines
+    second = lines.index(f"X283 vddl {BREAK_NODE} bias gnd sg13_lv_nmos w=2e-05 l=0.13u ng=4")
+    assert lines[second + 1] == f"vloop {BREAK_NODE} iref dc 0 ac 1"
+    assert opened.count("vloop") == 1
+
+
+def test_break_extracted_gates_apart_fails():
+    split = NETLIST.replace(
+        "XMH vddl iref bias gnd sg13_lv_nmos w=5e-6 l=0.13e-6 ng=1 m=1\nXCI1",
+        "X1 bias iref vddl gnd sg13_lv_nmos w=2e-05 l=0.13u ng=4\n"
+        "X2 vddl other bias gnd sg13_lv_nmos w=2e-05 l=0.13u ng=4\nXCI1", 1)
+    with pytest.raises(MeasureError, match="gates on iref, other"):
+        break_loop(split, "comla_drv")
 
 
 def test_break_twice_fails():
