@@ -18,3 +18,15 @@ Attempt 1 assumed that the array swings twice its idle current. An npn13G2 drive
 Attempt 3 cannot fail. On a resistive line the fundamental collector swing is the load times the fundamental current, so 2·V1/Ipp returns the emitter's own 400 ohm, scaled by the number of units, whatever the optimum is. The device bench with that load changed shows it (tt, schematic): on 300 ohm it gives V1 = 0.500 V and Ipp = 3.16 mA, so 2·V1/Ipp = 316 ohm and 19.8 ohm for the array, and on 600 ohm 0.679 V and 2.21 mA, so 613 ohm and 38.4 ohm, while the swept optimum does not move.
 
 Attempt 4 finds the emitter's optimum instead of choosing its load. One emitter stands beside the array in the same deck, on the same drive steps, with its collector susceptance tuned out as each group's is, and with the array's load times the number of units (the array's idle current over the emitter's). It is biased at 1.0 mA through a 3.1 kohm ballast and driven from 5 ohm through 0.2 pF, because with a stiff base its heating moved its power by more than 0.05 dB within the run. Its optimum on that sweep is 473 ohm (OP1dB −4.06 dBm), which over 15.93 units is 29.7 ohm. The array, loaded at its four group collectors so that the bus carries no RF, peaks at 28.7 ohm (OP1dB 8.46 dBm). This run has two reference units in the output mirror and the bus values of the floor-plan estimate.
+
+## On the extracted output stage
+
+The first drawn output stage stopped the post: "the emitter on 840 ohm compresses by 1 dB below its second drive level". The emitter's load is the array's times the unit count, and the count is the array's idle current over the emitter's. That drawing held one reference unit where the schematic and the bench reference have two, so the array idled far above 16 mA. Only a count of 27.7 (on 30.3 ohm) or 18.1 (on 46.4 ohm) gives 840 ohm. The emitter was driven in fixed steps from 90 mV, which lie below its 1 dB point on about 750 ohm and above it on 840 ohm.
+
+Two changes mend it. The redrawn output stage has both reference units, and the array idles at 16.0 mA (idle, tt, extracted). The bench now sets the emitter's drive steps as it sets the array's, from the emitter's own small-signal gain and idle current on each load (the drive that would give 0.35 V times its idle current over 2 at small-signal gain), so the steps follow the load whatever the unit count. The post and its checks are unchanged.
+
+| Attempt | Hand value | ropt | rhand | Error |
+|---|---|---|---|---|
+| 5 | As attempt 4, with the emitter's drive steps set from its own gain on each load, on the extracted output stage | LP_ROPT | LP_RHAND | LP_ERR |
+
+LP_NOTE
