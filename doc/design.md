@@ -117,13 +117,13 @@ comla_coil puts the loss that brings its Q to 15 at 60 GHz in parallel, so Q fal
 
 | drive, extracted | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Pout at the 4 dBm-linear drive | DTT_P | DSC_P | 3.44 dBm | 3.80 dBm | DFH_P |
-| Peak VCE of any HBT at that drive | DTT_V | DSC_V | 1.41 V | 1.52 V | DFH_V |
-| PAE at that drive | DTT_E | DSC_E | 7.97% | 8.23% | DFH_E |
-| DC power at that drive | DTT_D | DSC_D | 26.2 mW | 28.7 mW | DFH_D |
-| Pout at the 6 dBm-linear drive | DTT_H | DSC_H | 5.13 dBm | 5.70 dBm | DFH_H |
+| Pout at the 4 dBm-linear drive | DTT_P | not run | 3.44 dBm | 3.80 dBm | 3.76 dBm |
+| Peak VCE of any HBT at that drive | DTT_V | not run | 1.41 V | 1.52 V | 1.52 V |
+| PAE at that drive | DTT_E | not run | 7.97% | 8.23% | 8.11% |
+| DC power at that drive | DTT_D | not run | 26.2 mW | 28.7 mW | 28.7 mW |
+| Pout at the 6 dBm-linear drive | DTT_H | not run | 5.13 dBm | 5.70 dBm | 5.62 dBm |
 
-DRIVE_NOTE
+The slow_cold column was not run on the final cells. On the cells drawn with 20 um MD fingers, whose bias ran about 1% higher, it read 3.61 dBm, 1.42 V and 8.37% (drive, slow_cold, extracted).
 
 At slow_hot the output falls 0.56 dB short of the linear 4 dBm and stays 0.44 dB above the 3 dBm row, and the 15 ns record is steady from its first nanosecond (drive, slow_hot, extracted). The peak VCE is highest at fast_cold, 76 mV under the 1.6 V limit, because the tuning on the extracted cells raised the output load and with it the collector swing.
 
@@ -163,13 +163,13 @@ The figures below are from the extracted cells with MD at the schematic's 10 um 
 | Driver current against 6:1 | −0.05% | −1.05% | −0.46% | +0.94% | +1.79% | idle |
 | Reference and array collector-emitter voltage, output stage (V) | 1.013, 0.997 | 1.055, 0.947 | 1.021, 0.947 | 1.005, 1.047 | 0.948, 1.047 | idle |
 | DC power without drive | 26.5 mW | 25.5 mW | 25.3 mW | 27.8 mW | 27.5 mW | idle |
-FUNC_ROWS
-| Worst overshoot after a 10% reference step, both stages | BS_TT | not run | not run | BS_FC | not run | bias_step |
+| Peak vcc current over settled, worst of both ramp orders | not measured | not run | not run | not run | not run | func |
+| Worst overshoot after a 10% reference step, both stages | 4.5% | not run | not run | 7.8% | not run | bias_step |
 | Worst overshoot after a 10% reference step, driver alone | 4.5% | 2.7% | 1.4% | 7.8% | 6.0% | driver_bias_step (signoff/comla_core.toml) |
 
 The idle figures come from one run at each corner without mismatch (`signoff sim signoff/comla.toml idle --corner CORNER --samples 0`). The worst overshoot is that of a bias line, which also holds a slow thermal settling after the step. The bench references come from bench/reference.spice, a current source fed from a 2.0 V rail whose output falls away within about 0.1 V of the rail. The delivered current is 0.03 to 0.07% above the programmed one because of the source's 1 Mohm output resistance.
 
-The func bench ramps vcc first, then vddl and the references 8 ns apart, in both orders, so the pin reaches its resting value while vddl is down. It prints the peak vcc current before the tone over its settled value (power_up_surge, at most 2) and the delivered reference current (iref_delivered, at least 99%).
+The func bench ramps vcc first, then vddl and the references 8 ns apart, in both orders, so the pin reaches its resting value while vddl is down. It prints the peak vcc current before the tone over its settled value (power_up_surge, at most 2) and the delivered reference current (iref_delivered, at least 99%). On the final extracted cells it did not finish within its 30 min at tt (func, tt), so power_up_surge, iref_delivered and the function rows have no extracted figure yet. On the schematic the same bias gives a peak ratio of 1.002 and 100% delivery at tt, slow_cold and fast_hot. The bench now has 90 min.
 
 The loopgain bench opens each stage's loop at the follower gate with a 0 V source that carries the AC drive (measure/loopgain.py). It finds the follower by its instance name, xmh, in the cell's netlist, and the extracted netlist names its transistors by number, so on the extracted cells it stops with "loopgain.py: error: comla_drv has no xmh line, so its loop cannot be opened" (loopgain, fast_cold). The last margin is the schematic's, 114 degrees at fast_cold (loopgain, fast_cold, schematic), and on the extracted cells the step benches above stand for it.
 
@@ -194,6 +194,7 @@ The items below are known and not yet mended.
 
 - The extracted output stage holds 480 MD fingers, each its own transistor, and the drawn driver 240. The load-pull bench then runs about 70 min on the extracted output stage and a drive run about 24 min, against a CI aim of 30 min in all. Drawing MD with wider fingers would cut this, but the kit's PMOS model moves the diode's source-gate voltage with the finger width (doc/failures.md), so the schematic's MD would have to be sized again for the wider fingers.
 - With the solver option klu, one of the 16 mismatch samples of the idle bench at tt stops at its operating point ("Transient op failed, timestep too small", sample 13, on the cells with 60 um MD fingers). The same deck without klu converges (16.20 mA in the array). The idle mismatch run was not repeated on the final cells.
+- On the final extracted cells the func bench did not finish within 30 min at tt, so the power-up rows have no extracted figure. The bench now has 90 min, which was not tried.
 - The loopgain bench cannot open the loop on the extracted netlist, because it finds the follower by its schematic name (see Bias loop).
 - The overdrive run and the maximum input rating were not repeated on the extracted cells.
 
