@@ -117,11 +117,11 @@ comla_coil puts the loss that brings its Q to 15 at 60 GHz in parallel, so Q fal
 
 | drive, extracted | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Pout at the 4 dBm-linear drive | DTT_P | not run | 3.44 dBm | 3.80 dBm | 3.76 dBm |
-| Peak VCE of any HBT at that drive | DTT_V | not run | 1.41 V | 1.52 V | 1.52 V |
-| PAE at that drive | DTT_E | not run | 7.97% | 8.23% | 8.11% |
-| DC power at that drive | DTT_D | not run | 26.2 mW | 28.7 mW | 28.7 mW |
-| Pout at the 6 dBm-linear drive | DTT_H | not run | 5.13 dBm | 5.70 dBm | 5.62 dBm |
+| Pout at the 4 dBm-linear drive | 3.70 dBm | not run | 3.44 dBm | 3.80 dBm | 3.76 dBm |
+| Peak VCE of any HBT at that drive | 1.47 V | not run | 1.41 V | 1.52 V | 1.52 V |
+| PAE at that drive | 8.34% | not run | 7.97% | 8.23% | 8.11% |
+| DC power at that drive | 27.4 mW | not run | 26.2 mW | 28.7 mW | 28.7 mW |
+| Pout at the 6 dBm-linear drive | 5.54 dBm | not run | 5.13 dBm | 5.70 dBm | 5.62 dBm |
 
 The slow_cold column was not run on the final cells. On the cells drawn with 20 um MD fingers, whose bias ran about 1% higher, it read 3.61 dBm, 1.42 V and 8.37% (drive, slow_cold, extracted).
 
@@ -182,6 +182,7 @@ To change the number of reference units in a stage, change the bus range [N..1] 
 | S21 at 60 GHz, tt | 18.3 dB | 16.16 dB | sparam, tt |
 | S21 at 60 GHz, slow_hot | about 15 dB | 13.14 dB | sparam, slow_hot |
 | Pout at 4 dBm linear drive, slow_hot | | 3.44 dBm | drive, slow_hot |
+| Load-pull optimum against the hand value, tt | within 25% | 5.2% (27.7 against 29.2 ohm) | loadpull, tt (signoff/comla_core.toml) |
 | Peak VCE at that drive, fast corners | 1.46 V | 1.52 V | drive, fast_cold |
 | DC power, tt | 36.8 mW | 26.5 mW | idle, tt |
 | PAE at the compression drive, slow_hot | | 7.97% | drive, slow_hot |
