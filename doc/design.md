@@ -193,7 +193,7 @@ The DC power is lower than planned because the array runs 16 mA instead of 23 mA
 
 The items below are known and not yet mended.
 
-- The extracted output stage holds 480 MD fingers, each its own transistor, and the drawn driver 240. The load-pull bench then runs about 70 min on the extracted output stage and a drive run about 24 min, against a CI aim of 30 min in all. Drawing MD with wider fingers would cut this, but the kit's PMOS model moves the diode's source-gate voltage with the finger width (doc/failures.md), so the schematic's MD would have to be sized again for the wider fingers.
+- The extracted output stage holds 480 MD fingers, each its own transistor, and the drawn driver 240. The load-pull bench then runs 73 min on the extracted output stage and a drive run about 25 min, against a CI aim of 30 min in all. Drawing MD with wider fingers would cut this, but the kit's PMOS model moves the diode's source-gate voltage with the finger width (doc/failures.md), so the schematic's MD would have to be sized again for the wider fingers.
 - With the solver option klu, one of the 16 mismatch samples of the idle bench at tt stops at its operating point ("Transient op failed, timestep too small", sample 13, on the cells with 60 um MD fingers). The same deck without klu converges (16.20 mA in the array). The idle mismatch run was not repeated on the final cells.
 - On the final extracted cells the func bench did not finish within 30 min at tt, so the power-up rows have no extracted figure. The bench now has 90 min, which was not tried.
 - The loopgain bench cannot open the loop on the extracted netlist, because it finds the follower by its schematic name (see Bias loop).
