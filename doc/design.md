@@ -221,4 +221,64 @@ The six driver emitters stand at a 7 um pitch around x = 0, each with its own CI
 
 The bias section of each stage lies left of its RF row and is drawn from the BIAS table alone. Its small devices stand in one line hung from just under the row's top edge, from right to left: RP, the follower MH, the clamp switches MC (drawn as one NMOS, since the MC of every reference unit joins iref to ground under the same gate), MNC, MPC with its own well tie on iref, the detector mirror MPA and MPB with a well tie on vddl, MNA, MNB, the diode QD, and the folded resistors RPU, RT1, RT2 and RD. CDL closes the line. Above it, nine Metal2 tracks form a channel, one for each net of the section (gnd, vddl, bias, clamp, ready, na, sense, vbe and iref from the bottom), and every terminal reaches its track by a Metal3 riser. The script refuses to draw a Metal3 shape that comes within 0.21 um of another net's. The bias track meets the row's bias line through a riser just left of the reference units.
 
-The MD diodes are drawn at the schematic's finger width, in blocks of 30 PMOS fingers of 10 um, four blocks to a row and two rows to each 2400 um diode, above the channel and left of the RF row, in a shared NWell on iref. An ntap runs the full height of every gap between blocks, which keeps every part of the PMOS within the kit's 20 um latch-up distance of a tie, and the well reaches 1 um past every tie. The sources join along the foot of each row (iref), and a Metal3 riser at the left end joins the feet to the channel. The drains and gates of a row join along its head, and each reference collector rises on Metal3 through the heads of its own two rows (cref1, cref2). Note that the finger width matters although LVS compares only the total width: the kit's PMOS model gives a source-gate voltage 0.23 V higher at 1 mA with 60 um fingers than with 10 um fingers, which moved the mirror ratio by 5% (doc/failures.md). 
+The MD diodes are drawn at the schematic's finger width, in blocks of 30 PMOS fingers of 10 um, four blocks to a row and two rows to each 2400 um diode, above the channel and left of the RF row, in a shared NWell on iref. An ntap runs the full height of every gap between blocks, which keeps every part of the PMOS within the kit's 20 um latch-up distance of a tie, and the well reaches 1 um past every tie. The sources join along the foot of each row (iref), and a Metal3 riser at the left end joins the feet to the channel. The drains and gates of a row join along its head, and each reference collector rises on Metal3 through the heads of its own two rows (cref1, cref2). Note that the finger width matters although LVS compares only the total width: the kit's PMOS model gives a source-gate voltage 0.23 V higher at 1 mA with 60 um fingers than with 10 um fingers, which moved the mirror ratio by 5% (doc/failures.md).
+
+CI of each reference unit stands left of the MD rows, with RZ beside its bottom plate. CI's top plates (iref) reach the channel through a Metal2 to Metal5 stack beside the first plate.
+
+RPU, RT1, RT2 and RD (96, 58, 154 and 194 um of 0.5 um rppd) are drawn as equal straight pieces of at most 50 um in series, joined at alternate ends on Metal1 (2, 2, 4 and 4 pieces). LVS merges them into the schematic's one resistor. The kit's model adds an end resistance of 35 ohm·um over the width at each end of a piece, about 70 ohm for 0.5 um, so each extra piece adds about 140 ohm in the extracted netlist: RD, RT1 and RT2 read about 0.4 to 0.5% high and RPU 0.3%, and the RT1 to RT2 ratio moves by less than 0.1%.
+
+A Metal1 ground rail with substrate ties runs under the section, and a row of ties runs under the transistors. The substrate is gnd.
+
+### Ports and labels
+
+| Port | Cell | Layer | x | y |
+|---|---|---|---|---|
+| col1, col2, col3, col4 | comla_out | TopMetal1 | −46.48, −18.48, 18.48, 46.48 | 6.59 (top edge) |
+| emit1, emit2, emit3, emit4 | comla_out | TopMetal2 | −46.48, −18.48, 18.48, 46.48 | 6.59 (top edge) |
+| in1, in2, in3, in4 | comla_out | TopMetal1 | −46.48, −18.48, 18.48, 46.48 | −21.04 (bottom edge) |
+| col (top plate of CO) | comla_out | TopMetal1 | 0 | 6.59 |
+| out (bottom plate of CO, raised) | comla_out | TopMetal2 | 0 | 6.59 |
+| col, emit | comla_drv | TopMetal1, TopMetal2 | 0 | 6.59 (top edge) |
+| in | comla_drv | TopMetal1 | 0 | −25.96 (bottom edge) |
+| vddl, iref, vcc | both | TopMetal1 | on CDL, CI and CD | |
+| gnd | both | Metal1 | ground rail | |
+
+Each group's col and emit ports sit at the same point of the top edge, on TopMetal1 and TopMetal2. Their straps must part above the edge, since comla_coil models no coupling between them. The inner nets carry text labels, so the extracted netlist keeps their names for the benches: bias, cref1 and cref2 (cref1 in the driver), bref1 and bref2, zero1 and zero2, and the clamp and detector nets clamp, ready, na, sense and vbe. The reference transistors keep their names (xqr1, xqr2) for device probes.
+
+### Bus straps
+
+The bus between the groups and the roots is not drawn. It enters netlist/comla.spice as comla_coil instances. With the roots of col, emit and in at x = 0 on their edge, the ports imply a trunk of 32.5 um from the root to a branch point between two groups and a branch of 14 um to each group, with the straps running along the edge. The values use L = 0.2 nH/mm · l · (ln(2l/(w + t)) + 0.5), 4 um wide straps, and Magic's sheet resistances of 18 mohm/sq (TopMetal1, 2 um thick) and 11 mohm/sq (TopMetal2, 3 um thick). Magic extracts no inductance, so the straps inside the cells enter the same way, added to the bus segment they continue.
+
+| Segment | Layer | Length | L | R |
+|---|---|---|---|---|
+| Base and collector trunk | TopMetal1 | 32.5 um | 18.72 pH | 0.146 ohm |
+| Base branch, with the 4.2 um input stub | TopMetal1 | 14 um | 6.41 pH | 0.082 ohm |
+| Collector branch | TopMetal1 | 14 um | 5.71 pH | 0.063 ohm |
+| Emitter trunk | TopMetal2 | 32.5 um | 17.72 pH | 0.089 ohm |
+| Emitter branch, with the 6.6 um emitter stub | TopMetal2 | 14 um | 6.78 pH | 0.057 ohm |
+| Output strap, CO bottom plate to out | TopMetal2 | 17 um | 7.07 pH | 0.047 ohm |
+| Driver input stub, CIN bar to in | TopMetal1 | 10.1 um | 3.46 pH | 0.045 ohm |
+| Driver emitter stub | TopMetal2 | 6.6 um | 1.50 pH | 0.018 ohm |
+
+A trunk carries at most 8 mA of DC, and the kit's DC limits are 15 mA/um on TopMetal1 and 16 mA/um on TopMetal2, so the strap width is set by inductance and loss, not by current.
+
+### Verification
+
+| Check | comla_drv | comla_out |
+|---|---|---|
+| Size | 233.2 × 125.1 um | 380.5 × 125.1 um |
+| DRC, kit's KLayout decks | 0 violations | 0 violations |
+| LVS | 39 devices, 7 ports match | 95 devices, 18 ports match |
+| Wiring capacitance (pex) | 609 fF | 1209 fF |
+
+`make layout-check` runs `signoff run signoff/comla_core.toml --only drc,lvs,pex` in about 15 s. Antenna and density rules are not run. Most of the wiring capacitance sits on iref and cref (the MD row over its own wiring), in parallel with CI and with the diodes' own gate capacitance. The RF nets carry a few femtofarads each.
+
+The planted layout fault (tests/faults/reference_emitter_open.patch) drops the channel join of each reference emitter, which leaves QR1 and QR2 open. LVS of comla_out catches it (`signoff run signoff/comla_core.toml --only faults`).
+
+### Changing device values
+
+When the schematic values change, edit only the two tables at the top of layout/core.py, and run `make layout-check`. Every position follows from the PCell shapes. The floor plan has these limits:
+
+- MD must be a whole number of rows of four 30-finger blocks (120 fingers a row). A resistor in the section must split into equal pieces on the 5 nm grid.
+- The output stage takes its reference units left of the row, the k-th at 7·k um left of group 1, with its emitter on emit2, emit3 and so on. Each reference unit adds an MD head, a CI with its RZ and a channel wire.
+- If a riser would come too near another net's, the script stops with both shapes named. Change the order of the devices in bias_section or the track order in TRACKS.
