@@ -28,7 +28,7 @@ foreach step 0 1 2 3 4 5 6
   echo "s21_db $gain" >> overdrive{$step}.params
 
   * run past the thermal settling of the emitters
-  save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.xarray.col1 xdut.xback.xarray.emit1 xdut.xback.xarray.col2 xdut.xback.xarray.emit2 xdut.xback.xarray.col3 xdut.xback.xarray.emit3 xdut.xback.xarray.col4 xdut.xback.xarray.emit4 xdut.xfront.xdrv.cref xdut.xback.xarray.xout.cref
+  save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.xarray.col1 xdut.xback.xarray.emit1 xdut.xback.xarray.col2 xdut.xback.xarray.emit2 xdut.xback.xarray.col3 xdut.xback.xarray.emit3 xdut.xback.xarray.col4 xdut.xback.xarray.emit4 xdut.xfront.xdrv.cref1 xdut.xback.xarray.xout.cref1 xdut.xback.xarray.xout.cref2
   tran 0.25p 15n 0 0.25p
 
   let p_vcc = -v(vcc)*i(vcc)
@@ -40,8 +40,10 @@ foreach step 0 1 2 3 4 5 6
   let vce_out2 = v(xdut.xback.xarray.col2) - v(xdut.xback.xarray.emit2)
   let vce_out3 = v(xdut.xback.xarray.col3) - v(xdut.xback.xarray.emit3)
   let vce_out4 = v(xdut.xback.xarray.col4) - v(xdut.xback.xarray.emit4)
-  let vce_drv_ref = v(xdut.xfront.xdrv.cref) - v(xdut.xfront.e1)
-  let vce_out_ref = v(xdut.xback.xarray.xout.cref) - v(xdut.xback.xarray.emit2)
+  let vce_drv_ref = v(xdut.xfront.xdrv.cref1) - v(xdut.xfront.e1)
+  let vce_out_ref1 = v(xdut.xback.xarray.xout.cref1) - v(xdut.xback.xarray.emit2)
+  let vce_out_ref2 = v(xdut.xback.xarray.xout.cref2) - v(xdut.xback.xarray.emit3)
+  let vce_out_ref = (vce_out_ref1 + vce_out_ref2 + abs(vce_out_ref1 - vce_out_ref2))/2
   wrdata overdrive{$step}.txt v(rfout) p_vcc p_vddl p_iref1 p_iref2 vce_drv vce_out1 vce_out2 vce_out3 vce_out4 vce_drv_ref vce_out_ref
 
   * peak VCE of each stage over the last 2 ns, the windows of drive.py

@@ -1,67 +1,98 @@
 # Comla
 
-Comla is a two-stage class-A power amplifier for the 60 GHz transmit path of a short-range data-link chip, on IHP SG13G2. A degenerated common-emitter driver of six npn13G2 emitters feeds a common-emitter output array of sixteen emitter units, each with its own rppd ballast and cap_cmim coupling capacitor. It runs from a 1.0 V supply (0.95 to 1.05 V) from 0 to 85 C and delivers at least 3 dBm at its 1 dB compression point. The design moves a two-stage 90 nm CMOS amplifier (a cascode driver into a common-source output stage) onto HBTs, by the load-line method of "Power Amplifier Design Methodology" (mmWave class-A PA Design Algorithm). The npn13G2 breaks down near 1.6 V with its base open, so two stacked HBTs no longer fit under the supply and the cascode driver becomes a degenerated common-emitter stage. doc/design.md gives the sizing and what changed from the CMOS design.
+Comla is a two-stage class-A power amplifier for the 60 GHz transmit path of a short-range data-link chip, on IHP SG13G2. A degenerated common-emitter driver of six npn13G2 emitters feeds a common-emitter output array of sixteen emitter units in four groups of four, each unit with its own rppd ballast and cap_cmim coupling capacitor. It runs from a 1.0 V supply (0.95 to 1.05 V) from 0 to 85 C and delivers at least 3 dBm at its 1 dB compression point. The design moves a two-stage 90 nm CMOS amplifier (a cascode driver into a common-source output stage) onto HBTs, by the load-line method of "Power Amplifier Design Methodology" (mmWave class-A PA Design Algorithm). The npn13G2 breaks down near 1.6 V with its base open, so two stacked HBTs no longer fit under the supply and the cascode driver becomes a degenerated common-emitter stage. doc/design.md gives the sizing and what changed from the CMOS design.
 
 ```
-             vcc                                 vcc
-              |                                   |
-             Lc1                                 Lc2
-              |                                   |
-rfin --Lb1--[in comla_drv col]---+--Ls1--[in comla_out col]     out--+-- rfout (50 ohm)
-              | emit     iref |                    | emit     iref |      |
-             Le1           iref1                  Le2          iref2    Lo
-              |                                   |                     |
-             gnd                                 gnd                   gnd
+               vcc                                  vcc
+                |                                    |
+               Lc1                                  Lc2
+                |                                    |
+rfin --+--Lb1--[in comla_drv col]---+--Ls1--[in1..4 comla_out col1..4]   out--+-- rfout (50 ohm)
+       |        | emit     iref |   (bus coils: base, collector, emitter)      |
+      Lp1      Le1          iref1       | emit1..4      iref |                 Lo
+       |        |                       Le2               iref2                |
+      gnd      gnd                      |                                     gnd
+                                       gnd
 ```
 
-The coils are lumped models with a Q of 15 (netlist/comla_coil.spice) outside the two stage cells. Each stage mirrors its bench reference current (iref1, iref2) from a reference unit in its array, and an NMOS source follower on the 1.2 V core supply vddl drives the bias line.
+The coils are lumped models with a Q of 15 (netlist/comla_coil.spice) outside the two stage cells, and netlist/comla.spice also holds the output array's base, collector and emitter bus as coils whose values come from the drawn strap lengths. Each driver emitter takes the RF through its own cap_cmim, and the output units' 8 fF coupling capacitors form the series arm of a high-pass interstage with Lc1. Each stage mirrors its bench reference current (iref1, iref2) from reference units placed among its emitters, and an NMOS source follower on the 1.2 V core supply vddl drives the bias line. A clamp holds each iref pin low until a vddl-good detector sees vddl high enough to carry the follower.
 
 ## Results
 
-The figures below come from the schematic (xschem cells with estimated port wire loads, no layout yet), from one run of `signoff run signoff/comla.toml` over the five corners of the specification. The last column names the bench.
+The figures below come from the extracted layout of both stage cells (Magic, with each MOS's parallel fingers merged into one device), simulated with the coils and bus of netlist/comla.spice, from one run of `signoff run signoff/comla.toml` and of `signoff run signoff/comla_core.toml` over the five corners of the specification. Margin is the worst figure against its limit. The last column names the bench.
 
-| Row | Limit | tt | Worst over the corners | Bench |
-|---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 16.6 dB | 12.5 dB (slow_hot) | sparam |
-| Pout at the drive for 4 dBm linear | at least 3 dBm | 3.55 dBm | 3.10 dBm (slow_hot) | drive |
-| Peak VCE of any HBT at that drive | at most 1.6 V | 1.39 V | 1.45 V (fast_cold) | drive |
-| Worst S11, 57 to 64 GHz | at most −8 dB | −11.1 dB | −9.3 dB (fast_hot) | sparam |
-| Least Rollett K, 1 to 150 GHz | above 1 | 2.02 | 1.79 (fast_cold) | sparam |
-| Largest \|Δ\|, 1 to 150 GHz | below 1 | 0.930 | 0.933 (fast_hot) | sparam |
-| PAE at that drive | at least 6% | 8.3% | 7.5% (slow_hot) | drive |
-| DC power without drive | at most 45 mW | 24.8 mW | tt only | idle |
-| Tone gain after power-up | at least 10 dB | 16.5 dB | 12.2 dB (slow_hot) | func |
-| Bias loop overshoot after a 10% step | at most 20% | 5.7% | 10.7% (fast_cold) | bias_step |
-| Load-pull optimum against the hand value | within 25% | 0.8% (25.6 against 25.8 ohm) | tt only | loadpull |
-| S21 at 60 GHz, stretch | at least 13 dB | 16.6 dB | tt only | sparam |
-| Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.33 dBm | tt only | drive |
-| Output-stage current under mismatch, sigma/mean | reported | 10.8% (16 samples) | tt only | idle |
+| Row | Limit | tt | Worst over the corners | Margin | Bench |
+|---|---|---|---|---|---|
+| S21 at 60 GHz | at least 10 dB | 16.17 dB | 13.15 dB (slow_hot) | 3.15 dB | sparam |
+| Pout at the drive for 4 dBm linear | at least 3 dBm | 3.70 dBm | 3.44 dBm (slow_hot) | 0.44 dB | drive |
+| Peak VCE of any HBT at that drive | at most 1.6 V | 1.47 V | 1.52 V (fast_cold) | 76 mV | drive |
+| Worst S11, 57 to 64 GHz | at most −8 dB | −15.8 dB | −11.5 dB (fast_cold) | 3.5 dB | sparam |
+| Least Rollett K, 1 to 150 GHz | above 1 | 2.97 | 2.63 (fast_cold) | 1.63 | sparam |
+| Largest \|Δ\|, 1 to 150 GHz | below 1 | 0.986 | 0.986 (every corner) | 0.014 | sparam |
+| PAE at that drive | at least 6% | 8.35% | 7.98% (slow_hot) | 1.98 points | drive |
+| DC power without drive | at most 45 mW | 26.5 mW | tt only | 18.5 mW | idle |
+| Tone gain after power-up | at least 10 dB | 16.09 dB | 13.07 dB (slow_hot) | 3.07 dB | func |
+| Bias loop overshoot after a 10% step, both stages | at most 20% | 4.5% | 7.8% (fast_cold) | 12.2 points | bias_step |
+| Driver bias loop overshoot, driver cell alone | at most 20% | 4.5% | 7.8% (fast_cold) | 12.2 points | driver_bias_step (core) |
+| Load-pull optimum against the hand value | within 25% | 5.2% (27.6 against 29.2 ohm) | tt only | 19.8 points | loadpull |
+| S21 at 60 GHz, stretch | at least 13 dB | 16.17 dB | tt only | 3.17 dB | sparam |
+| Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.54 dBm | tt only | 0.54 dB | drive |
+| Output-stage current under mismatch, sigma/mean | reported | 6.1% (16 samples) | tt only | | idle |
+
+The project's own rows, on the same runs:
+
+| Row | Limit | Worst over the corners | Bench |
+|---|---|---|---|
+| Least Rollett K and largest \|Δ\| with the coil loss in series | above 1, below 1 | 2.56 and 0.784 (fast_cold) | sparam_series |
+| Least real part of a group-difference pattern, inputs and collectors | at least 0 | 0.082 ohm and 0.063 ohm | group_modes |
+| Group spread 350 ps after a kick, inputs and collectors | at most 0.01 | 3.3e-6 and 8.5e-6 | group_modes |
+| OP1dB of the driver times G2 over OP1dB of the output stage | at least 2 | 2.39 (slow_hot only) | interstage |
+| Electro-thermal loop gain, driver emitter and output unit | at most 0.5 | 0.144 and 0.144 (fast_hot only) | thermal |
+| Peak vcc current during power-up over settled | at most 2 | 1.006 (slow_cold) | func |
+| Reference current delivered into each iref pin | at least 99% | 100.02% (slow_cold) | func |
+| Highest iref pin | at most 1.6 V | 1.535 V (slow_cold) | idle |
 
 ![S-parameters and Rollett K at tt](doc/sparam_tt.png)
 
-The plot is made by `make plots` from the sparam bench at tt on the schematic. Every binding row above is met on the schematic. The model, the back-off controller and the layout are not built yet, so their rows stand in signoff/pending and the sign-off reads SIGNOFF OPEN.
+The plot is made by `make plots` from the sparam bench at tt on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model, the back-off mode and its controller are not built yet, so their rows stand in signoff/pending, and the amplifier's sign-off reads SIGNOFF OPEN. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
 
 ## Set-up
 
-You need the machine's ngspice, xschem, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with pip, and the sign-off command `signoff`, which the project uses as its sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+You need the machine's ngspice, xschem, KLayout, Magic, netgen, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with pip, and the sign-off command `signoff`, which the project uses as its sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
 Two commands do the whole set-up on a fresh machine:
 
 ```
-make results    # install the Python packages, netlist the cells, run every bench at tt and print the table
+make results    # install the Python packages, netlist, draw and extract the cells, run every bench at tt and print the table
 make test       # run the tests of the measurement scripts
 ```
 
-Other targets: `make signoff` runs the whole sign-off at every corner (about 8 minutes on 8 cores), `make device` runs the one-emitter sizing bench at tt and slow_cold, and `make CORNER=slow_hot results` prints the table at another corner. CI runs .ci/run, which installs what it uses, builds from source, runs the tests and `signoff run` on each configuration in signoff/, and prints signoff/pending.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make signoff` | The whole sign-off of both configurations at every corner (about 15 minutes on 8 cores) |
+| `make layout` | Draw both cells (build/layout), extract them with Magic and merge their MOS fingers (build/fingers) |
+| `make layout-check` | DRC, LVS and extraction of the drawn cells |
+| `make layout-png` | The layout pictures in doc/ |
+| `make CORNER=slow_hot results` | The results table at another corner |
+| `make crossings` | The short benches at the crossings of the ranges, outside CI (doc/crossings.md) |
+| `make mismatch` | 16 fixed-seed mismatch samples of drive at slow_hot and bias_step at fast_cold, outside CI |
+| `make overdrive` | Drive from compression to 6 dB above it at tt and fast_cold, for the maximum ratings |
+| `make device` | The one-emitter sizing bench at tt and slow_cold |
+
+CI runs .ci/run, which installs what it uses, builds from source, runs the tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells comla_drv and comla_out |
-| netlist/ | Coil model and the two-stage netlist |
+| layout/ | The layout script of both cells (KLayout PCells) and the picture script |
+| netlist/ | Coil model and the two-stage netlist with the drawn bus |
 | bench/ | ngspice testbenches, one deck each |
 | measure/ | Measurement scripts (S-parameters, drive, device, load-pull, compression) |
-| tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ |
+| scripts/ | Results table, finger merge, crossing, mismatch and plot runs |
+| tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design notes, review table, failures and attempts |
+| doc/ | Design notes, review table, crossings, failures, attempts and pictures |

@@ -117,13 +117,13 @@ comla_coil puts the loss that brings its Q to 15 at 60 GHz in parallel, so Q fal
 
 | drive, extracted | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Pout at the 4 dBm-linear drive | 3.70 dBm | not run | 3.44 dBm | 3.80 dBm | 3.76 dBm |
-| Peak VCE of any HBT at that drive | 1.47 V | not run | 1.41 V | 1.52 V | 1.52 V |
-| PAE at that drive | 8.34% | not run | 7.97% | 8.23% | 8.11% |
-| DC power at that drive | 27.4 mW | not run | 26.2 mW | 28.7 mW | 28.7 mW |
-| Pout at the 6 dBm-linear drive | 5.54 dBm | not run | 5.13 dBm | 5.70 dBm | 5.62 dBm |
+| Pout at the 4 dBm-linear drive | 3.70 dBm | 3.61 dBm | 3.44 dBm | 3.80 dBm | 3.76 dBm |
+| Peak VCE of any HBT at that drive | 1.47 V | 1.42 V | 1.41 V | 1.52 V | 1.52 V |
+| PAE at that drive | 8.35% | 8.40% | 7.98% | 8.23% | 8.11% |
+| DC power at that drive | 27.3 mW | 26.2 mW | 26.2 mW | 28.7 mW | 28.7 mW |
+| Pout at the 6 dBm-linear drive | 5.54 dBm | 5.38 dBm | 5.13 dBm | 5.70 dBm | 5.62 dBm |
 
-The slow_cold column was not run on the final cells. On the cells drawn with 20 um MD fingers, whose bias ran about 1% higher, it read 3.61 dBm, 1.42 V and 8.37% (drive, slow_cold, extracted).
+The table is from one run of `signoff run signoff/comla.toml` on the extracted cells.
 
 At slow_hot the output falls 0.56 dB short of the linear 4 dBm and stays 0.44 dB above the 3 dBm row, and the 15 ns record is steady from its first nanosecond (drive, slow_hot, extracted). The peak VCE is highest at fast_cold, 76 mV under the 1.6 V limit, because the tuning on the extracted cells raised the output load and with it the collector swing.
 
@@ -154,7 +154,7 @@ Each unit also brings a 5.4 pF cap_cmim CI on the iref node in series with an 89
 
 A power-down clamp holds the iref pin low until vddl can carry the followers. While vddl is down, the thick-oxide PMOS MPC (gate on vddl, source and body on the pin) pulls the clamp node up to the pin, and one 20 um sg13_lv_nmos MC per reference unit sinks the whole reference from the pin to ground. As vddl rises, MPC lets go and RPU (49.5 kohm to vddl) holds the clamp node up until the vddl-good detector raises ready, whose MNC then pulls the clamp node down. The detector compares 0.72 vddl (the RT1 and RT2 divider) with one VBE (QD fed through RD from vddl) in the matched NMOS pair MNA and MNB, which cancels their thresholds, with the PMOS mirror MPA and MPB as load. It trips between the level at which vddl carries the followers and 1.05 V at every corner. The pin then charges into the loop from below, so the vcc current settles without a peak. The follower conducts in reverse into a low vddl and holds the bias line near vddl, so a resistive bleed from the pin to the bias line cannot do this job.
 
-The figures below are from the extracted cells with MD at the schematic's 10 um fingers, except where a row says otherwise. A run that was not made on the final layout is marked "not run".
+The figures below are from the extracted cells, from one run of `signoff run signoff/comla.toml` (idle, func, bias_step), of `signoff run signoff/comla_core.toml` (driver_bias_step), and from `signoff sim signoff/comla.toml loopgain --corner CORNER` at each corner.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -163,17 +163,34 @@ The figures below are from the extracted cells with MD at the schematic's 10 um 
 | Driver current against 6:1 | −0.05% | −1.05% | −0.46% | +0.94% | +1.79% | idle |
 | Reference and array collector-emitter voltage, output stage (V) | 1.013, 0.997 | 1.055, 0.947 | 1.021, 0.947 | 1.005, 1.047 | 0.948, 1.047 | idle |
 | DC power without drive | 26.5 mW | 25.5 mW | 25.3 mW | 27.8 mW | 27.5 mW | idle |
-| Peak vcc current over settled, worst of both ramp orders | not measured | not run | not run | not run | not run | func |
-| Worst overshoot after a 10% reference step, both stages | 4.5% | not run | not run | 7.8% | not run | bias_step |
+| Peak vcc current over settled, worst of the three power-ups | 1.003 | 1.006 | 1.004 | 1.000 | 1.000 | func |
+| Least delivered reference over programmed | 100.03% | 100.02% | 100.03% | 100.03% | 100.04% | func |
+| Worst overshoot after a 10% reference step, both stages | 4.5% | 2.7% | 1.4% | 7.8% | 6.0% | bias_step |
+| Phase margin, driver and output (degrees) | 108, 113 | 113, 118 | 110, 115 | 108, 106 | 102, 106 | loopgain |
+| Unity-gain crossing, driver and output (MHz) | 295, 338 | 256, 285 | 199, 195 | 412, 496 | 323, 372 | loopgain |
 | Worst overshoot after a 10% reference step, driver alone | 4.5% | 2.7% | 1.4% | 7.8% | 6.0% | driver_bias_step (signoff/comla_core.toml) |
 
 The idle figures come from one run at each corner without mismatch (`signoff sim signoff/comla.toml idle --corner CORNER --samples 0`). The worst overshoot is that of a bias line, which also holds a slow thermal settling after the step. The bench references come from bench/reference.spice, a current source fed from a 2.0 V rail whose output falls away within about 0.1 V of the rail. The delivered current is 0.03 to 0.07% above the programmed one because of the source's 1 Mohm output resistance.
 
-The func bench ramps vcc first, then vddl and the references 8 ns apart, in both orders, so the pin reaches its resting value while vddl is down. It prints the peak vcc current before the tone over its settled value (power_up_surge, at most 2) and the delivered reference current (iref_delivered, at least 99%). On the final extracted cells it did not finish within its 30 min at tt (func, tt), so power_up_surge, iref_delivered and the function rows have no extracted figure yet. On the schematic the same bias gives a peak ratio of 1.002 and 100% delivery at tt, slow_cold and fast_hot. The bench now has 90 min.
+The func bench ramps vcc first, then vddl and the references 8 ns apart, in both orders, so the pin reaches its resting value while vddl is down, and a third time with vddl held at 0.7 V for 10 ns with the references up. It prints the peak vcc current during power-up over its settled value (power_up_surge, at most 2) and the delivered reference current (iref_delivered, at least 99%). The waveforms of the power-ups at slow_cold show the vcc current rising once to its settled value, with no overshoot (func, slow_cold, extracted). While vddl is down the pins rest near 1.16 V, below their settled 1.52 to 1.54 V. With vddl held at 0.7 V they sit near 1.41 V while the bias lines cannot rise above vddl, and once vddl moves on, the clamp pulls them to 0.2 to 0.4 V until the detector trips (a hand run of the paused power-up at slow_cold with a 1.05 V supply).
 
-The loopgain bench opens each stage's loop at the follower gate with a 0 V source that carries the AC drive (measure/loopgain.py). It finds the follower by its instance name, xmh, in the cell's netlist, and the extracted netlist names its transistors by number, so on the extracted cells it stops with "loopgain.py: error: comla_drv has no xmh line, so its loop cannot be opened" (loopgain, fast_cold). The last margin is the schematic's, 114 degrees at fast_cold (loopgain, fast_cold, schematic), and on the extracted cells the step benches above stand for it.
+The vddl-good detector trips at 1.04 to 1.06 V of vddl at slow_cold and at 0.86 to 0.88 V at fast_hot (a DC sweep of vddl on the extracted cells). The fast_hot trip lies just above the vddl at which the follower can hold the 0.82 V bias line, and the slow_cold trip 20 to 40 mV under the lowest vddl of 1.08 V. With so little overdrive the detector's output rises over about 12 ns at slow_cold, so the stages reach their current about 15 ns after vddl does. That is slow but safe, since the pins stay clamped until then. The power-up with the pause runs 40 ns past the ramp so that the settled current is read after it (doc/failures.md).
+
+The loopgain bench opens each stage's loop at the follower gate with a 0 V source that carries the AC drive (measure/loopgain.py). It finds the follower by its instance name, xmh, in a schematic netlist, and in an extracted one, whose transistors are numbered, as the NMOS devices between vddl and bias, whose gates it moves together.
 
 To change the number of reference units in a stage, change the bus range [N..1] of RBR, QR, MD, CI, RZ and MC together (and the emitter list of QR in the output stage), the references entry of the BIAS table in layout/core.py, then units_drv or units_out in bench/reference.spice, and the reference probes in bench/bias_step.sp, bench/driver_bias_step.sp, bench/idle.sp and bench/drive.sp.
+
+## Mismatch
+
+`make mismatch` runs 16 fixed-seed mismatch samples of the drive bench at slow_hot, where gain and PAE are lowest, and of the bias_step bench at fast_cold, where the bias loops are fastest, outside CI (scripts/mismatch.py). The figures below are from one such run on the extracted cells.
+
+| Figure, 16 samples | Nominal | Worst sample | Spread | Limit |
+|---|---|---|---|---|
+| Pout at the 4 dBm-linear drive, slow_hot | 3.44 dBm | 3.41 dBm | 3.41 to 3.48 dBm | at least 3 dBm |
+| PAE at that drive, slow_hot | 7.98% | 7.41% | 7.41 to 8.23% | at least 6% |
+| Worst overshoot after a 10% reference step, fast_cold | 7.78% | 8.06% | 7.50 to 8.06% | at most 20% |
+
+The output power hardly moves, because the output array sets the compression and its current is mirrored from two reference units. PAE moves more, mostly with the driver's current, which follows its single reference unit. The output-stage current varies by 6.1% (sigma over mean, the iout_mismatch row of the idle bench at tt, 16 samples).
 
 ## Budgets on the measured figures
 
@@ -193,11 +210,8 @@ The DC power is lower than planned because the array runs 16 mA instead of 23 mA
 
 The items below are known and not yet mended.
 
-- The extracted output stage holds 480 MD fingers, each its own transistor, and the drawn driver 240. The load-pull bench then runs 73 min on the extracted output stage and a drive run about 25 min, against a CI aim of 30 min in all. Drawing MD with wider fingers would cut this, but the kit's PMOS model moves the diode's source-gate voltage with the finger width (doc/failures.md), so the schematic's MD would have to be sized again for the wider fingers.
-- With the solver option klu, one of the 16 mismatch samples of the idle bench at tt stops at its operating point ("Transient op failed, timestep too small", sample 13, on the cells with 60 um MD fingers). The same deck without klu converges (16.20 mA in the array). The idle mismatch run was not repeated on the final cells.
-- On the final extracted cells the func bench did not finish within 30 min at tt, so the power-up rows have no extracted figure. The bench now has 90 min, which was not tried.
-- The loopgain bench cannot open the loop on the extracted netlist, because it finds the follower by its schematic name (see Bias loop).
-- The overdrive run and the maximum input rating were not repeated on the extracted cells.
+- The vddl-good detector has 20 to 40 mV of overdrive at slow_cold with vddl at the bottom of its range, so the bias there comes up about 15 ns after vddl. A detector whose trip follows the follower's own headroom, rather than one VBE, would widen both ends of its window.
+- Under mismatch the output-stage current varies by 6.1% (sigma over mean, 16 samples at tt, idle, extracted). The driver, with one reference unit, varies more (see Mismatch).
 
 ## Layout
 
@@ -273,7 +287,9 @@ A trunk carries at most 8 mA of DC, and the kit's DC limits are 15 mA/um on TopM
 
 `make layout-check` runs `signoff run signoff/comla_core.toml --only drc,lvs,pex` in about 15 s. Antenna and density rules are not run. Most of the wiring capacitance sits on iref and cref (the MD row over its own wiring), in parallel with CI and with the diodes' own gate capacitance. The RF nets carry a few femtofarads each.
 
-The planted layout fault (tests/faults/reference_emitter_open.patch) drops the channel join of each reference emitter, which leaves QR1 and QR2 open. LVS of comla_out catches it (`signoff run signoff/comla_core.toml --only faults`).
+The benches simulate Magic's netlist of each cell with the parallel fingers of every MOS merged into one device with ng fingers, as the schematic draws them (scripts/fingers.py, run by `make layout` into build/fingers). Magic gives every finger of MD its own transistor, 724 PMOS for the three diodes, and one drive run at tt took about 24 minutes. Merged, it takes about 2.3 minutes, and the idle bench at tt reads the same currents on both netlists (15.961 mA in the array, 6.001 mA in the driver). signoff/comla_core.toml still runs LVS on Magic's own extraction, and checks the merged netlist against the schematic.
+
+The planted layout fault (tests/faults/reference_emitter_open.patch) drops the channel join of each reference emitter, which leaves QR1 and QR2 open. LVS of comla_out catches it (`signoff run signoff/comla_core.toml --only faults`). Its build is `make gds`, the drawing alone, because the extraction step of `make layout` already refuses a layout that does not match its schematic. The planted bias fault of signoff/comla.toml (tests/faults/iref_capacitor_dropped_digit.patch) enters the iref capacitors of the output stage as 6 um squares in both the schematic and the layout table, and bias_step at fast_cold reads 37.8% against the 20% row (`signoff sim signoff/comla.toml bias_step --corner fast_cold` on the patched copy, extracted).
 
 ### Changing device values
 

@@ -69,3 +69,19 @@ The first drawing of the new bias section had three faults. The kit's latch-up r
 ## Reference collectors 0.23 V low with wide MD fingers
 
 MD was first drawn with wider fingers than the schematic's (20 um, then 60 um, against 240 fingers of 10 um), to keep the extracted core small, since Magic extracts every finger as its own transistor. LVS compares only the total width and matched. On the extracted cells with 60 um fingers the reference collectors sat at 0.77 V against 1.05 V on the array at fast_cold (idle, extracted), and the output stage ran 5.3% above its 16:2 ratio (3.1% at tt), against 1.00 V and +0.8% on the schematic (idle, fast_cold, schematic). The cause is the kit's PMOS model, whose source-gate voltage at 1 mA depends strongly on the finger width: one sg13_lv_pmos of 2400 um reads 0.343 V at ff and 0 C with 240 fingers and 0.578 V with 40 fingers (a hand-run operating point). MD is now drawn at the schematic's 10 um fingers, 240 a diode.
+
+## iref pins over the thin-oxide limit at slow_cold
+
+With a 5 um follower and 300 um NMOS collector diodes, the idle bench at slow_cold put the iref pins at 1.645 V and 1.672 V on the schematic. The follower's gate and the diodes' drains sit on the pin, and sg13_lv_nmos allows 1.6 V from gate or drain to bulk. The follower ran at a high current density, and body effect raised its threshold further. The fix is a 40 um follower and a 2400 um sg13_lv_pmos diode per reference unit with its body on the pin, which bring the highest pin to 1.535 V there (idle, slow_cold, schematic) and add the row iref_pin (at most 1.6 V).
+
+## Clamp let go while vddl paused part-way
+
+The first power-down clamp was an inverter of vddl supplied from the pin, so it released the pin once vddl passed about half the pin voltage. A vddl that stopped between about 0.45 V and 0.9 V would then have left the followers to carry the bias from a supply that could not, with the pin free to rise to the source's compliance. The fix holds the clamp with RPU until a vddl-good detector trips at 0.73 vddl against one VBE, at 1.04 to 1.06 V of vddl at slow_cold. The func bench now also holds vddl at 0.7 V for 10 ns, and its peak vcc current stays within 1.001 of the settled value (func, tt, schematic).
+
+## Extracted runs too slow for CI
+
+The extracted core came out of Magic with every MOS finger as its own device, 724 of them for the three 2400 um collector diodes alone. One drive run at tt took about 24 minutes, and the sign-off would have run far past its 20 minutes. The matrix factorisation took three quarters of the time. The fix solves with KLU and merges each set of parallel fingers of the extracted netlist into one device with ng fingers, as the schematic has it (scripts/fingers.py, run by make layout). The drive run at tt then takes about 2.3 minutes, and the idle bench at tt gives the same array current on both netlists (15.96 mA).
+
+## Power-up read as a surge at slow_cold
+
+The crossing runs on the extracted core gave a peak over settled vcc current of 2.55 at slow_cold with a 1.05 V supply, and 2.49 at slow_cold from zero, both in the power-up with vddl paused at 0.7 V. The waveforms showed no surge. vddl ends at 1.08 V, the bottom of its range, only 20 to 40 mV above the trip of the vddl-good detectors at 0 C on the slow corner, so their outputs rose over about 12 ns, and the stages reached their current about 15 ns after vddl. The bench took the settled current 12 ns after the ramp, while the current was still rising. The fix is in the bench: the paused power-up runs 40 ns past the ramp and takes the lower of two 2 ns windows as settled. It reads 1.001 and 1.006 there now (func crossings, extracted). The slow start itself is left in the design and noted in doc/design.md.
