@@ -96,4 +96,4 @@ clean:
 plots: setup layout
 	signoff sim signoff/comla.toml sparam --corner tt
 	python3 scripts/plots.py build/signoff/comla.sim.sparam/spec/sparam/tt doc/sparam_tt.png \
-		--label "schematic, signoff sim sparam at tt"
+		--label "extracted layout, signoff sim sparam at tt"

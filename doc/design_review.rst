@@ -222,7 +222,7 @@ Review of the changed plan
      - With the split moved back, the driver also nears 1.6 V in overdrive.
      - minor
      - The overdrive run prints both stages' peak collector-emitter voltage, and the rating takes the lower.
-     - @@OD@@
+     - ``make overdrive`` at fast_cold: the driver peaks at 1.58 V at 6 dB above compression and the output array reaches 1.6 V first, 1.3 dB above it, so the rating is −13.2 dBm available (doc/design.md)
 
 Output array bus
 ----------------

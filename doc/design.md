@@ -133,16 +133,16 @@ At slow_hot the output falls 0.56 dB short of the linear 4 dBm and stays 0.44 dB
 
 | Step above the compression drive | 0 dB | 1 dB | 2 dB | 3 dB | 4 dB | 5 dB | 6 dB |
 |---|---|---|---|---|---|---|---|
-| tt, available input power | −13.5 dBm | −12.5 dBm | −11.5 dBm | −10.5 dBm | −9.5 dBm | −8.5 dBm | −7.5 dBm |
-| tt, Pout | 3.72 dBm | 4.65 dBm | 5.57 dBm | 6.45 dBm | 7.22 dBm | 7.84 dBm | 8.35 dBm |
-| tt, peak VCE of the output array | 1.41 V | 1.46 V | 1.52 V | 1.58 V | 1.64 V | 1.69 V | 1.74 V |
-| tt, peak VCE of the driver | 1.24 V | 1.27 V | 1.31 V | 1.34 V | 1.38 V | 1.43 V | 1.47 V |
-| fast_cold, available input power | −15.8 dBm | −14.8 dBm | −13.8 dBm | −12.8 dBm | −11.8 dBm | −10.8 dBm | −9.8 dBm |
-| fast_cold, Pout | 3.82 dBm | 4.78 dBm | 5.72 dBm | 6.65 dBm | 7.54 dBm | 8.30 dBm | 8.91 dBm |
-| fast_cold, peak VCE of the output array | 1.46 V | 1.51 V | 1.57 V | 1.63 V | 1.70 V | 1.77 V | 1.83 V |
-| fast_cold, peak VCE of the driver | 1.30 V | 1.33 V | 1.37 V | 1.41 V | 1.45 V | 1.50 V | 1.56 V |
+| tt, available input power | −12.2 dBm | −11.2 dBm | −10.2 dBm | −9.2 dBm | −8.2 dBm | −7.2 dBm | −6.2 dBm |
+| tt, Pout | 3.70 dBm | 4.63 dBm | 5.54 dBm | 6.40 dBm | 7.13 dBm | 7.73 dBm | 8.20 dBm |
+| tt, peak VCE of the output array | 1.47 V | 1.53 V | 1.59 V | 1.65 V | 1.71 V | 1.76 V | 1.80 V |
+| tt, peak VCE of the driver | 1.26 V | 1.29 V | 1.32 V | 1.36 V | 1.40 V | 1.44 V | 1.48 V |
+| fast_cold, available input power | −14.2 dBm | −13.2 dBm | −12.2 dBm | −11.2 dBm | −10.2 dBm | −9.2 dBm | −8.2 dBm |
+| fast_cold, Pout | 3.80 dBm | 4.76 dBm | 5.70 dBm | 6.62 dBm | 7.48 dBm | 8.20 dBm | 8.77 dBm |
+| fast_cold, peak VCE of the output array | 1.52 V | 1.58 V | 1.64 V | 1.71 V | 1.78 V | 1.84 V | 1.90 V |
+| fast_cold, peak VCE of the driver | 1.32 V | 1.36 V | 1.39 V | 1.43 V | 1.48 V | 1.53 V | 1.58 V |
 
-The overdrive figures above are from the schematic before the cells were drawn, and the overdrive run was not repeated on the extracted cells. The reference units stay between 0.90 V and 0.96 V. The output array reaches 1.6 V first, at about 3.4 dB above the compression drive at tt (−10.1 dBm available) and 2.6 dB above it at fast_cold (−13.3 dBm), interpolated between steps. The largest step that kept every HBT at or under 1.6 V was −10.5 dBm at tt and −13.8 dBm at fast_cold. The absolute maximum input power of the datasheet is therefore −13.8 dBm available from 50 ohm, the fast_cold figure. The rating was measured at tt and fast_cold only, and fast_hot, with the same supply and slightly less gain, was not run.
+The table is from `make overdrive` on the extracted cells. The reference units stay between 1.04 V and 1.11 V. The output array reaches 1.6 V first, at about 2.2 dB above the compression drive at tt (−9.9 dBm available) and 1.3 dB above it at fast_cold (−12.9 dBm), interpolated between steps. The driver stays under 1.6 V at every step. The largest step that kept every HBT at or under 1.6 V was −10.2 dBm at tt and −13.2 dBm at fast_cold. The absolute maximum input power of the datasheet is therefore −13.2 dBm available from 50 ohm, the fast_cold figure. The records at 6 dB above compression at fast_cold are steady from the first nanosecond, with no ringing on the collectors or the reference units. The rating was measured at tt and fast_cold only, and fast_hot, with the same supply and slightly less gain, was not run. On the schematic the rating was −13.8 dBm; the output load rose when the coils were tuned again on the extracted cells, and with it the collector swing.
 
 ## Bias loop
 
