@@ -29,4 +29,4 @@ Two changes mend it. The redrawn output stage has both reference units, and the 
 |---|---|---|---|---|
 | 5 | As attempt 4, with the emitter's drive steps set from its own gain on each load, on the extracted output stage | 27.7 ohm | 29.2 ohm | 5.2% (met) |
 
-Attempt 5 is the run of `signoff run signoff/comla_core.toml` at tt on the extracted output stage with MD at the schematic's fingers. The unit count is 15.96, the emitter's optimum 466 ohm (OP1dB −4.17 dBm), and the array peaks at 27.7 ohm (OP1dB 8.38 dBm). The emitter's drive steps start at 85 mV on 16 ohm and 57 mV on 46.4 ohm, and every load compresses above its second level. The run takes 73 min, because the extracted stage holds 480 MD fingers. At fast_cold, where the row is not judged, the same bench gives 26.1 ohm against 24.4 ohm (7.0%, unit count 16.13, `signoff sim signoff/comla_core.toml loadpull --corner fast_cold`).
+Attempt 5 is the run of `signoff run signoff/comla_core.toml` at tt on the extracted output stage with MD at the schematic's fingers. The unit count is 15.96, the emitter's optimum 466 ohm (OP1dB −4.17 dBm), and the array peaks at 27.7 ohm (OP1dB 8.38 dBm). The emitter's drive steps start at 85 mV on 16 ohm and 57 mV on 46.4 ohm, and every load compresses above its second level. That run took 73 min on Magic's netlist with every MD finger as its own transistor. With the fingers merged (doc/failures.md) the same run reads the same figures (27.6 ohm against 29.2 ohm, 5.2%) in about 8 min. At fast_cold, where the row is not judged, the same bench gives 26.1 ohm against 24.4 ohm (7.0%, unit count 16.13, `signoff sim signoff/comla_core.toml loadpull --corner fast_cold`).
