@@ -152,7 +152,7 @@ A 40 um sg13_lv_nmos source follower MH (eight fingers) on vddl drives the bias 
 
 Each unit also brings a 5.4 pF cap_cmim CI on the iref node in series with an 89 ohm rppd RZ. The loop's gain and its capacitance both scale with the number of units, so the crossing stays below 0.5 GHz, and RZ puts a zero below the crossing. Below about 1 MHz the opened loop gain is negative real, because a reference unit that has warmed up carries less current as its collector voltage rises. The opened loop then has a slow right-half-plane pole, which the closed loop removes, and the margin is read at the unity crossing.
 
-A power-down clamp holds the iref pin low until vddl can carry the followers. While vddl is down, the thick-oxide PMOS MPC (gate on vddl, source and body on the pin) pulls the clamp node up to the pin, and one 20 um sg13_lv_nmos MC per reference unit sinks the whole reference from the pin to ground. As vddl rises, MPC lets go and RPU (49.5 kohm to vddl) holds the clamp node up until the vddl-good detector raises ready, whose MNC then pulls the clamp node down. The detector compares 0.72 vddl (the RT1 and RT2 divider) with one VBE (QD fed through RD from vddl) in the matched NMOS pair MNA and MNB, which cancels their thresholds, with the PMOS mirror MPA and MPB as load. It trips between the level at which vddl carries the followers and 1.05 V at every corner. The pin then charges into the loop from below, so the vcc current settles without a peak. The follower conducts in reverse into a low vddl and holds the bias line near vddl, so a resistive bleed from the pin to the bias line cannot do this job.
+A power-down clamp holds the iref pin low until vddl can carry the followers. While vddl is down, the thick-oxide PMOS MPC (gate on vddl, source and body on the pin) pulls the clamp node up to the pin, and one 20 um sg13_lv_nmos MC per reference unit sinks the whole reference from the pin to ground. As vddl rises, MPC lets go and RPU (49.5 kohm to vddl) holds the clamp node up until the vddl-good detector raises ready, whose MNC then pulls the clamp node down. The detector compares 0.73 vddl (the RT1 and RT2 divider) with one VBE (QD fed through RD from vddl) in the matched NMOS pair MNA and MNB, which cancels their thresholds, with the PMOS mirror MPA and MPB as load. It trips between the level at which vddl carries the followers and about 1.05 V at every corner. The pin then charges into the loop from below, so the vcc current settles without a peak. The follower conducts in reverse into a low vddl and holds the bias line near vddl, so a resistive bleed from the pin to the bias line cannot do this job.
 
 The figures below are from the extracted cells, from one run of `signoff run signoff/comla.toml` (idle, func, bias_step), of `signoff run signoff/comla_core.toml` (driver_bias_step), and from `signoff sim signoff/comla.toml loopgain --corner CORNER` at each corner.
 
