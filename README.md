@@ -19,25 +19,25 @@ The coils are lumped models with a Q of 15 (netlist/comla_coil.spice) outside th
 
 ## Results
 
-The figures below come from the extracted layout of both stage cells (Magic, with each MOS's parallel fingers merged into one device), simulated with the coils and bus of netlist/comla.spice, from one run of `signoff run signoff/comla.toml` and of `signoff run signoff/comla_core.toml` over the five corners of the specification. Margin is the worst figure against its limit. The last column names the bench.
+The figures below come from the extracted layout of both stage cells (Magic, with each MOS's parallel fingers merged into one device), simulated with the coils and bus of netlist/comla.spice, from one run of `signoff run signoff/comla.toml` and of `signoff run signoff/comla_core.toml` over the five corners of the specification. Margin is the worst figure against its limit. The last two columns name the netlist and the bench.
 
-| Row | Limit | tt | Worst over the corners | Margin | Bench |
-|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 16.17 dB | 13.15 dB (slow_hot) | 3.15 dB | sparam |
-| Pout at the drive for 4 dBm linear | at least 3 dBm | 3.70 dBm | 3.44 dBm (slow_hot) | 0.44 dB | drive |
-| Peak VCE of any HBT at that drive | at most 1.6 V | 1.47 V | 1.52 V (fast_cold) | 76 mV | drive |
-| Worst S11, 57 to 64 GHz | at most −8 dB | −15.8 dB | −11.5 dB (fast_cold) | 3.5 dB | sparam |
-| Least Rollett K, 1 to 150 GHz | above 1 | 2.97 | 2.63 (fast_cold) | 1.63 | sparam |
-| Largest \|Δ\|, 1 to 150 GHz | below 1 | 0.986 | 0.986 (every corner) | 0.014 | sparam |
-| PAE at that drive | at least 6% | 8.35% | 7.98% (slow_hot) | 1.98 points | drive |
-| DC power without drive | at most 45 mW | 26.5 mW | tt only | 18.5 mW | idle |
-| Tone gain after power-up | at least 10 dB | 16.09 dB | 13.07 dB (slow_hot) | 3.07 dB | func |
-| Bias loop overshoot after a 10% step, both stages | at most 20% | 4.5% | 7.8% (fast_cold) | 12.2 points | bias_step |
-| Driver bias loop overshoot, driver cell alone | at most 20% | 4.5% | 7.8% (fast_cold) | 12.2 points | driver_bias_step (core) |
-| Load-pull optimum against the hand value | within 25% | 5.2% (27.6 against 29.2 ohm) | tt only | 19.8 points | loadpull |
-| S21 at 60 GHz, stretch | at least 13 dB | 16.17 dB | tt only | 3.17 dB | sparam |
-| Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.54 dBm | tt only | 0.54 dB | drive |
-| Output-stage current under mismatch, sigma/mean | reported | 6.1% (16 samples) | tt only | | idle |
+| Row | Limit | tt | Worst over the corners | Margin | Source | Bench |
+|---|---|---|---|---|---|---|
+| S21 at 60 GHz | at least 10 dB | 16.17 dB | 13.15 dB (slow_hot) | 3.15 dB | extracted layout | sparam |
+| Pout at the drive for 4 dBm linear | at least 3 dBm | 3.70 dBm | 3.44 dBm (slow_hot) | 0.44 dB | extracted layout | drive |
+| Peak VCE of any HBT at that drive | at most 1.6 V | 1.47 V | 1.52 V (fast_cold) | 76 mV | extracted layout | drive |
+| Worst S11, 57 to 64 GHz | at most −8 dB | −15.8 dB | −11.5 dB (fast_cold) | 3.5 dB | extracted layout | sparam |
+| Least Rollett K, 1 to 150 GHz | above 1 | 2.97 | 2.63 (fast_cold) | 1.63 | extracted layout | sparam |
+| Largest \|Δ\|, 1 to 150 GHz | below 1 | 0.986 | 0.986 (every corner) | 0.014 | extracted layout | sparam |
+| PAE at that drive | at least 6% | 8.35% | 7.98% (slow_hot) | 1.98 points | extracted layout | drive |
+| DC power without drive | at most 45 mW | 26.5 mW | tt only | 18.5 mW | extracted layout | idle |
+| Tone gain after power-up | at least 10 dB | 16.09 dB | 13.07 dB (slow_hot) | 3.07 dB | extracted layout | func |
+| Bias loop overshoot after a 10% step, both stages | at most 20% | 4.5% | 7.8% (fast_cold) | 12.2 points | extracted layout | bias_step |
+| Driver bias loop overshoot, driver cell alone | at most 20% | 4.5% | 7.8% (fast_cold) | 12.2 points | extracted layout | driver_bias_step (core) |
+| Load-pull optimum against the hand value | within 25% | 5.2% (27.6 against 29.2 ohm) | tt only | 19.8 points | extracted layout | loadpull |
+| S21 at 60 GHz, stretch | at least 13 dB | 16.17 dB | tt only | 3.17 dB | extracted layout | sparam |
+| Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.54 dBm | tt only | 0.54 dB | extracted layout | drive |
+| Output-stage current under mismatch, sigma/mean | reported | 6.1% (16 samples) | tt only | | extracted layout | idle |
 
 The project's own rows, on the same runs:
 
