@@ -215,7 +215,7 @@ The items below are known and not yet mended.
 
 ## Layout
 
-Both stage cells are drawn by layout/core.py from the kit's PCells (library SG13_dev), one PCell at a time. Every device size and count is in the two tables at the top of the script, RF for the RF row and BIAS for the bias section, and the two parts are drawn by separate functions. `make layout` writes build/layout/comla_drv.gds and build/layout/comla_out.gds, `make layout-png` draws the pictures below, and `make layout-check` runs DRC, LVS and extraction through signoff/comla_core.toml. Each cell is flat apart from the PCell instances. Coordinates are in um, with the origin at the centre of the transistor row on the emitter line, x along the row and y towards the collector side. The top edge of the RF row is at y = 6.59.
+Both stage cells are drawn by layout/core.py from the kit's PCells (library SG13_dev), one PCell at a time. Every device size and count is in the two tables at the top of the script, RF for the RF row and BIAS_SECTION for the bias section (which BIAS gives to each stage with its number of reference units), and the two parts are drawn by separate functions. `make layout` writes build/layout/comla_drv.gds and build/layout/comla_out.gds, `make layout-png` draws the pictures below, and `make layout-check` runs DRC, LVS and extraction through signoff/comla_core.toml. Each cell is flat apart from the PCell instances. Coordinates are in um, with the origin at the centre of the transistor row on the emitter line, x along the row and y towards the collector side. The top edge of the RF row is at y = 6.59.
 
 ### Output stage
 
@@ -293,7 +293,7 @@ The planted layout fault (tests/faults/reference_emitter_open.patch) drops the c
 
 ### Changing device values
 
-When the schematic values change, edit only the two tables at the top of layout/core.py, and run `make layout-check`. Every position follows from the PCell shapes. The floor plan has these limits:
+When the schematic values change, edit only the tables at the top of layout/core.py (a size that differs between the stages goes into that stage's BIAS entry), and run `make layout-check`. Every position follows from the PCell shapes. The floor plan has these limits:
 
 - MD must be a whole number of rows of four 30-finger blocks (120 fingers a row). A resistor in the section must split into equal pieces on the 5 nm grid.
 - The output stage takes its reference units left of the row, the k-th at 7·k um left of group 1, with its emitter on emit2, emit3 and so on. Each reference unit adds an MD head, a CI with its RZ and a channel wire.
