@@ -92,8 +92,8 @@ overdrive: setup layout
 clean:
 	rm -rf build
 
-# Plot the tt S-parameters for the README
+# Draw the datasheet's curves from the extracted layout
 plots: setup layout
-	signoff sim signoff/comla.toml sparam --corner tt
-	python3 scripts/plots.py build/signoff/comla.sim.sparam/spec/sparam/tt doc/sparam_tt.png \
-		--label "extracted layout, signoff sim sparam at tt"
+	signoff sim signoff/comla.toml sparam --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j $(JOBS) --out build/plots/sparam
+	python3 scripts/plots.py sparam build/plots/sparam/spec/sparam doc/sparam_corners.png \
+		--label "extracted layout, signoff sim sparam"

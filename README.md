@@ -52,9 +52,9 @@ The project's own rows, on the same runs:
 | Reference current delivered into each iref pin | at least 99% | 100.02% (slow_cold) | func |
 | Highest iref pin | at most 1.6 V | 1.535 V (slow_cold) | idle |
 
-![S-parameters and Rollett K at tt](doc/sparam_tt.png)
+![S-parameters and Rollett K at the five corners](doc/sparam_corners.png)
 
-The plot is made by `make plots` from the sparam bench at tt on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model, the back-off mode and its controller are not built yet, so their rows stand in signoff/pending, and the amplifier's sign-off reads SIGNOFF OPEN. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
+The plot is made by `make plots` from the sparam bench at the five corners on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model, the back-off mode and its controller are not built yet, so their rows stand in signoff/pending, and the amplifier's sign-off reads SIGNOFF OPEN. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
 
 ## Set-up
 
