@@ -12,20 +12,30 @@ module comla_ctrl #(
     output logic [1:0] bo
 );
 
-    localparam int unsigned WAIT_BITS = (SETTLE_CYCLES > 1) ? $clog2(SETTLE_CYCLES) : 1;
-    localparam logic [WAIT_BITS-1:0] WAIT_LOAD = WAIT_BITS'(SETTLE_CYCLES - 1);
+    // The slow library leaves about two gates between registers at 1 GHz, so
+    // the inputs are sampled before use, the comparison with the target and
+    // the step decision are registered, and the settle timer is a shift
+    // register rather than a counter.
+    localparam int unsigned SHIFT_BITS = SETTLE_CYCLES - 1;
 
-    logic [1:0]           reset_sync;
-    logic                 reset_n;
-    logic [1:0]           target;
-    logic [WAIT_BITS-1:0] wait_count;
-    logic                 settled;
-    logic                 move;
-    logic [1:0]           bo_next;
-    logic [WAIT_BITS-1:0] wait_next;
+    logic [1:0]            reset_sync;
+    logic                  reset_n;
+    logic                  burst_q;
+    logic [1:0]            level_q;
+    logic [1:0]            target;
+    logic                  want;
+    logic                  want_high;
+    logic                  ready;
+    logic                  ready_high;
+    logic [SHIFT_BITS-1:0] settle_shift;
+    logic                  settled;
+    logic                  expired;
+    logic                  move;
 
+    // A step uses a comparison made two cycles before it, which must come
+    // after the previous step.
     initial begin
-        if (SETTLE_CYCLES < 1) $fatal(1, "comla_ctrl: SETTLE_CYCLES must be at least 1");
+        if (SETTLE_CYCLES < 3) $fatal(1, "comla_ctrl: SETTLE_CYCLES must be at least 3");
     end
 
     // Synchronise the reset release
@@ -36,28 +46,76 @@ module comla_ctrl #(
 
     assign reset_n = reset_sync[1];
 
-    // Latch the requested level, ignoring code 3
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n)           target <= 2'd0;
-        else if (level != 2'd3) target <= level;
-    end
-
-    // Step toward the target once settled and outside a burst.
-    // The selects are written as conditional operators, so an unknown
-    // state reaches bo in simulation instead of being hidden by an if.
-    assign settled   = (wait_count == '0);
-    assign move      = settled & ~burst & (bo != target);
-    assign bo_next   = move ? ((target > bo) ? bo + 2'd1 : bo - 2'd1) : bo;
-    assign wait_next = move ? WAIT_LOAD : (settled ? wait_count : wait_count - 1'b1);
-
-    // Bias code and settle timer
+    // Sample the inputs
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            bo         <= 2'b00;
-            wait_count <= WAIT_LOAD;
+            burst_q <= 1'b0;
+            level_q <= 2'd0;
         end else begin
-            bo         <= bo_next;
-            wait_count <= wait_next;
+            burst_q <= burst;
+            level_q <= level;
+        end
+    end
+
+    // Keep the last legal level
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)             target <= 2'd0;
+        else if (level_q != 2'd3) target <= level_q;
+    end
+
+    // Compare the target with bo. Both only take the values 0, 1 and 2, so a
+    // step between neighbours always flips bo[0], and flips bo[1] between 1
+    // and 2 only.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            want      <= 1'b0;
+            want_high <= 1'b0;
+        end else begin
+            want      <= (target != bo);
+            want_high <= bo[1] ? ~target[1] : (bo[0] & target[1]);
+        end
+    end
+
+    // Decide the step a cycle ahead, once the settle timer has run out.
+    // ready drops for a cycle after each cycle it is high, so it needs no
+    // term from the step itself. During a burst it alternates, which can
+    // delay the first step after the burst by one cycle.
+    assign expired = (settled | settle_shift[SHIFT_BITS-1]) & ~settle_shift[0];
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            ready      <= 1'b0;
+            ready_high <= 1'b0;
+        end else begin
+            ready      <= ~ready & expired & want;
+            ready_high <= ~ready & expired & want_high;
+        end
+    end
+
+    // Step one level outside a burst. The selects are written as conditional
+    // operators, so an unknown state reaches bo in simulation instead of
+    // being hidden by an if.
+    assign move = ready & ~burst_q;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            bo <= 2'b00;
+        end else begin
+            bo[0] <= move ? ~bo[0] : bo[0];
+            bo[1] <= (ready_high & ~burst_q) ? ~bo[1] : bo[1];
+        end
+    end
+
+    // Settle timer, started by each step and by the reset. Steps are at
+    // least SETTLE_CYCLES apart, so a step finds the shift register empty
+    // and only enters a token at its first bit, which then clears settled.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            settle_shift <= SHIFT_BITS'(1);
+            settled      <= 1'b0;
+        end else begin
+            settle_shift <= SHIFT_BITS'({settle_shift, move});
+            settled      <= expired;
         end
     end
 
