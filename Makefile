@@ -15,7 +15,7 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds)
 FINGERS := $(CELLS:%=build/fingers/%.spice)
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists test results signoff device overdrive plots crossings mismatch clean layout gds layout-png layout-check
+.PHONY: all setup netlists test results signoff device overdrive plots crossings mismatch clean layout gds layout-png layout-check flow
 
 all: netlists
 
@@ -97,3 +97,7 @@ plots: setup layout
 	signoff sim signoff/comla.toml sparam --corner tt
 	python3 scripts/plots.py build/signoff/comla.sim.sparam/spec/sparam/tt doc/sparam_tt.png \
 		--label "extracted layout, signoff sim sparam at tt"
+
+# Place and route the back-off controller on the stock flow and time it
+flow:
+	flow/run.sh
