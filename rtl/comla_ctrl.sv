@@ -30,6 +30,7 @@ module comla_ctrl #(
     logic [SHIFT_BITS-1:0] settle_shift;
     logic                  settled;
     logic                  expired;
+    logic                  held;
     logic                  move;
 
     // A step uses a comparison made two cycles before it, which must come
@@ -77,18 +78,18 @@ module comla_ctrl #(
     end
 
     // Decide the step a cycle ahead, once the settle timer has run out.
-    // ready drops for a cycle after each cycle it is high, so it needs no
-    // term from the step itself. During a burst it alternates, which can
-    // delay the first step after the burst by one cycle.
+    // ready is dropped after a cycle in which it was high outside a burst,
+    // that is after each step, without waiting for the timer to restart.
     assign expired = (settled | settle_shift[SHIFT_BITS-1]) & ~settle_shift[0];
+    assign held    = burst_q | ~ready;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             ready      <= 1'b0;
             ready_high <= 1'b0;
         end else begin
-            ready      <= ~ready & expired & want;
-            ready_high <= ~ready & expired & want_high;
+            ready      <= held & expired & want;
+            ready_high <= held & expired & want_high;
         end
     end
 
