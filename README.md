@@ -54,7 +54,7 @@ The project's own rows, on the same runs:
 
 ![S-parameters and Rollett K at tt](doc/sparam_tt.png)
 
-The plot is made by `make plots` from the sparam bench at tt on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model, the back-off mode and its controller are not built yet, so their rows stand in signoff/pending, and the amplifier's sign-off reads SIGNOFF OPEN. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
+The plot is made by `make plots` from the sparam bench at tt on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model and the back-off mode are not built yet, so their rows stand in signoff/pending, and the amplifier's sign-off reads SIGNOFF OPEN. The back-off controller meets its reset, timing and routing rows on the stock flow (doc/controller.md), and its logic bench runs against a stand-in with the model's ports until the model is in. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
 
 ## Set-up
 
@@ -80,6 +80,7 @@ Other targets:
 | `make mismatch` | 16 fixed-seed mismatch samples of drive at slow_hot and bias_step at fast_cold, outside CI |
 | `make overdrive` | Drive from compression to 6 dB above it at tt and fast_cold, for the maximum ratings |
 | `make device` | The one-emitter sizing bench at tt and slow_cold |
+| `make flow` | Place and route the back-off controller on the stock flow and time it at the slow and fast corners (build/flow) |
 
 CI runs .ci/run, which installs what it uses, builds from source, runs the tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending.
 
@@ -93,6 +94,9 @@ CI runs .ci/run, which installs what it uses, builds from source, runs the tests
 | bench/ | ngspice testbenches, one deck each |
 | measure/ | Measurement scripts (S-parameters, drive, device, load-pull, compression) |
 | scripts/ | Results table, finger merge, crossing, mismatch and plot runs |
-| tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| rtl/ | Back-off controller comla_ctrl |
+| tb/ | Reset test and logic bench of the controller, with the stand-in of the model's ports |
+| flow/ | Stock-flow design files, the flow and timing script and its figure reader |
+| tests/ | Tests of the measurement and flow scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Design notes, review table, crossings, failures, attempts and pictures |

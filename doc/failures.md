@@ -85,3 +85,7 @@ The extracted core came out of Magic with every MOS finger as its own device, 72
 ## Power-up read as a surge at slow_cold
 
 The crossing runs on the extracted core gave a peak over settled vcc current of 2.55 at slow_cold with a 1.05 V supply, and 2.49 at slow_cold from zero, both in the power-up with vddl paused at 0.7 V. The waveforms showed no surge. vddl ends at 1.08 V, the bottom of its range, only 20 to 40 mV above the trip of the vddl-good detectors at 0 C on the slow corner, so their outputs rose over about 12 ns, and the stages reached their current about 15 ns after vddl. The bench took the settled current 12 ns after the ramp, while the current was still rising. The fix is in the bench: the paused power-up runs 40 ns past the ramp and takes the lower of two 2 ns windows as settled. It reads 1.001 and 1.006 there now (func crossings, extracted). The slow start itself is left in the design and noted in doc/design.md.
+
+## Controller setup missed at 1 GHz on the slow corner
+
+The first controller compared the target with bo, checked a binary settle counter and chose the next code in one cycle, with burst and level used straight from the ports. On the stock flow its worst setup slack was −0.37 ns at the slow corner (1.08 V, 125 C), from burst through four gates to bo[1], and −0.30 ns between registers. The slow library leaves room for only about two gates between registers at 1 GHz. The fix samples the inputs in registers, registers the comparison and the step decision, and replaces the counter with a shift register whose first bit is the only one the step drives. The worst setup slack is now +0.049 ns (flow, slow corner, routed layout). A request now reaches bo four clock cycles after it is sampled.
