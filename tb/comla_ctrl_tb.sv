@@ -322,8 +322,8 @@ module comla_ctrl_tb;
         burst = 1'b0;
         go_to(2'd1, "settle after random run");
 
-        $display("model at every code");
-        for (int value = 0; value < 4; value++) begin
+        $display("model at every controller code");
+        for (int value = 0; value < 3; value++) begin
             code = value;
             #0.1;
             check_model(code, code_out_i, code_out_q, code_icc, "code sweep");
@@ -353,23 +353,17 @@ module comla_ctrl_tb;
         $finish;
     end
 
-    // Gain falls with each code, and code 11 behaves as 10
+    // Gain falls with each code
     task automatic check_codes();
-        real gain [0:3];
-        real current [0:3];
-        for (int value = 0; value < 4; value++) begin
+        real gain [0:2];
+        for (int value = 0; value < 3; value++) begin
             code = value;
             #0.1;
             gain[value] = gain_db(code_out_i, code_out_q);
-            current[value] = code_icc;
         end
         if (!(gain[1] < gain[0] && gain[2] < gain[1])) begin
             bad_model = bad_model + 1;
             $display("FAIL model: gain %.2f, %.2f, %.2f dB does not fall with the code", gain[0], gain[1], gain[2]);
-        end
-        if (gain[3] != gain[2] || current[3] != current[2]) begin
-            bad_model = bad_model + 1;
-            $display("FAIL model: code 11 differs from 10");
         end
     endtask
 

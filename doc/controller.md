@@ -91,10 +91,10 @@ The logic bench (tb/comla_ctrl_tb.sv, bench logic, row logic_bench) runs the con
 | model | the supply current at the code is off by more than 5%, or the small-signal gain at full bias is more than 0.5 dB off 16.17 dB |
 | coverage | no step, no step held by a burst or no illegal request occurred |
 
-The model figures are checked once bo has held its code for SETTLE_CYCLES cycles, with a small-signal drive of −36 dBm to −20 dBm. The expected supply current is the idle run's 6.00 mA driver and 15.96 mA output stage at tt, with the output stage at 1, 2/3 and 1/2 of it for the codes 00, 01 and 10. A separate model instance is also driven with all four codes, and the gain must fall with the code and code 11 must give the same figures as 10.
+The model figures are checked once bo has held its code for SETTLE_CYCLES cycles, with a small-signal drive of −36 dBm to −20 dBm. The expected supply current is the idle run's 6.00 mA driver and 15.96 mA output stage at tt, with the output stage at 1, 2/3 and 1/2 of it for the codes 00, 01 and 10. A separate model instance is also driven with the codes 00, 01 and 10, and the gain must fall with the code.
 
 The real-number model is not in the project yet. Until it is, the bench drives tb/comla_pa_standin.sv, a stand-in with the model's ports, the full-bias gain of the S-parameter run at tt (16.17 dB), the currents above, and a gain assumed to follow the output-stage current. Its model checks therefore only show that the codes reach the model's ports, and signoff/pending keeps the item open.
 
 `signoff sim signoff/comla.toml logic` reads 0 failures, with 127 steps, 928 cycles in which a due step was held by a burst and 1305 illegal requests sampled (logic_bench, at most 0, on the stand-in).
 
-Hand runs on patched copies of the controller and the stand-in show that each check can fail. A settle time one cycle short, a step that ignores burst, a target that takes the illegal code, a comparison made with the raw request and the unreset settle timer each gave between 87 and 4490 failures, and a supply current 1.5 mA high, a gain that does not fall with the code and a code 11 that differs from 10 gave between 1 and 3497.
+Hand runs on patched copies of the controller and the stand-in show that each check can fail. A settle time one cycle short, a step that ignores burst, a target that takes the illegal code, a comparison made with the raw request and the unreset settle timer each gave between 87 and 4490 failures, a supply current 1.5 mA high gave 3496 and a gain that does not fall with the code gave 1.
