@@ -22,7 +22,7 @@ SETTLE_CYCLES must exceed the settling time of the output-stage current after on
 
 After reset bo is 00, full bias. level and burst are sampled at every rising edge of clk. The controller keeps the last legal level as its target and ignores a request of 3, so the target stays where it was. Whenever bo differs from the target, the settle time since the last step has passed and no burst is sent, bo moves one level toward the target. It only takes the codes 00, 01 and 10, never 11, and never moves by two levels at one edge.
 
-A step between 01 and 10 changes both bits at one edge. For the skew between the two output registers the code can pass through 00 or 11, far shorter than the output stage can follow.
+A step between 01 and 10 changes both bits at one edge. The code can pass through 00 or 11 for the skew between the two output registers, which is far too short for the output stage to follow.
 
 rst_n forces bo to 00 at once, whatever its code. From 10 that is a two-level change of the current, the only one the controller makes. The release is synchronised, and the settle timer starts at the release, so the first step after reset also waits SETTLE_CYCLES cycles.
 
@@ -56,7 +56,7 @@ flow/run.sh then times the routed design in OpenSTA, one corner in each session,
 | rst_n | at most 1.0 ns to the synchroniser, no hold check |
 | Input drivers | sg13g2_buf_4 |
 
-The figures below come from the routed layout of one run of `signoff sim signoff/comla.toml flow`. The Liberty corners are slow at 1.08 V and 125 C and fast at 1.32 V and −40 C, which enclose the vddl range of 1.08 V to 1.32 V and the 0 to 85 C of the specification.
+The figures below come from the routed layout of one run of `signoff sim signoff/comla.toml flow`. The Liberty corners are slow at 1.08 V and 125 C and fast at 1.32 V and −40 C, which enclose the vddl range of 1.08 V to 1.32 V and the specification's 0 to 85 C.
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
