@@ -15,7 +15,7 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds)
 FINGERS := $(CELLS:%=build/fingers/%.spice)
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists test results signoff device overdrive plots crossings mismatch clean layout gds layout-png layout-check
+.PHONY: all setup netlists test results signoff device overdrive plots crossings mismatch clean layout gds layout-png layout-check flow
 
 all: netlists
 
@@ -97,3 +97,7 @@ plots: setup layout
 	signoff sim signoff/comla.toml sparam --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j $(JOBS) --out build/plots/sparam
 	python3 scripts/plots.py sparam build/plots/sparam/spec/sparam doc/sparam_corners.png \
 		--label "extracted layout, signoff sim sparam"
+
+# Place and route the back-off controller on the stock flow and time it
+flow:
+	flow/run.sh
