@@ -15,7 +15,8 @@ LAYOUTS := $(CELLS:%=build/layout/%.gds)
 FINGERS := $(CELLS:%=build/fingers/%.spice)
 export KLAYOUT_PATH
 
-.PHONY: all setup netlists test results signoff device overdrive plots crossings mismatch clean layout gds layout-png layout-check
+.PHONY: all setup netlists test results signoff device overdrive plots crossings mismatch clean layout gds layout-png layout-check \
+	model-params model-sweep model-spectrum
 
 all: netlists
 
@@ -88,6 +89,21 @@ mismatch: setup layout
 overdrive: setup layout
 	signoff sim signoff/comla.toml overdrive --corner tt
 	signoff sim signoff/comla.toml overdrive --corner fast_cold
+
+# Fit the model at every corner into model/params. Each corner runs three
+# ngspice transients at once, so MODEL_JOBS corners take three times as many
+# cores. MODEL_CODES=01 10 fits the back-off sets once comla has its bo pins.
+MODEL_JOBS ?= 3
+MODEL_CODES ?= 00
+model-params: setup layout
+	python3 model/params.py --jobs $(MODEL_JOBS) --bo $(MODEL_CODES)
+
+# AM-AM sweep and carrier spectrum on the model alone, from model/params
+model-sweep: setup
+	python3 model/records.py sweep
+
+model-spectrum: setup
+	python3 model/records.py spectrum
 
 clean:
 	rm -rf build
