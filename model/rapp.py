@@ -7,6 +7,7 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 LOAD_OHM = 50.0
 SMOOTHNESS_RANGE = (0.2, 50.0)
@@ -125,8 +126,6 @@ def fit_amam(gain: float, inputs, outputs) -> tuple[float, float]:
     signs = np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]
     if signs.size == 0:
         raise FitError(f"no smoothness between {low} and {high} fits both drive points")
-    from scipy.optimize import brentq
-
     index = int(signs[0])
     smoothness = brentq(mismatch, grid[index], grid[index + 1], xtol=1e-12, rtol=1e-12)
     asat = float(np.exp(np.mean(np.log(_asat_for(smoothness, linear, compression)))))

@@ -54,11 +54,11 @@ The project's own rows, on the same runs:
 
 ![S-parameters and Rollett K at tt](doc/sparam_tt.png)
 
-The plot is made by `make plots` from the sparam bench at tt on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model, the back-off mode and its controller are not built yet, so their rows stand in signoff/pending, and the amplifier's sign-off reads SIGNOFF OPEN. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
+The plot is made by `make plots` from the sparam bench at tt on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model comla_pa (doc/model.md) is fitted at each corner from the extracted layout, and at the compression drive, which its fit never sees, it agrees with the transistors within 0.13 dB (slow_cold) against the 0.5 dB of the model_agreement row (`make model-params`, one `signoff sim` of the model bench a corner). The back-off mode and its controller are not built yet, so their rows stand in signoff/pending, and the amplifier's sign-off reads SIGNOFF OPEN. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
 
 ## Set-up
 
-You need the machine's ngspice, xschem, KLayout, Magic, netgen, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with pip, and the sign-off command `signoff`, which the project uses as its sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+You need the machine's ngspice, xschem, KLayout, Magic, netgen, Icarus Verilog, the IHP SG13G2 PDK under PDK_ROOT, Python 3 with pip, and the sign-off command `signoff`, which the project uses as its sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
 Two commands do the whole set-up on a fresh machine:
 
@@ -80,6 +80,9 @@ Other targets:
 | `make mismatch` | 16 fixed-seed mismatch samples of drive at slow_hot and bias_step at fast_cold, outside CI |
 | `make overdrive` | Drive from compression to 6 dB above it at tt and fast_cold, for the maximum ratings |
 | `make device` | The one-emitter sizing bench at tt and slow_cold |
+| `make model-params` | Fit the real-number model at every corner into model/params (MODEL_JOBS corners at once, three ngspice runs each) |
+| `make model-sweep` | AM-AM, AM-PM and supply current of the model from 30 dB below to 10 dB above the compression drive (doc/model_amam.png) |
+| `make model-spectrum` | EVM, ACLR and spectrum of a long pi/2-16QAM record through the model (doc/model_spectrum.png) |
 
 CI runs .ci/run, which installs what it uses, builds from source, runs the tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending.
 
@@ -92,6 +95,7 @@ CI runs .ci/run, which installs what it uses, builds from source, runs the tests
 | netlist/ | Coil model and the two-stage netlist with the drawn bus |
 | bench/ | ngspice testbenches, one deck each |
 | measure/ | Measurement scripts (S-parameters, drive, device, load-pull, compression) |
+| model/ | Real-number model comla_pa, its file bench, the fit bench, the carrier and long-record scripts, and the fitted sets in model/params |
 | scripts/ | Results table, finger merge, crossing, mismatch and plot runs |
 | tests/ | Tests of the measurement scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
