@@ -71,10 +71,10 @@ def progress(text: str) -> None:
 # netlist ports
 
 def comla_ports(path: Path = DESIGN_NETLIST) -> list[str]:
-    match = re.search(r"(?im)^\s*\.subckt\s+comla\s+([^\n]*)$", path.read_text())
+    match = re.search(r"(?im)^\s*\.subckt\s+comla\s+([^\n]*(?:\n\+[^\n]*)*)", path.read_text())
     if not match:
         raise FitError(f"{path}: no .subckt comla line")
-    return match.group(1).lower().split()
+    return match.group(1).replace("\n+", " ").lower().split()
 
 
 def instance_line(ports: list[str], code: str) -> str:

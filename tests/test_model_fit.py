@@ -246,3 +246,11 @@ def test_bench_refuses_a_back_off_code_without_pins():
     assert fit.instance_line(fit.BASE_PORTS, "00") == "xdut rfin rfout iref1 iref2 vcc vddl 0 comla"
     assert fit.bo_alters("10", 1.08, True) == "alter vbo1 dc = 1.08\nalter vbo0 dc = 0"
     assert fit.bo_alters("01", 1.2, True) == "alter vbo1 dc = 0\nalter vbo0 dc = 1.2"
+
+
+def test_ports_read_across_continuation_lines(tmp_path):
+    netlist = tmp_path / "comla.spice"
+    netlist.write_text(".subckt comla rfin rfout iref1 iref2\n+ vcc vddl gnd bo1 bo0\nx1 a b c\n.ends comla\n")
+    ports = fit.comla_ports(netlist)
+    assert ports == fit.BASE_PORTS + ["bo1", "bo0"]
+    assert fit.instance_line(ports, "10") == "xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla"
