@@ -51,7 +51,7 @@ The model bench (`signoff sim signoff/comla.toml model --corner C`, model/fit.py
 
 Each transient is measured as the drive bench does it (measure/drive.py): the fundamental over the last 60 periods, which must agree with the 60 periods before them within 0.05 dB. The vcc current is the mean over the same periods and the phase is that of the fundamental. Asat and p are solved exactly through the two outer drives with G held at S21. ampm_deg and one phase offset common to all drives are fitted through the same two phases, and icc_rise_ma and icc_exponent through their two currents above idle. The bench then runs the model in Icarus at the compression drive, which the fit never saw, and prints the difference from the transistors as pout_error_db (the model_agreement row, at most 0.5 dB at every corner). It also prints phase_error_deg and icc_error_pct at that drive. A failed simulation, a missing or garbled record, or a drive that has not settled stops the bench with an error and no figures.
 
-The records of the drive 4 dB above the compression drive at tt and of the compression drive at slow_hot were plotted and read. The output envelope is steady from the first nanosecond, the vcc current settles within about 0.2 ns of the start of the tone and then drifts by less than 0.1 mA with the emitter temperature, and the collectors swing without ringing. The upper drive takes the output collectors to 1.71 V peak at tt, and the compression drive at slow_hot to 1.42 V.
+The records of the drive 4 dB above the compression drive at tt and of the compression drive at slow_hot were plotted and read. The output envelope is steady from the first nanosecond, the vcc current settles within about 0.2 ns of the start of the tone and then drifts with the emitter temperature by 0.21 mA (tt, upper drive) and 0.04 mA (slow_hot) from 1 ns to the end, and the collectors swing without ringing. The upper drive takes the output collectors to 1.71 V peak at tt, and the compression drive at slow_hot to 1.42 V.
 
 `make model-params` runs the bench at every corner (MODEL_JOBS corners at once, 3 by default, each with three ngspice runs) and copies each corner's record to model/params/CORNER_bo00.txt. The records are generated files. Their first lines name the run and the transistor figures that they were fitted from. The bench takes the bo code from `model/fit.py --bo CODE` or from the variable COMLA_BO, and sets the pins with `alter` on vbo1 and vbo0 at that corner's vddl. It refuses codes 01 and 10 while comla has no bo1 bo0 ports. Once it has them, `make model-params MODEL_CODES="01 10"` writes the back-off sets.
 
