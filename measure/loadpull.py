@@ -128,6 +128,39 @@ def compression_point(drive_db, pout_dbm, what) -> float:
     return output_dbm
 
 
+def compression_curves(folder) -> tuple[list[float], list[float], list[float], float]:
+    """OP1dB of the array and of the emitter at each swept load.
+
+    Returns the loads (ohm, rising), the array's and the emitter's output
+    power at 1 dB compression (dBm, the emitter's on units times each load),
+    and the number of units, idle_a over emitter_idle_a.
+    """
+    folder = Path(folder)
+    params = read_params(folder / "loadpull.params")
+    for name in ("idle_a", "emitter_idle_a"):
+        if not params.get(name, 0) > 0:
+            raise MeasureError(f"{folder / 'loadpull.params'}: no positive {name}")
+    units = params["idle_a"] / params["emitter_idle_a"]
+
+    # find the 1 dB point of the array and of the emitter at every load
+    loads, array_dbm, emitter_dbm = [], [], []
+    for resistance, levels in sorted(read_sweep(folder).items()):
+        levels.sort()
+        pin = np.array([level for level, _, _ in levels])
+        drive_db = np.array([20 * math.log10(amplitude) for _, amplitude, _ in levels])
+        array_pout = np.array([level_power(path, resistance) for _, _, path in levels])
+        emitter_pout = np.array([level_power(path, units * resistance, "v(emitter_load") for _, _, path in levels])
+        loads.append(resistance)
+        array_dbm.append(compression_point(pin, array_pout, f"the array on {resistance:g} ohm"))
+        emitter_dbm.append(compression_point(drive_db, emitter_pout, f"the emitter on {units * resistance:.4g} ohm"))
+        print(
+            f"loadpull.py: {resistance:g} ohm: array OP1dB {array_dbm[-1]:.2f} dBm, "
+            f"emitter on {units * resistance:.4g} ohm {emitter_dbm[-1]:.2f} dBm",
+            file=sys.stderr,
+        )
+    return loads, array_dbm, emitter_dbm, units
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="loadpull.py",
@@ -164,28 +197,7 @@ These figures are printed on stdout:
     args = parser.parse_args(argv)
 
     try:
-        params = read_params(args.folder / "loadpull.params")
-        for name in ("idle_a", "emitter_idle_a"):
-            if not params.get(name, 0) > 0:
-                raise MeasureError(f"{args.folder / 'loadpull.params'}: no positive {name}")
-        units = params["idle_a"] / params["emitter_idle_a"]
-
-        # find the 1 dB point of the array and of the emitter at every load
-        loads, array_dbm, emitter_dbm = [], [], []
-        for resistance, levels in sorted(read_sweep(args.folder).items()):
-            levels.sort()
-            pin = np.array([level for level, _, _ in levels])
-            drive_db = np.array([20 * math.log10(amplitude) for _, amplitude, _ in levels])
-            array_pout = np.array([level_power(path, resistance) for _, _, path in levels])
-            emitter_pout = np.array([level_power(path, units * resistance, "v(emitter_load") for _, _, path in levels])
-            loads.append(resistance)
-            array_dbm.append(compression_point(pin, array_pout, f"the array on {resistance:g} ohm"))
-            emitter_dbm.append(compression_point(drive_db, emitter_pout, f"the emitter on {units * resistance:.4g} ohm"))
-            print(
-                f"loadpull.py: {resistance:g} ohm: array OP1dB {array_dbm[-1]:.2f} dBm, "
-                f"emitter on {units * resistance:.4g} ohm {emitter_dbm[-1]:.2f} dBm",
-                file=sys.stderr,
-            )
+        loads, array_dbm, emitter_dbm, units = compression_curves(args.folder)
 
         # compare the optima
         ropt, best = optimum_load(loads, array_dbm)

@@ -10,10 +10,16 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.drive import measure_stem  # noqa: E402
+from measure.loadpull import compression_curves, optimum_load  # noqa: E402
 from measure.sparam import network_from_runs  # noqa: E402
+from model.icarus import run_model  # noqa: E402
+from model.rapp import amplitude_of_dbm, dbm_of_amplitude  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+VDD = {"tt": 1.0, "slow_cold": 0.95, "slow_hot": 0.95, "fast_cold": 1.05, "fast_hot": 1.05}
 STYLES = {
     "tt": ("k", "-"),
     "slow_cold": ("tab:blue", "--"),
@@ -58,6 +64,80 @@ def plot_sparam(args) -> None:
     save(figure, args.output, args.label, "Comla S-parameters")
 
 
+def sweep_points(folder: Path) -> list[dict[str, float]]:
+    """Figures of every drive level of one sweep run, by rising input power."""
+    stems = sorted({path.with_suffix("") for path in folder.glob("sweep*.params")})
+    if len(stems) < 3:
+        raise SystemExit(f"plots: {folder} holds {len(stems)} sweep levels, at least 3 are needed")
+    points = [measure_stem(str(stem), 60e9, 20, 50.0) for stem in stems]
+    return sorted(points, key=lambda point: point["pin"])
+
+
+def model_curve(corner: str, pin_dbm: np.ndarray, bo: int = 0):
+    """Pout (dBm) and vcc current (A) of comla_pa in Icarus with the fitted set of the corner."""
+    folder = ROOT / "build" / "plots" / "model" / f"{corner}_bo{bo}"
+    output, current = run_model(folder, ROOT / "model" / "params", corner, amplitude_of_dbm(pin_dbm), bo=bo)
+    return dbm_of_amplitude(np.abs(output)), current
+
+
+def plot_curves(args) -> None:
+    """Pout, gain and PAE against input power, transistors and model."""
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90)
+    for corner in args.corners:
+        points = sweep_points(args.runs / corner)
+        pin = np.array([point["pin"] for point in points])
+        pout = np.array([point["pout"] for point in points])
+        pae = np.array([point["pae"] for point in points])
+        colour, _ = STYLES[corner]
+
+        # The model carries the vcc current only, so its DC power takes the
+        # rest (vddl and the reference pins) from the lowest drive level.
+        grid = np.linspace(pin[0] - 2, pin[-1] + 2, 81)
+        model_pout, model_icc = model_curve(corner, np.concatenate(([pin[0]], grid)))
+        vdd = VDD[corner]
+        overhead_mw = points[0]["pdc"] - vdd * model_icc[0] * 1e3
+        model_pout, model_icc = model_pout[1:], model_icc[1:]
+        model_gain = model_pout - grid
+        model_pae = 100.0 * (10 ** (model_pout / 10) - 10 ** (grid / 10)) / (vdd * model_icc * 1e3 + overhead_mw)
+
+        left.plot(pin, pout, "o", color=colour, markersize=4, label=f"Pout {corner}")
+        left.plot(grid, model_pout, "-", color=colour, linewidth=0.8)
+        left.plot(pin, pout - pin, "s", color=colour, markersize=3, markerfacecolor="none")
+        left.plot(grid, model_gain, "--", color=colour, linewidth=0.8)
+        right.plot(pin, pae, "o", color=colour, markersize=4, label=corner)
+        right.plot(grid, model_pae, "-", color=colour, linewidth=0.8)
+    left.axhline(3, color="0.5", linewidth=0.6)
+    left.set(xlabel="Available input power (dBm)", ylabel="Pout (dBm, dots), gain (dB, squares)")
+    left.grid(True, linewidth=0.3)
+    left.legend(loc="lower right", fontsize=7)
+    right.axhline(6, color="0.5", linewidth=0.6)
+    right.set(xlabel="Available input power (dBm)", ylabel="PAE (%)")
+    right.grid(True, linewidth=0.3)
+    right.legend(loc="upper left", fontsize=7)
+    save(figure, args.output, args.label, "Comla drive, transistors (marks) and model (lines)")
+
+
+def plot_loadpull(args) -> None:
+    """OP1dB of the output stage against its load, with the two optima."""
+    loads, array_dbm, emitter_dbm, units = compression_curves(args.run)
+    ropt, _ = optimum_load(loads, array_dbm)
+    emitter_ohm, _ = optimum_load([units * load for load in loads], emitter_dbm)
+    rhand = emitter_ohm / units
+    scaled = np.array(emitter_dbm) + 10 * np.log10(units)
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)
+    axes.semilogx(loads, array_dbm, "o-", color="k", markersize=4, label="output stage")
+    axes.semilogx(loads, scaled, "s--", color="tab:blue", markersize=3, label=f"one emitter on {units:.1f} x R, times {units:.1f}")
+    axes.axvline(ropt, color="k", linewidth=0.6)
+    axes.axvline(rhand, color="tab:blue", linewidth=0.6)
+    axes.text(ropt, min(array_dbm), f" swept {ropt:.1f} ohm", fontsize=7, va="bottom")
+    axes.text(rhand, min(array_dbm) + 0.8, f" hand {rhand:.1f} ohm", fontsize=7, va="bottom", color="tab:blue")
+    axes.set(xlabel="Load resistance (ohm)", ylabel="OP1dB (dBm)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower center", fontsize=7)
+    save(figure, args.output, args.label, "Output-stage load-pull")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves from testbench run folders.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,6 +147,19 @@ def main():
     sparam.add_argument("output", type=Path, help="PNG file to write")
     sparam.add_argument("--label", required=True, help="run that made the data, printed in the title")
     sparam.set_defaults(plot=plot_sparam)
+
+    curves = commands.add_parser("curves", help="Pout, gain and PAE against input power, with the model")
+    curves.add_argument("runs", type=Path, help="folder of the sweep runs, one sub-folder per corner")
+    curves.add_argument("output", type=Path, help="PNG file to write")
+    curves.add_argument("--corners", nargs="+", choices=CORNERS, default=["tt", "slow_hot", "fast_cold"])
+    curves.add_argument("--label", required=True, help="run that made the data, printed in the title")
+    curves.set_defaults(plot=plot_curves)
+
+    loadpull = commands.add_parser("loadpull", help="OP1dB of the output stage against its load")
+    loadpull.add_argument("run", type=Path, help="run folder of the loadpull testbench")
+    loadpull.add_argument("output", type=Path, help="PNG file to write")
+    loadpull.add_argument("--label", required=True, help="run that made the data, printed in the title")
+    loadpull.set_defaults(plot=plot_loadpull)
 
     args = parser.parse_args()
     args.plot(args)
