@@ -12,6 +12,15 @@ Comla power-up in both orders and a small 60 GHz tone
 vcc vcc 0 pwl(0 {standing*vdd} {first} {standing*vdd} {first+ramp} {vdd})
 vddl vddl 0 pwl(0 {standing*vddl} {vddl_at} {standing*vddl} {vddl_at+ramp} {plateau} {vddl_at+ramp+hold} {plateau} {vddl_at+2*ramp+hold} {vddl})
 vrail reference_rail 0 {reference_rail}
+
+* back-off code from a logic driver of about 1 kohm over its wire, at full bias (dc 0) unless a run sets the bits
+.param bit1=0 bit0=0
+vbo1 bo1_driver 0 dc {bit1*vddl}
+rbo1 bo1_driver bo1 1k
+cbo1 bo1 0 20f
+vbo0 bo0_driver 0 dc {bit0*vddl}
+rbo0 bo0_driver bo0 1k
+cbo0 bo0 0 20f
 iprogram1 0 program1 pwl(0 {standing*iref_drv} {references_at} {standing*iref_drv} {references_at+ramp} {iref_drv})
 xreference1 iref1_source program1 reference_rail comla_reference
 vmeter1 iref1_source iref1 0
@@ -19,7 +28,7 @@ iprogram2 0 program2 pwl(0 {standing*iref_out} {references_at} {standing*iref_ou
 xreference2 iref2_source program2 reference_rail comla_reference
 vmeter2 iref2_source iref2 0
 
-xdut rfin rfout iref1 iref2 vcc vddl 0 comla
+xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla
 
 * -20 dBm available from 50 ohm, 15 ns after the last ramp
 vsource source 0 dc 0 sin(0 {2*sqrt(2*50*1e-5)} 60g {tone_start} 0 0)

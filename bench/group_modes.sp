@@ -2,7 +2,7 @@ Comla group-to-group modes of the output array
 .include ../netlist/comla.spice
 .include supplies.spice
 
-xdut rfin rfout iref1 iref2 vcc vddl 0 comla
+xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla
 rsource rfin 0 50
 rload rfout 0 50
 

@@ -3,7 +3,7 @@ Comla DC power without drive
 .include supplies.spice
 .csparam units_drv={units_drv} units_out={units_out}
 
-xdut rfin rfout iref1 iref2 vcc vddl 0 comla
+xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla
 
 * terminated ports, no drive
 rsource rfin 0 50

@@ -6,7 +6,7 @@ Comla interstage loads and the cascade split
 * the test current at d1 sees only the network that loads the driver and
 * not the driver's own output conductance. The output stage runs.
 xfront_a rfin_a d1_a iref_off_a vcc vddl 0 comla_front
-xback_a d1_a rfout_a iref2 vcc vddl 0 comla_back
+xback_a d1_a rfout_a iref2 vcc vddl 0 bo1 bo0 comla_back
 rhold_a iref_off_a 0 1
 rsource_a rfin_a 0 50
 rload_a rfout_a 0 50
@@ -16,7 +16,7 @@ itest_d1 0 d1_a dc 0 ac 0
 * are driven together, 0.25 A each, so the test sees the collector bus,
 * the collector feed and the output match into 50 ohm. The driver runs.
 xfront_b rfin_b d1_b iref1 vcc vddl 0 comla_front
-xback_b d1_b rfout_b iref_off_b vcc vddl 0 comla_back
+xback_b d1_b rfout_b iref_off_b vcc vddl 0 bo1 bo0 comla_back
 rhold_b iref_off_b 0 1
 rsource_b rfin_b 0 50
 rload_b rfout_b 0 50

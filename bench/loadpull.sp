@@ -7,11 +7,20 @@ vcc vcc 0 {vdd}
 vddl vddl 0 {vddl}
 vmeter vcc feed 0
 vrail reference_rail 0 {reference_rail}
+
+* back-off code from a logic driver of about 1 kohm over its wire, at full bias (dc 0) unless a run sets the bits
+.param bit1=0 bit0=0
+vbo1 bo1_driver 0 dc {bit1*vddl}
+rbo1 bo1_driver bo1 1k
+cbo1 bo1 0 20f
+vbo0 bo0_driver 0 dc {bit0*vddl}
+rbo0 bo0_driver bo0 1k
+cbo0 bo0 0 20f
 iprogram 0 program {iref_out}
 xreference iref program reference_rail comla_reference
 
 * output stage with its bus, emitter coil and collector feed
-xdut stage_in stage_col stage_out iref feed vddl 0 comla_array
+xdut stage_in stage_col stage_out iref feed vddl 0 bo1 bo0 comla_array
 rout stage_out 0 1meg
 
 * 50 ohm source

@@ -2,7 +2,7 @@ Comla overdrive from the compression drive to 6 dB above it
 .include ../netlist/comla.spice
 .include supplies.spice
 
-xdut rfin rfout iref1 iref2 vcc vddl 0 comla
+xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla
 
 * 50 ohm source and load
 vsource source 0 dc 0 ac 1 sin(0 0 60g 0 0 0)
@@ -43,7 +43,11 @@ foreach step 0 1 2 3 4 5 6
   let vce_drv_ref = v(xdut.xfront.xdrv.cref1) - v(xdut.xfront.e1)
   let vce_out_ref1 = v(xdut.xback.xarray.xout.cref1) - v(xdut.xback.xarray.emit2)
   let vce_out_ref2 = v(xdut.xback.xarray.xout.cref2) - v(xdut.xback.xarray.emit3)
-  let vce_out_ref = (vce_out_ref1 + vce_out_ref2 + abs(vce_out_ref1 - vce_out_ref2))/2
+  let vce_out_ref3 = v(xdut.xback.xarray.xout.cref1) - v(xdut.xback.xarray.emit1)
+  let vce_out_ref4 = v(xdut.xback.xarray.xout.cref2) - v(xdut.xback.xarray.emit1)
+  let vce_out_fixed = (vce_out_ref1 + vce_out_ref2 + abs(vce_out_ref1 - vce_out_ref2))/2
+  let vce_out_switched = (vce_out_ref3 + vce_out_ref4 + abs(vce_out_ref3 - vce_out_ref4))/2
+  let vce_out_ref = (vce_out_fixed + vce_out_switched + abs(vce_out_fixed - vce_out_switched))/2
   wrdata overdrive{$step}.txt v(rfout) p_vcc p_vddl p_iref1 p_iref2 vce_drv vce_out1 vce_out2 vce_out3 vce_out4 vce_drv_ref vce_out_ref
 
   * peak VCE of each stage over the last 2 ns, the windows of drive.py

@@ -2,7 +2,7 @@ Comla S-parameters with 50 ohm ports
 .include ../netlist/comla.spice
 .include supplies.spice
 
-xdut rfin rfout iref1 iref2 vcc vddl 0 comla
+xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla
 
 * ports: EMF of 1 V behind 50 ohm on the driven side
 vport1 source1 0 dc 0 ac 1

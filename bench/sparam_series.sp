@@ -7,7 +7,7 @@ Comla S-parameters with the coil loss in series
 * on both forms and the worse is kept.
 .param coil_series_loss=1
 
-xdut rfin rfout iref1 iref2 vcc vddl 0 comla
+xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla
 
 * ports: EMF of 1 V behind 50 ohm on the driven side
 vport1 source1 0 dc 0 ac 1

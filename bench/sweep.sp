@@ -2,7 +2,7 @@ Comla drive sweep for the datasheet curves
 .include ../netlist/comla.spice
 .include supplies.spice
 
-xdut rfin rfout iref1 iref2 vcc vddl 0 comla
+xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla
 
 * 50 ohm source and load
 vsource source 0 dc 0 ac 1 sin(0 0 60g 0 0 0)

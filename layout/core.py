@@ -48,9 +48,19 @@ BIAS_SECTION = {
     "cdl": (10.0, 10.0),
 }
 
+# Back-off switches of the switched reference units and their decoder
+BACKOFF = {
+    "ms": (20.0, 0.13, 4),
+    "mg": (2.0, 0.13, 1),
+    "mnp": (2.0, 0.13, 1),
+    "mnn": (2.0, 0.13, 1),
+    "mip": (2.0, 0.13, 1),
+    "min": (2.0, 0.13, 1),
+}
+
 BIAS = {
-    "comla_drv": {**BIAS_SECTION, "references": 1},
-    "comla_out": {**BIAS_SECTION, "references": 2},
+    "comla_drv": {**BIAS_SECTION, "references": 1, "switched": 0},
+    "comla_out": {**BIAS_SECTION, **BACKOFF, "references": 2, "switched": 2},
 }
 
 # Floor plan (um)
@@ -452,11 +462,13 @@ def driver_unit(sheet, x, sizes):
 # runs under the line.
 
 TRACKS = ["gnd", "vddl", "bias", "clamp", "ready", "na", "sense", "vbe", "iref"]  # bottom to top; iref is on top for the MD rows
+BACKOFF_TRACKS = ["sw3", "sw4", "off3", "off4", "nor", "bo0", "bo1"]  # go under iref where a stage has switched units
 TRACK_PITCH = 1.0
 RESISTOR_PIECE = 50.0  # longest straight piece of a folded rppd
 RESISTOR_PITCH = 1.4
 MD_BLOCK = 30  # fingers per MD block, drawn at the schematic's finger width
 MD_COLUMNS = 4  # MD blocks per row
+SWITCHED_RISER = 2.5  # the sw riser of a switched reference unit, right of the unit
 
 
 def gate_bar(sheet, device, below=True):
@@ -523,11 +535,11 @@ def via2(sheet, x, y):
 class Channel:
     """Metal2 tracks of the bias section, one a net, and the Metal3 risers that reach them."""
 
-    def __init__(self, sheet, bottom):
+    def __init__(self, sheet, bottom, tracks=TRACKS):
         self.sheet = sheet
-        self.y = {net: bottom + i * TRACK_PITCH for i, net in enumerate(TRACKS)}
-        self.top = self.y[TRACKS[-1]] + 0.25
-        self.reach = {net: [] for net in TRACKS}
+        self.y = {net: bottom + i * TRACK_PITCH for i, net in enumerate(tracks)}
+        self.top = self.y[tracks[-1]] + 0.25
+        self.reach = {net: [] for net in tracks}
         self.metal3 = []
 
     def clash(self, box, net):
@@ -575,13 +587,13 @@ class Channel:
         dot(self.sheet, x, y, "Metal1", "Metal3", size)
         return self.riser(net, x, y)
 
-    def close(self, extent=()):
-        """Draw each track over the risers that reach it."""
+    def close(self, extent=(), ports=()):
+        """Draw each track over the risers that reach it, with a pin label on the tracks named in ports."""
         for net, xs in self.reach.items():
             xs = xs + [x for n, x in extent if n == net]
             if xs:
                 self.sheet.rect("Metal2", min(xs) - 0.4, self.y[net] - 0.25, max(xs) + 0.4, self.y[net] + 0.25)
-                self.sheet.label("Metal2", net, min(xs), self.y[net], port=False)
+                self.sheet.label("Metal2", net, min(xs), self.y[net], port=net in ports)
 
 
 def transistor(channel, pcell, size, right, top, nets):
@@ -683,11 +695,11 @@ def folded_resistor(channel, size, right, top, ends, rail=None):
 
 
 def diode_rows(channel, sizes, references, right, bottom):
-    """The MD of every reference unit as rows of PMOS blocks, in a shared NWell, each MD in its own rows.
+    """The MD of every fixed reference unit as rows of PMOS blocks, in a shared NWell, each MD in its own rows.
 
     The sources and bodies are iref, on a Metal2 foot along each row. Each row's drains and gates are on a head
-    along its top, and the reference unit's collector rises on Metal3 through the heads of its own rows. Returns
-    the rows' well.
+    along its top, and every reference unit's collector rises on Metal3 through the heads of the rows of the MD
+    that it uses. Returns the rows' well.
     """
     sheet = channel.sheet
     w, l, fingers = sizes["md"]
@@ -702,7 +714,8 @@ def diode_rows(channel, sizes, references, right, bottom):
     left = right - MD_COLUMNS * width - (MD_COLUMNS - 1) * gap
     y = bottom
     feet = []
-    for ref in references:
+    rows = []
+    for ref in references[:len(references) - sizes["switched"]]:
         heads = []
         for row in range(blocks // MD_COLUMNS):
             for b in range(MD_COLUMNS):
@@ -724,13 +737,15 @@ def diode_rows(channel, sizes, references, right, bottom):
             feet.append(sheet.rect("Metal2", left - gap, source.bottom, right, source.top))
             heads.append(sheet.rect("Metal2", left, head.bottom, right, head.top))
             y = gate.top + 1.5
+        rows.append(heads)
+        sheet.label("Metal2", "cref" + ref["suffix"], ref["x"], heads[0].y, port=False)
 
-        # Bring the reference collector up through the heads of its rows
-        x = ref["x"]
+    # Bring each reference collector up through the heads of its MD's rows
+    for ref in references:
+        x, heads = ref["x"], rows[ref["diode"]]
         sheet.rect("Metal3", x - 0.3, ref["cref"].bottom, x + 0.3, heads[-1].y + 0.3)
         for head in heads:
             via2(sheet, x, head.y)
-        sheet.label("Metal2", "cref" + ref["suffix"], x, heads[0].y, port=False)
     top = y - 1.5
 
     # Keep the well 1 um past every tie, which the buried-layer width rule asks for
@@ -745,15 +760,22 @@ def diode_rows(channel, sizes, references, right, bottom):
     return well
 
 
-def reference_units(sheet, sizes, x_first, bias_y):
-    """Reference units QR in line with the row, left of x_first, each with RBR under it and cref raised to Metal3."""
+def reference_units(channel, sizes, x_first, bias_y):
+    """Reference units QR in line with the row, left of x_first, each with RBR under it and cref raised to Metal3.
+
+    The fixed units come first. Each switched unit that follows shares the MD of a fixed unit, and its RBR is fed
+    from its own track (sw3, sw4) instead of the bias line.
+    """
+    sheet = channel.sheet
+    fixed = sizes["references"]
     references = []
-    for k in range(sizes["references"]):
+    for k in range(fixed + sizes["switched"]):
         x = x_first - (k + 1) * UNIT_PITCH
         unit = emitter_unit(sheet, x, collector=False)
         base, collector = unit["base"], unit["collector"]
         implant = unit["q"].extent("pSD")
         suffix = str(k + 1)
+        diode = k % fixed
 
         # Hang RBR under the transistor; the EXTBlock reaches 0.61 um past the body and keeps 0.31 um from pSD
         w, l = sizes["rbr"]
@@ -763,16 +785,25 @@ def reference_units(sheet, sizes, x_first, bias_y):
         sheet.rect("Metal1", base.left, base.bottom, base.right, base.top)
         sheet.label("Metal1", "bref" + suffix, x, (high.top + base.bottom) / 2, port=False)
         pad = sheet.rect("Metal1", low.left, low.y - 0.25, low.right, low.y + 0.25)
-        sheet.cuts("Metal1", pad)
-        sheet.rect("Metal2", x - 0.3, min(pad.bottom, bias_y) - 0.05, x + 0.3, max(pad.top, bias_y + 0.3))
+        if k < fixed:
+            sheet.cuts("Metal1", pad)
+            sheet.rect("Metal2", x - 0.3, min(pad.bottom, bias_y) - 0.05, x + 0.3, max(pad.top, bias_y + 0.3))
+        else:
+            # Drop the switched feed under the bias line on Metal1 and rise to its track right of the unit
+            y = min(pad.bottom, bias_y - 0.3) - 0.8
+            column = x + SWITCHED_RISER
+            sheet.rect("Metal1", pad.left, y - 0.23, pad.right, pad.top)
+            sheet.rect("Metal1", pad.left, y - 0.23, column + 0.23, y + 0.23)
+            channel.pin("sw" + suffix, column, y)
 
         # Raise the collector to Metal3 above the emitter channel
         sheet.rect("Metal1", x - 0.3, collector.bottom, x + 0.3, CHANNEL[1] + 1.1)
         cref = dot(sheet, x, CHANNEL[1] + 0.75, "Metal1", "Metal3", 0.7)
-        sheet.label("Metal1", "cref" + suffix, x, collector.y, port=False)
+        sheet.label("Metal1", "cref" + str(diode + 1), x, collector.y, port=False)
         sheet.rect("pSD", implant.right - 0.5, implant.bottom, implant.right + UNIT_PITCH - implant.width + 0.5, implant.top)
-        references.append({"unit": unit, "x": x, "cref": cref, "implant": implant, "suffix": suffix,
-                           "bottom": rbr.extent("EXTBlock").bottom, "metal": ("Metal3", "Metal4")[k % 2]})
+        metal = ("Metal3", "Metal4")[k % 2] if k < fixed else "Metal5"
+        references.append({"unit": unit, "x": x, "cref": cref, "implant": implant, "suffix": suffix, "diode": diode,
+                           "bottom": rbr.extent("EXTBlock").bottom, "metal": metal, "switched": k >= fixed})
     return references
 
 
@@ -787,11 +818,13 @@ def plate_island(sheet, plate, x):
 
 def bias_section(sheet, sizes, x_first, bias_y, top):
     """The bias section of one stage, left of the unit at x_first. Returns its references and its edges."""
-    references = reference_units(sheet, sizes, x_first, bias_y)
+    switched = sizes["switched"]
+    tracks = TRACKS[:-1] + BACKOFF_TRACKS + TRACKS[-1:] if switched else TRACKS
+    channel = Channel(sheet, top + 1.0, tracks)
+    references = reference_units(channel, sizes, x_first, bias_y)
     refs_left = min(ref["implant"].left for ref in references)
-    channel = Channel(sheet, top + 1.0)
     line = top - 0.2
-    count = len(references)
+    count = sizes["references"]
     rail_y = line - RESISTOR_PIECE - 2.5
 
     # Join the bias track to the row's bias line just left of the reference units
@@ -825,6 +858,8 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
     _, cursor = transistor(channel, "nmos", sizes["mna"], cursor - 0.5, line, ("gnd", "na", "sense"))
     _, cursor = transistor(channel, "nmos", sizes["mnb"], cursor - 0.5, line, ("gnd", "ready", "vbe"))
     cursor, _ = diode(channel, cursor - 0.5, line)
+    if switched:
+        cursor = backoff_switches(channel, sizes, cursor, line)
     mos_left = cursor
 
     # Tie the substrate under the transistors and drop the ties to the rail
@@ -870,7 +905,7 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
         # Ground the bottom plate through RZ beside it
         w, l = sizes["rz"]
         x = metal5.left - 1.5 - w / 2
-        while channel.clash(Box(x - 0.5, channel.y["gnd"] - 0.2, x + 0.5, metal5.bottom + 2.0), "gnd"):
+        while channel.clash(Box(x - 0.5, channel.y["gnd"] - 0.2, x + 0.5, metal5.bottom + 2.0), None):
             x -= 0.5
         rz = sheet.resistor(sizes["rz"], x - w / 2, metal5.bottom + 2.0)
         low, high = sorted(rz.boxes("Metal1"), key=lambda box: box.y)
@@ -886,7 +921,7 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
     sheet.cuts("Metal5", island)
     sheet.rect("TopMetal1", plates[0].right - 0.1, island.bottom, island.right, island.top)
     channel.riser("iref", island.x, island.y, align=True)
-    channel.close()
+    channel.close(ports=("bo1", "bo0"))
 
     # Lay the ground rail with substrate ties under everything
     keepout = [(ground_x - 1.0, ground_x + 1.0)]
@@ -900,6 +935,46 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
             x += 1.0
     sheet.label("Metal1", "gnd", rail_left + 4.0, rail_y)
     return {"references": references, "bias_left": joint - 0.3}
+
+
+def backoff_switches(channel, sizes, right, line):
+    """MS and MG of each switched unit, then the decoder, hung from line left of right. Returns the left edge.
+
+    MS share a well on the bias line, the decoder's PMOS a well on vddl.
+    """
+    sheet = channel.sheet
+    if sizes["switched"] != 2:
+        raise RuntimeError(f"{sheet.name}: the decoder serves two switched reference units, not {sizes['switched']}")
+
+    # Hang the switches, with their well tied to the bias line
+    switches = []
+    cursor = right
+    for unit in ("3", "4"):
+        device, cursor = transistor(channel, "pmos", sizes["ms"], cursor - 0.5, line, ("bias", "sw" + unit, "off" + unit))
+        switches.append(device)
+    tap = switches[-1].extent("Activ").left - 3.0
+    well = well_tie(channel, "bias", tap, switches[-1].extent("Activ").y)
+    sheet.fill("NWell", Box(well.left, min(well.bottom, switches[-1].extent("NWell").bottom),
+                            switches[0].extent("NWell").right, switches[0].extent("NWell").top))
+    cursor = tap - 1.9
+
+    # Add the pull-downs that hold the switched feeds low
+    for unit in ("3", "4"):
+        _, cursor = transistor(channel, "nmos", sizes["mg"], cursor - 0.5, line, ("gnd", "sw" + unit, "off" + unit))
+
+    # Add the decoder: NOR and inverter PMOS in a well on vddl, then their NMOS
+    pulls = []
+    for size, nets in (("mnp", ("vddl", "nor", "bo1")), ("mnp", ("nor", "off3", "bo0")), ("mip", ("vddl", "off4", "bo1"))):
+        device, cursor = transistor(channel, "pmos", sizes[size], cursor - 0.5, line, nets)
+        pulls.append(device)
+    tap = cursor - 0.5
+    well = well_tie(channel, "vddl", tap, pulls[-1].extent("Activ").y)
+    sheet.fill("NWell", Box(well.left, min(well.bottom, pulls[-1].extent("NWell").bottom),
+                            pulls[0].extent("NWell").right, pulls[0].extent("NWell").top))
+    cursor = tap - 1.9
+    for size, nets in (("mnn", ("gnd", "off3", "bo1")), ("mnn", ("gnd", "off3", "bo0")), ("min", ("gnd", "off4", "bo1"))):
+        _, cursor = transistor(channel, "nmos", sizes[size], cursor - 0.5, line, nets)
+    return cursor
 
 
 # Output stage
@@ -945,11 +1020,21 @@ def draw_out():
     sheet.rect("Metal2", bias["bias_left"], bias_y - 0.3, last["bias"].right + 0.3, bias_y + 0.3)
     sheet.label("Metal2", "bias", first["x"], bias_y, port=False)
     targets = [groups[count // 2 - 1]["units"][0], groups[count // 2]["units"][0]]
-    for ref, target in zip(bias["references"], targets):
+    fixed = [ref for ref in bias["references"] if not ref["switched"]]
+    for ref, target in zip(fixed, targets):
         metal = ref["metal"]
         channel_tap(sheet, ref["unit"], metal)
         channel_tap(sheet, target, metal)
         sheet.rect(metal, ref["unit"]["emitter"].left, CHANNEL[0], target["emitter"].right, CHANNEL[1])
+
+    # Run the switched units' emitters to the first unit of group 1 on one Metal5 wire over the fixed units
+    switched = [ref for ref in bias["references"] if ref["switched"]]
+    if switched:
+        target = groups[0]["units"][0]
+        for ref in switched:
+            channel_tap(sheet, ref["unit"], "Metal5")
+        channel_tap(sheet, target, "Metal5")
+        sheet.rect("Metal5", min(ref["unit"]["emitter"].left for ref in switched), CHANNEL[0], target["emitter"].right, CHANNEL[1])
 
     # Close the row with CD at the right end, its bottom plate tied to the substrate
     right = max(last["right"], last["collector"].right) + 2.0

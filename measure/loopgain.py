@@ -146,7 +146,7 @@ Comla bias loop gain
 .include "{DESIGN_NETLIST}"
 .include "{SUPPLIES}"
 
-xdut rfin rfout iref1 iref2 vcc vddl 0 comla
+xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla
 rsource rfin 0 50
 rload rfout 0 50
 

@@ -31,8 +31,8 @@ xemit_stub e1 e1s comla_coil l=1.50p rdc=0.018
 * (emitter, 3 um thick, 11 mohm/sq). Each emitter branch also carries the
 * 6.6 um stub inside the cell from the emitters to the port (1.50 pH), and
 * each base branch the 4.2 um input stub from the CC bar to the port (0.70 pH).
-.subckt comla_array in c2 out iref vcc vddl gnd
-xout in1 in2 in3 in4 col1 col2 col3 col4 emit1 emit2 emit3 emit4 c2 outs iref vcc vddl gnd comla_out
+.subckt comla_array in c2 out iref vcc vddl gnd bo1 bo0
+xout in1 in2 in3 in4 col1 col2 col3 col4 emit1 emit2 emit3 emit4 c2 outs iref vcc vddl gnd bo1 bo0 comla_out
 
 * base bus
 xbase_trunk12 in inb12 comla_coil l=18.72p rdc=0.146
@@ -68,13 +68,13 @@ xlc2 vcc c2 comla_coil l=124.8p rdc=0.1872
 .ends comla_array
 
 * interstage strap, output array and output match
-.subckt comla_back d1 rfout iref2 vcc vddl gnd
+.subckt comla_back d1 rfout iref2 vcc vddl gnd bo1 bo0
 xls1 d1 in2 comla_coil l=3.1p rdc=0.00465
-xarray in2 c2 rfout iref2 vcc vddl gnd comla_array
+xarray in2 c2 rfout iref2 vcc vddl gnd bo1 bo0 comla_array
 xlo rfout gnd comla_coil l=137.8p rdc=0.2067
 .ends comla_back
 
-.subckt comla rfin rfout iref1 iref2 vcc vddl gnd
+.subckt comla rfin rfout iref1 iref2 vcc vddl gnd bo1 bo0
 xfront rfin d1 iref1 vcc vddl gnd comla_front
-xback d1 rfout iref2 vcc vddl gnd comla_back
+xback d1 rfout iref2 vcc vddl gnd bo1 bo0 comla_back
 .ends comla

@@ -23,6 +23,8 @@ C {ipin.sym} 60 -480 0 0 {name=p15 lab=iref sim_pinnumber=15}
 C {iopin.sym} 60 -450 0 0 {name=p16 lab=vcc sim_pinnumber=16}
 C {iopin.sym} 60 -420 0 0 {name=p17 lab=vddl sim_pinnumber=17}
 C {iopin.sym} 60 -390 0 0 {name=p18 lab=gnd sim_pinnumber=18}
+C {ipin.sym} 60 -360 0 0 {name=p19 lab=bo1 sim_pinnumber=19}
+C {ipin.sym} 60 -330 0 0 {name=p20 lab=bo0 sim_pinnumber=20}
 C {sg13g2_pr/cap_cmim.sym} 1400 -500 0 0 {name=CC[4..1] model=cap_cmim w=2.26e-6 l=2.26e-6 m=1 spiceprefix=X}
 N 1400 -530 1400 -550 {lab=in1}
 C {lab_pin.sym} 1400 -550 0 1 {name=l1 sig_type=std_logic lab=in1}
@@ -304,3 +306,98 @@ C {lab_pin.sym} 2120 600 0 1 {name=lc39 sig_type=std_logic lab=gnd}
 N 2120 550 2160 550 {lab=gnd}
 C {lab_pin.sym} 2160 550 0 1 {name=lc40 sig_type=std_logic lab=gnd}
 T {trips between the follower carry level and 1.05 V at every corner} 1420 640 0 0 0.25 0.25 {}
+T {back-off: switched reference units on the same iref, 3 on for 01 (0.67 mA), 4 on for 10 (0.5 mA)} 2400 -90 0 0 0.3 0.3 {}
+T {code 11 is never sent; it turns both units on, as 10 does} 2400 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 80 0 0 {name=MS[4..3] l=0.13e-6 w=20e-6 ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2520 50 2520 30 {lab=bias}
+C {lab_pin.sym} 2520 30 0 1 {name=ld1 sig_type=std_logic lab=bias}
+N 2480 80 2460 80 {lab=off[4..3] bus=true}
+C {lab_pin.sym} 2460 80 0 0 {name=ld2 sig_type=std_logic lab=off[4..3]}
+N 2520 110 2520 130 {lab=sw[4..3] bus=true}
+C {lab_pin.sym} 2520 130 0 1 {name=ld3 sig_type=std_logic lab=sw[4..3]}
+N 2520 80 2560 80 {lab=bias}
+C {lab_pin.sym} 2560 80 0 1 {name=ld4 sig_type=std_logic lab=bias}
+T {20 um: about 0.2 kohm on, under 0.5 mV at the base current} 2400 150 0 0 0.25 0.25 {}
+T {body on the bias line: no body effect on the switch} 2400 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 80 0 0 {name=MG[4..3] l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2820 50 2820 30 {lab=sw[4..3] bus=true}
+C {lab_pin.sym} 2820 30 0 1 {name=ld5 sig_type=std_logic lab=sw[4..3]}
+N 2780 80 2760 80 {lab=off[4..3] bus=true}
+C {lab_pin.sym} 2760 80 0 0 {name=ld6 sig_type=std_logic lab=off[4..3]}
+N 2820 110 2820 130 {lab=gnd}
+C {lab_pin.sym} 2820 130 0 1 {name=ld7 sig_type=std_logic lab=gnd}
+N 2820 80 2860 80 {lab=gnd}
+C {lab_pin.sym} 2860 80 0 1 {name=ld8 sig_type=std_logic lab=gnd}
+T {2 um pull-down: holds the unit off through RBR, its leakage comes from the bias line} 2700 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2500 280 0 0 {name=RBR[4..3] w=0.5e-6 l=5.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=3.12k}
+N 2500 250 2500 230 {lab=sw[4..3] bus=true}
+C {lab_pin.sym} 2500 230 0 1 {name=ld9 sig_type=std_logic lab=sw[4..3]}
+N 2500 310 2500 330 {lab=bref[4..3] bus=true}
+C {lab_pin.sym} 2500 330 0 1 {name=ld10 sig_type=std_logic lab=bref[4..3]}
+C {sg13g2_pr/npn13G2.sym} 2800 380 0 0 {name=QR[4..3] model=npn13G2 spiceprefix=X Nx=1}
+N 2820 350 2820 330 {lab=cref2,cref1 bus=true}
+C {lab_pin.sym} 2820 330 0 1 {name=ld11 sig_type=std_logic lab=cref2,cref1}
+N 2780 380 2760 380 {lab=bref[4..3] bus=true}
+C {lab_pin.sym} 2760 380 0 0 {name=ld12 sig_type=std_logic lab=bref[4..3]}
+N 2820 410 2820 430 {lab=emit1,emit1 bus=true}
+C {lab_pin.sym} 2820 430 0 1 {name=ld13 sig_type=std_logic lab=emit1,emit1}
+N 2820 380 2860 380 {lab=gnd}
+C {lab_pin.sym} 2860 380 0 1 {name=ld14 sig_type=std_logic lab=gnd}
+T {same ballast as QR1, QR2; collectors share MD1, MD2} 2400 470 0 0 0.25 0.25 {}
+T {emitters on emit1, an outer group: same DC level as emit4 on the symmetric bus} 2400 500 0 0 0.25 0.25 {}
+T {decoder on vddl: off3 = bo1 NOR bo0, off4 = NOT bo1} 3100 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 80 0 0 {name=MNP1 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3220 50 3220 30 {lab=vddl}
+C {lab_pin.sym} 3220 30 0 1 {name=le1 sig_type=std_logic lab=vddl}
+N 3180 80 3160 80 {lab=bo1}
+C {lab_pin.sym} 3160 80 0 0 {name=le2 sig_type=std_logic lab=bo1}
+N 3220 110 3220 130 {lab=nor}
+C {lab_pin.sym} 3220 130 0 1 {name=le3 sig_type=std_logic lab=nor}
+N 3220 80 3260 80 {lab=vddl}
+C {lab_pin.sym} 3260 80 0 1 {name=le4 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 230 0 0 {name=MNP0 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3220 200 3220 180 {lab=nor}
+C {lab_pin.sym} 3220 180 0 1 {name=le5 sig_type=std_logic lab=nor}
+N 3180 230 3160 230 {lab=bo0}
+C {lab_pin.sym} 3160 230 0 0 {name=le6 sig_type=std_logic lab=bo0}
+N 3220 260 3220 280 {lab=off3}
+C {lab_pin.sym} 3220 280 0 1 {name=le7 sig_type=std_logic lab=off3}
+N 3220 230 3260 230 {lab=vddl}
+C {lab_pin.sym} 3260 230 0 1 {name=le8 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 380 0 0 {name=MNN1 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3220 350 3220 330 {lab=off3}
+C {lab_pin.sym} 3220 330 0 1 {name=le9 sig_type=std_logic lab=off3}
+N 3180 380 3160 380 {lab=bo1}
+C {lab_pin.sym} 3160 380 0 0 {name=le10 sig_type=std_logic lab=bo1}
+N 3220 410 3220 430 {lab=gnd}
+C {lab_pin.sym} 3220 430 0 1 {name=le11 sig_type=std_logic lab=gnd}
+N 3220 380 3260 380 {lab=gnd}
+C {lab_pin.sym} 3260 380 0 1 {name=le12 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 380 0 0 {name=MNN0 l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3420 350 3420 330 {lab=off3}
+C {lab_pin.sym} 3420 330 0 1 {name=le13 sig_type=std_logic lab=off3}
+N 3380 380 3360 380 {lab=bo0}
+C {lab_pin.sym} 3360 380 0 0 {name=le14 sig_type=std_logic lab=bo0}
+N 3420 410 3420 430 {lab=gnd}
+C {lab_pin.sym} 3420 430 0 1 {name=le15 sig_type=std_logic lab=gnd}
+N 3420 380 3460 380 {lab=gnd}
+C {lab_pin.sym} 3460 380 0 1 {name=le16 sig_type=std_logic lab=gnd}
+T {minimum logic at 2 um, the narrowest width the section's wiring takes} 3100 470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 80 0 0 {name=MIP l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3720 50 3720 30 {lab=vddl}
+C {lab_pin.sym} 3720 30 0 1 {name=le17 sig_type=std_logic lab=vddl}
+N 3680 80 3660 80 {lab=bo1}
+C {lab_pin.sym} 3660 80 0 0 {name=le18 sig_type=std_logic lab=bo1}
+N 3720 110 3720 130 {lab=off4}
+C {lab_pin.sym} 3720 130 0 1 {name=le19 sig_type=std_logic lab=off4}
+N 3720 80 3760 80 {lab=vddl}
+C {lab_pin.sym} 3760 80 0 1 {name=le20 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 230 0 0 {name=MIN l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3720 200 3720 180 {lab=off4}
+C {lab_pin.sym} 3720 180 0 1 {name=le21 sig_type=std_logic lab=off4}
+N 3680 230 3660 230 {lab=bo1}
+C {lab_pin.sym} 3660 230 0 0 {name=le22 sig_type=std_logic lab=bo1}
+N 3720 260 3720 280 {lab=gnd}
+C {lab_pin.sym} 3720 280 0 1 {name=le23 sig_type=std_logic lab=gnd}
+N 3720 230 3760 230 {lab=gnd}
+C {lab_pin.sym} 3760 230 0 1 {name=le24 sig_type=std_logic lab=gnd}
