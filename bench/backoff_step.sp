@@ -26,9 +26,11 @@ vsource source 0 dc 0 ac 1 sin(0 0 60g 0 0 0)
 rsource source rfin 50
 rload rfout 0 50
 
-* bo pins driven with the source resistance of a small logic cell
-rdrive1 bo1_drive bo1 2k
-rdrive0 bo0_drive bo0 2k
+* bo pins driven through the source resistance of a logic cell and a wire
+rdrive1 bo1_drive bo1 1k
+cwire1 bo1 0 20f
+rdrive0 bo0_drive bo0 1k
+cwire0 bo0 0 20f
 
 .if (controller > 0.5)
 

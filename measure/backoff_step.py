@@ -182,6 +182,9 @@ def measure(stem, frequency=FREQUENCY, band=BAND, settled_from=SETTLED_FROM_S, f
     collectors = [name for name in table if name.startswith("vce")]
     if not collectors:
         raise MeasureError(f"{table_path}: no vce* column")
+    pins = [name for name in table if name.startswith("v(iref")]
+    if not pins:
+        raise MeasureError(f"{table_path}: no v(iref*) column")
 
     # find the steps
     start, steps = bo_steps(time_s, bo1, bo0, vddl)
@@ -205,10 +208,12 @@ def measure(stem, frequency=FREQUENCY, band=BAND, settled_from=SETTLED_FROM_S, f
     # take the peak VCE after the settling
     late = time_s >= settled_from
     vce_max = max(float(np.max(column(table, name, table_path, complex_expected=False)[late])) for name in collectors)
+    iref_max = max(float(np.max(column(table, name, table_path, complex_expected=False)[late])) for name in pins)
 
     figures = {
         "settle_ns": 1e9 * max(result["settle"] for result in results),
         "vce_max_v": vce_max,
+        "iref_max_v": iref_max,
         "steps": float(len(steps)),
         "iout_00_ma": 1e3 * results[0]["initial"],
     }
@@ -271,7 +276,8 @@ SAVED = (
     "xdut.xback.xarray.c2 xdut.xback.xarray.col1 xdut.xback.xarray.emit1 xdut.xback.xarray.col2 "
     "xdut.xback.xarray.emit2 xdut.xback.xarray.col3 xdut.xback.xarray.emit3 xdut.xback.xarray.col4 "
     "xdut.xback.xarray.emit4 xdut.xback.xarray.xout.cref1 xdut.xback.xarray.xout.cref2 "
-    "xdut.xback.xarray.xout.bias xdut.xback.xarray.xout.vbe"
+    "xdut.xback.xarray.xout.bias xdut.xback.xarray.xout.vbe xdut.xback.xarray.xout.bref1 "
+    "xdut.xback.xarray.xout.bref3 xdut.xback.xarray.xout.bref4"
 )
 
 # The output-stage current is that of its collector feed Lc2 (the coil's own
@@ -291,9 +297,15 @@ let vce_out3 = v(xdut.xback.xarray.col3) - v(xdut.xback.xarray.emit3)
 let vce_out4 = v(xdut.xback.xarray.col4) - v(xdut.xback.xarray.emit4)
 let vce_out_ref1 = v(xdut.xback.xarray.xout.cref1) - v(xdut.xback.xarray.emit2)
 let vce_out_ref2 = v(xdut.xback.xarray.xout.cref2) - v(xdut.xback.xarray.emit3)
+let vce_out_ref3 = v(xdut.xback.xarray.xout.cref1) - v(xdut.xback.xarray.emit1)
+let vce_out_ref4 = v(xdut.xback.xarray.xout.cref2) - v(xdut.xback.xarray.emit1)
 let vce_out_diode = v(xdut.xback.xarray.xout.vbe)
+let bref1 = v(xdut.xback.xarray.xout.bref1)
+let bref3 = v(xdut.xback.xarray.xout.bref3)
+let bref4 = v(xdut.xback.xarray.xout.bref4)
 wrdata backoff_step.txt v(vddl) v(bo1) v(bo0) i_out i_drv i_vcc v(rfout) v(iref1) v(iref2) bias_drv bias_out \
-vce_drv vce_drv_ref vce_drv_diode vce_out1 vce_out2 vce_out3 vce_out4 vce_out_ref1 vce_out_ref2 vce_out_diode
+bref1 bref3 bref4 vce_drv vce_drv_ref vce_drv_diode vce_out1 vce_out2 vce_out3 vce_out4 vce_out_ref1 vce_out_ref2 \
+vce_out_ref3 vce_out_ref4 vce_out_diode
 """
 
 
@@ -363,8 +375,9 @@ def main(argv=None) -> int:
         formatter_class=argparse.RawDescriptionHelpFormatter,
         epilog="""\
 STEM.txt is an ngspice wrdata table (wr_singlescale, wr_vecnames) with the
-columns time, v(vddl), v(bo1), v(bo0), i_out (output-stage current) and
-vce* (collector-emitter voltage of each transistor). STEM.params gives tstop,
+columns time, v(vddl), v(bo1), v(bo0), i_out (output-stage current), vce*
+(collector-emitter voltage of each transistor) and v(iref*) (reference pin
+voltages). STEM.params gives tstop,
 which the record must reach. Without STEM, the script runs the bench in
 $SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and measures its record.
 
@@ -375,6 +388,7 @@ before the next step or the end. These figures are printed:
   settle_ns    longest time from a step until the current stays within
                BAND of the change from the final value before the step
   vce_max_v    peak of the vce* columns from SETTLED ns on
+  iref_max_v   peak of the v(iref*) columns from SETTLED ns on
   steps        number of steps
   wait_ns      shortest time between two steps
   iout_CODE_ma final current at each code (00 before the first step)

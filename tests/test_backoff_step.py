@@ -33,7 +33,7 @@ def pin(time, edges, start):
 
 
 def write_record(stem, taus, delay=0.0, sequence=SEQUENCE, vce=((1.45, 30e-9), (1.52, 50e-9)), stop=TSTOP,
-                 currents=CURRENTS, skew=20e-12):
+                 currents=CURRENTS, skew=20e-12, iref=((1.39, 40e-9), (1.46, 15.1e-9))):
     """Record of a known current response to each bo step, with ripple on it."""
     time = np.arange(0.0, stop, 1.0 / FREQUENCY / 24)
     edges1, edges0 = [], []
@@ -56,6 +56,8 @@ def write_record(stem, taus, delay=0.0, sequence=SEQUENCE, vce=((1.45, 30e-9), (
         "v(bo0)": pin(time, edges0, 0),
         "i_out": current,
     }
+    for index, (peak, at) in enumerate(iref):
+        columns[f"v(iref{index + 1})"] = 1.40 + (peak - 1.40) * np.exp(-(((time - at) / 0.1e-9) ** 2))
     for index, (peak, at) in enumerate(vce):
         swing = 0.3 * np.sin(2 * math.pi * FREQUENCY * time)
         bump = (peak - 1.3) * np.exp(-(((time - at) / 0.2e-9) ** 2))
@@ -116,6 +118,12 @@ def test_settling_counts_from_the_bo_edge(tmp_path):
 def test_highest_vce_in_either_column(tmp_path, vce):
     values = figures(measure(write_record(tmp_path / "run", taus=[1e-9] * 4, vce=vce)))
     assert values["vce_max_v"] == pytest.approx(1.52, abs=0.01)
+
+
+@pytest.mark.parametrize("iref", [((1.43, 40e-9), (1.47, 15.1e-9)), ((1.47, 15.1e-9), (1.43, 40e-9))])
+def test_highest_reference_pin_in_either_column(tmp_path, iref):
+    values = figures(measure(write_record(tmp_path / "run", taus=[1e-9] * 4, iref=iref)))
+    assert values["iref_max_v"] == pytest.approx(1.47, abs=0.002)
 
 
 def test_vce_before_the_settling_is_left_out(tmp_path):
