@@ -92,11 +92,13 @@ overdrive: setup layout
 
 # Fit the model at every corner into model/params. Each corner runs three
 # ngspice transients at once, so MODEL_JOBS corners take three times as many
-# cores. MODEL_CODES=01 10 fits the back-off sets once comla has its bo pins.
+# cores. MODEL_CODES=01 10 fits the back-off sets, and MODEL_CORNERS=tt fits
+# one corner.
 MODEL_JOBS ?= 3
 MODEL_CODES ?= 00
+MODEL_CORNERS ?= tt slow_cold slow_hot fast_cold fast_hot
 model-params: setup layout
-	python3 model/params.py --jobs $(MODEL_JOBS) --bo $(MODEL_CODES)
+	python3 model/params.py --jobs $(MODEL_JOBS) --bo $(MODEL_CODES) --corners $(MODEL_CORNERS)
 
 # AM-AM sweep and carrier spectrum on the model alone, from model/params
 model-sweep: setup

@@ -162,12 +162,12 @@ wrdata loop.txt loop
 """
 
 
-def run_spice(folder: Path, text: str) -> Path:
-    """Run one loop-gain deck in folder and return its table."""
+def run_spice(folder: Path, text: str, name: str = "loop") -> Path:
+    """Run one deck in folder as NAME.sp and return the table NAME.txt that it writes."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / "loop.sp"
-    log_path = folder / "loop.log"
-    table_path = folder / "loop.txt"
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    table_path = folder / f"{name}.txt"
     deck_path.write_text(text)
     table_path.unlink(missing_ok=True)
     try:
@@ -187,7 +187,7 @@ def run_spice(folder: Path, text: str) -> Path:
         line = log[error.start():].splitlines()[0].strip()
         raise MeasureError(f"{deck_path}: ngspice reported {line!r}; see {log_path}")
     if not table_path.is_file():
-        raise MeasureError(f"{deck_path}: ngspice wrote no loop.txt; see {log_path}")
+        raise MeasureError(f"{deck_path}: ngspice wrote no {table_path.name}; see {log_path}")
     return table_path
 
 

@@ -254,3 +254,14 @@ def test_ports_read_across_continuation_lines(tmp_path):
     ports = fit.comla_ports(netlist)
     assert ports == fit.BASE_PORTS + ["bo1", "bo0"]
     assert fit.instance_line(ports, "10") == "xdut rfin rfout iref1 iref2 vcc vddl 0 bo1 bo0 comla"
+
+
+def test_back_off_fit_takes_the_full_bias_record(tmp_path):
+    records = tmp_path / "records"
+    records.mkdir()
+    (records / "tt_bo00.txt").write_text("# fitted\ngain_db 16\n")
+    copied = fit.full_bias_record("tt", tmp_path / "run", records)
+    assert copied == tmp_path / "run" / "tt_bo00.txt"
+    assert copied.read_text() == "# fitted\ngain_db 16\n"
+    with pytest.raises(fit.FitError, match="fit bo 00 first"):
+        fit.full_bias_record("slow_hot", tmp_path / "run", records)

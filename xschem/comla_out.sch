@@ -317,7 +317,7 @@ N 2520 110 2520 130 {lab=sw[4..3] bus=true}
 C {lab_pin.sym} 2520 130 0 1 {name=ld3 sig_type=std_logic lab=sw[4..3]}
 N 2520 80 2560 80 {lab=bias}
 C {lab_pin.sym} 2560 80 0 1 {name=ld4 sig_type=std_logic lab=bias}
-T {20 um: about 0.2 kohm on, under 0.5 mV at the base current} 2400 150 0 0 0.25 0.25 {}
+T {20 um: 170 ohm on at tt, 0.2 mV at the few-uA base current} 2400 150 0 0 0.25 0.25 {}
 T {body on the bias line: no body effect on the switch} 2400 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 80 0 0 {name=MG[4..3] l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2820 50 2820 30 {lab=sw[4..3] bus=true}

@@ -146,7 +146,7 @@ The table is from `make overdrive` on the extracted cells. The reference units s
 
 ## Bias loop
 
-Each stage mirrors 1.0 mA per reference unit from separate npn13G2 units with the same 3.12 kohm ballast as an array unit. The driver has one unit (iref1 = 1 mA, mirror 6:1), and each driver emitter has its own 3.12 kohm RB, so the mirror is exactly 1:6. The output stage has two, QR1 on emit2 and QR2 on emit3 (iref2 = 2 mA, mirror 16:2). The kit draws one 10% area factor per npn13G2 instance, so the second unit halves the weight of a single reference draw.
+Each stage mirrors 1.0 mA per reference unit from separate npn13G2 units with the same 3.12 kohm ballast as an array unit. The driver has one unit (iref1 = 1 mA, mirror 6:1), and each driver emitter has its own 3.12 kohm RB, so the mirror is exactly 1:6. The output stage has two at full bias, QR1 on emit2 and QR2 on emit3 (iref2 = 2 mA, mirror 16:2), and switches in two more in back-off mode (see Back-off mode below). The kit draws one 10% area factor per npn13G2 instance, so the second unit halves the weight of a single reference draw.
 
 A 40 um sg13_lv_nmos source follower MH (eight fingers) on vddl drives the bias line, with RP (34 um of rppd) to ground, which sets about 50 uA of follower current. It draws no gate current, so the mirror has no beta error. At half the current of the earlier 10 um follower its body-raised threshold costs less, which keeps the iref pin under 1.55 V at slow_cold. Each reference unit has its own 2400 um diode-connected sg13_lv_pmos MD (240 fingers) from the iref pin to its collector, with its body on the pin. The diode drops the pin to a reference collector voltage near the array's, and it follows the follower's gate-source voltage over process and temperature.
 
@@ -178,7 +178,64 @@ The vddl-good detector trips at 1.04 to 1.06 V of vddl at slow_cold and at 0.86 
 
 The loopgain bench opens each stage's loop at the follower gate with a 0 V source that carries the AC drive (measure/loopgain.py). It finds the follower by its instance name, xmh, in a schematic netlist, and in an extracted one, whose transistors are numbered, as the NMOS devices between vddl and bias, whose gates it moves together.
 
-To change the number of reference units in a stage, change the bus range [N..1] of RBR, QR, MD, CI, RZ and MC together (and the emitter list of QR in the output stage), the references entry of the BIAS table in layout/core.py, then units_drv or units_out in bench/reference.spice, and the reference probes in bench/bias_step.sp, bench/driver_bias_step.sp, bench/idle.sp and bench/drive.sp.
+To change the number of fixed reference units in a stage, change the bus range [N..1] of RBR, QR, MD, CI, RZ and MC together (and the emitter list of QR in the output stage), the references entry of the BIAS table in layout/core.py, then units_drv or units_out in bench/reference.spice, and the reference probes in bench/bias_step.sp, bench/driver_bias_step.sp, bench/idle.sp and bench/drive.sp. The switched units of the output stage are numbered after the fixed ones, so their names, their nets (sw3, sw4, off3, off4) and the probes in bench/backoff.sp and measure/backoff_loop.py move with the fixed count.
+
+## Back-off mode
+
+In back-off mode the output stage runs at a lower current, which holds PAE up at reduced output power. iref2 stays at 2 mA, and bo[1:0] switches two more reference units, QR3 and QR4, onto it. The array then mirrors 16:3 or 16:4 of the same reference. Full bias (bo = 00) is the default, and the controller sends only 00, 01 and 10.
+
+| bo | Reference units conducting | Design current per array unit | Output-stage current | DC power without drive | iref2 pin |
+|---|---|---|---|---|---|
+| 00 | QR1, QR2 | 1.0 mA | 15.96 mA | 26.5 mW | 1.401 V |
+| 01 | QR1, QR2, QR3 | 0.67 mA | 10.71 mA | 21.1 mW | 1.367 V |
+| 10 | QR1 to QR4 | 0.5 mA | 8.05 mA | 18.4 mW | 1.347 V |
+
+The currents are from the idle bench at tt on the extracted cells, one run a setting (`signoff sim signoff/comla.toml idle --corner tt --samples 0`, with `--at bit0=1` for 01 and `--at bit1=1` for 10). The output stage stays within 0.7% of 16 times iref2 over the number of conducting units. Code 11 turns both switched units on, as 10 does.
+
+### Circuit
+
+QR3 and QR4 have the 3.12 kohm ballast RBR of the fixed units. The collector of QR3 is on cref1 and that of QR4 on cref2, so each shares the MD of a fixed unit and needs no diode, CI or clamp switch of its own. Both emitters are on emit1. The outer groups sit symmetrically on the emitter bus, so emit1 is at the DC level of emit4, and the channel along the row has one free metal left for the wire (see the layout section Output stage). With 01, MD1 carries two units and MD2 one, so cref1 sits about 30 mV under cref2, and QR2 carries 0.75% more than QR1 and QR3 (bias step at fast_cold).
+
+Each switched unit is fed from the bias line through a series sg13_lv_pmos MS, with its body on the bias line. The bias line sits between 0.82 and 0.95 V, so a PMOS with its gate at ground conducts the unit's base current, where an NMOS with its gate at vddl would not. An sg13_lv_nmos MG pulls the node between MS and RBR (sw3, sw4) to ground and holds the unit off through RBR. One signal drives both gates of a unit, high for off. A decoder on vddl in the same cell makes off3 = bo1 NOR bo0 and off4 = NOT bo1, from the NOR (MNP1, MNP0, MNN1, MNN0) and the inverter (MIP, MIN).
+
+| Device | Size | Reason |
+|---|---|---|
+| MS3, MS4 | 20 um, 0.13 um, 4 fingers | 170 ohm on at tt with 0.86 V on the bias line (a hand run of the kit's model), so the base current of about 1 uA drops 0.2 mV, under 1% of the unit's current |
+| MG3, MG4 | 2 um, 0.13 um | 50 pA of leakage at tt while the unit is on, drawn from the bias line and not through the reference |
+| Decoder | 2 um, 0.13 um each | The narrowest device that the bias section's wiring takes |
+
+The switches sit on the bias line, not in the base, so their capacitance stays off the reference base, whose pole behind RBR sets the loop's second pole.
+
+### Efficiency
+
+The backoff bench (bench/backoff.sp with measure/backoff.py) first drives the amplifier at full bias at the drive bench's compression drive (4 dBm − S21 available) and reads the output power. It then aims each setting at 6 dB below that output. It takes the setting's own S21 for a first drive, corrects the drive on two 3 ns runs, and measures a 15 ns run with the drive bench's windows, which must agree within 0.05 dB. PAE counts vcc, vddl and both reference pins, as the drive bench does.
+
+| backoff, extracted | tt | fast_cold |
+|---|---|---|
+| Output power at the compression drive | 3.70 dBm | 3.80 dBm |
+| Target output power | −2.30 dBm | −2.20 dBm |
+| Output power, 00, 01 and 10 | −2.303, −2.304, −2.303 dBm | −2.197, −2.198, −2.197 dBm |
+| Available input power, 00, 01 and 10 | −18.29, −17.93, −17.57 dBm | −20.31, −19.93, −19.53 dBm |
+| DC power, 00, 01 and 10 | 26.7, 21.5, 19.0 mW | 28.0, 22.5, 19.9 mW |
+| PAE, 00 (pae_full_pct) | 2.15% | 2.12% |
+| PAE, 01 | 2.66% | 2.63% |
+| PAE, 10 (pae_pct, the better setting) | 3.00% | 2.97% |
+| Peak VCE of any HBT in the three runs | 1.23 V | 1.29 V |
+| Peak VCE of any HBT at the compression drive | 1.47 V | 1.52 V |
+
+The runs are `signoff sim signoff/comla.toml backoff --corner tt` and `--corner fast_cold`. Every record is steady from its first nanosecond, with no drift on the bias lines, the iref2 pin or the collectors, and the switched feeds sit at ground or at the bias line. At 10 the stage gives 1.40 times the full-bias PAE, short of the aim of twice it. The driver (6 mA), iref1 and iref2 (about 4.1 mW at their pins) and vddl stay as they are, about 10.4 mW, and at −2.3 dBm out they cap the gain in PAE whatever the output stage draws. Even with no output-stage current at all, the ratio would be 2.6. The back-off PAE row (backoff_pae) is a stretch row and gates nothing.
+
+### Bias loop
+
+The backoff_loop bench (measure/backoff_loop.py) opens the output loop at the follower gate as the loopgain bench does, and steps iref2 by 10% with a 50 ps edge, in each setting. The overshoot is the worst of the bias line, the stage current and every conducting reference collector.
+
+| backoff_loop, extracted | tt | fast_cold | slow_hot |
+|---|---|---|---|
+| Crossing, 00, 01 and 10 (MHz) | 331, 432, 490 | 479, 575, 630 | 194, 278, 340 |
+| Phase margin, 00, 01 and 10 (degrees) | 110.5, 106.2, 103.2 | 103.6, 99.5, 97.5 | 114.2, 114.7, 112.6 |
+| Overshoot after a 10% iref2 step, 00, 01 and 10 | 3.3%, 3.3%, 3.1% | 6.1%, 5.4%, 4.9% | 0.9%, 1.2%, 1.3% |
+
+The runs are `signoff sim signoff/comla.toml backoff_loop --corner C` at each of the three corners. The rows backoff_loop_margin (at least 45 degrees) and backoff_loop_overshoot (at most 20%) hold at fast_cold and slow_hot. The loop gain does not follow the number of conducting units. Below 1 GHz it rises by up to 1.55 times from 00 to 10, and above 3 GHz it is the same in every setting. It follows the array's current, because the bases of the array and the reference units load the follower through their ballasts, and at a lower current their input resistance is higher. The margin falls by at most 7 degrees, so the loop needs no more CI and no other compensation. The step records at fast_cold show each signal rising once, with the slow thermal settling of the bias line after it, in every setting.
 
 ## Mismatch
 
@@ -221,7 +278,7 @@ Both stage cells are drawn by layout/core.py from the kit's PCells (library SG13
 
 The sixteen units stand in four groups of four at a 7 um pitch. The groups abut in pairs on either side of CO, so the group centres are at x = ±18.48 and ±46.48. Each unit is a column: the npn13G2 at the top, RS turned under it, RB beside RS from the CC node up to the bias line, and CC under RS. The collectors of a group rise to a TopMetal1 bar along the top edge, and the emitters to a TopMetal2 bar over the transistors, which reaches the top edge through a 4 um stub at the group centre. The CC top plates of a group are joined by a TopMetal1 bar whose 4 um stub runs to the bottom edge, and RG1 to RG3 sit between these bars under the CC row. The bias line runs on Metal2 under the row.
 
-The two reference units QR1 and QR2 stand in line with the row, left of group 1 (x = −63.98 and −70.98), each with RBR under it. Their emitters run along the channel between the emitter and collector stacks of the row, QR1 on Metal3 to the first unit of group 2 (emit2) and QR2 on Metal4 to the first unit of group 3 (emit3). Their collectors rise on Metal3 to the MD row.
+The four reference units stand in line with the row, left of group 1, QR1 and QR2 first (x = −63.98 and −70.98) and the switched QR3 and QR4 after them (x = −77.98 and −84.98), each with RBR under it. Their emitters run along the channel between the emitter and collector stacks of the row, QR1 on Metal3 to the first unit of group 2 (emit2), QR2 on Metal4 to the first unit of group 3 (emit3), and QR3 and QR4 on one Metal5 wire to the first unit of group 1 (emit1). Their collectors rise on Metal3 to the MD rows, QR3 to the heads of MD1 and QR4 to those of MD2. The RBR of a switched unit does not touch the bias line, which passes under it. Its lower end drops on Metal1 below the bias line and rises on Metal3, 2.5 um right of the unit, to its sw track in the channel.
 
 ![Output stage layout](layout_comla_out.png)
 
@@ -233,7 +290,7 @@ The six driver emitters stand at a 7 um pitch around x = 0, each with its own CI
 
 ### Bias section
 
-The bias section of each stage lies left of its RF row and is drawn from the BIAS table alone. Its small devices stand in one line hung from just under the row's top edge, from right to left: RP, the follower MH, the clamp switches MC (drawn as one NMOS, since the MC of every reference unit joins iref to ground under the same gate), MNC, MPC with its own well tie on iref, the detector mirror MPA and MPB with a well tie on vddl, MNA, MNB, the diode QD, and the folded resistors RPU, RT1, RT2 and RD. CDL closes the line. Above it, nine Metal2 tracks form a channel, one for each net of the section (gnd, vddl, bias, clamp, ready, na, sense, vbe and iref from the bottom), and every terminal reaches its track by a Metal3 riser. The script refuses to draw a Metal3 shape that comes within 0.21 um of another net's. The bias track meets the row's bias line through a riser just left of the reference units.
+The bias section of each stage lies left of its RF row and is drawn from the BIAS table alone. Its small devices stand in one line hung from just under the row's top edge, from right to left: RP, the follower MH, the clamp switches MC (drawn as one NMOS, since the MC of every reference unit joins iref to ground under the same gate), MNC, MPC with its own well tie on iref, the detector mirror MPA and MPB with a well tie on vddl, MNA, MNB, the diode QD, and the folded resistors RPU, RT1, RT2 and RD. In the output stage the back-off devices follow QD: MS3 and MS4 with a well tie on the bias line, MG3 and MG4, the decoder's PMOS with a well tie on vddl, and its NMOS. CDL closes the line. Above it, nine Metal2 tracks form a channel, one for each net of the section (gnd, vddl, bias, clamp, ready, na, sense, vbe and iref from the bottom), and every terminal reaches its track by a Metal3 riser. The output stage has seven more tracks under iref (sw3, sw4, off3, off4, nor, bo0 and bo1), and the bo0 and bo1 tracks carry the port labels. The script refuses to draw a Metal3 shape that comes within 0.21 um of another net's, and places each RZ clear of every net's Metal3. The bias track meets the row's bias line through a riser just left of the reference units.
 
 The MD diodes are drawn at the schematic's finger width, in blocks of 30 PMOS fingers of 10 um, four blocks to a row and two rows to each 2400 um diode, above the channel and left of the RF row, in a shared NWell on iref. An ntap runs the full height of every gap between blocks, which keeps every part of the PMOS within the kit's 20 um latch-up distance of a tie, and the well reaches 1 um past every tie. The sources join along the foot of each row (iref), and a Metal3 riser at the left end joins the feet to the channel. The drains and gates of a row join along its head, and each reference collector rises on Metal3 through the heads of its own two rows (cref1, cref2). Note that the finger width matters although LVS compares only the total width: the kit's PMOS model gives a source-gate voltage 0.23 V higher at 1 mA with 60 um fingers than with 10 um fingers, which moved the mirror ratio by 5% (doc/failures.md).
 
@@ -255,9 +312,10 @@ A Metal1 ground rail with substrate ties runs under the section, and a row of ti
 | col, emit | comla_drv | TopMetal1, TopMetal2 | 0 | 6.59 (top edge) |
 | in | comla_drv | TopMetal1 | 0 | −25.96 (bottom edge) |
 | vddl, iref, vcc | both | TopMetal1 | on CDL, CI and CD | |
+| bo1, bo0 | comla_out | Metal2 | −209.20, −204.49 (left end of their tracks) | 21.59, 20.59 |
 | gnd | both | Metal1 | ground rail | |
 
-Each group's col and emit ports sit at the same point of the top edge, on TopMetal1 and TopMetal2. Their straps must part above the edge, since comla_coil models no coupling between them. The inner nets carry text labels, so the extracted netlist keeps their names for the benches: bias, cref1 and cref2 (cref1 in the driver), bref1 and bref2, zero1 and zero2, and the clamp and detector nets clamp, ready, na, sense and vbe. The reference transistors keep their names (xqr1, xqr2) for device probes.
+Each group's col and emit ports sit at the same point of the top edge, on TopMetal1 and TopMetal2. Their straps must part above the edge, since comla_coil models no coupling between them. The inner nets carry text labels, so the extracted netlist keeps their names for the benches: bias, cref1 and cref2 (cref1 in the driver), bref1 to bref4, zero1 and zero2, the clamp and detector nets clamp, ready, na, sense and vbe, and the back-off nets sw3, sw4, off3, off4 and nor. The reference transistors keep their names (xqr1 to xqr4) for device probes.
 
 ### Bus straps
 
@@ -280,21 +338,22 @@ A trunk carries at most 8 mA of DC, and the kit's DC limits are 15 mA/um on TopM
 
 | Check | comla_drv | comla_out |
 |---|---|---|
-| Size | 233.2 × 125.1 um | 380.5 × 125.1 um |
+| Size | 233.2 × 125.1 um | 380.5 × 132.1 um |
 | DRC, kit's KLayout decks | 0 violations | 0 violations |
-| LVS | 39 devices, 7 ports match | 95 devices, 18 ports match |
-| Wiring capacitance (pex) | 609 fF | 1209 fF |
+| LVS | 39 devices, 7 ports match | 109 devices, 20 ports match |
+| Wiring capacitance (pex) | 609 fF | 1345 fF |
 
 `make layout-check` runs `signoff run signoff/comla_core.toml --only drc,lvs,pex` in about 15 s. Antenna and density rules are not run. Most of the wiring capacitance sits on iref and cref (the MD row over its own wiring), in parallel with CI and with the diodes' own gate capacitance. The RF nets carry a few femtofarads each.
 
 The benches simulate Magic's netlist of each cell with the parallel fingers of every MOS merged into one device with ng fingers, as the schematic draws them (scripts/fingers.py, run by `make layout` into build/fingers). Magic gives every finger of MD its own transistor, 724 PMOS for the three diodes, and one drive run at tt took about 24 minutes. Merged, it takes about 2.3 minutes, and the idle bench at tt reads the same currents on both netlists (15.961 mA in the array, 6.001 mA in the driver). signoff/comla_core.toml still runs LVS on Magic's own extraction, and checks the merged netlist against the schematic.
 
-The planted layout fault (tests/faults/reference_emitter_open.patch) drops the channel join of each reference emitter, which leaves QR1 and QR2 open. LVS of comla_out catches it (`signoff run signoff/comla_core.toml --only faults`). Its build is `make gds`, the drawing alone, because the extraction step of `make layout` already refuses a layout that does not match its schematic. The planted bias fault of signoff/comla.toml (tests/faults/iref_capacitor_dropped_digit.patch) enters the iref capacitors of the output stage as 6 um squares in both the schematic and the layout table, and bias_step at fast_cold reads 37.8% against the 20% row (`signoff sim signoff/comla.toml bias_step --corner fast_cold` on the patched copy, extracted).
+The planted layout fault (tests/faults/reference_emitter_open.patch) drops the channel join of each fixed reference emitter, which leaves QR1 and QR2 open. LVS of comla_out catches it (`signoff run signoff/comla_core.toml --only faults`). Its build is `make gds`, the drawing alone, because the extraction step of `make layout` already refuses a layout that does not match its schematic. The planted bias fault of signoff/comla.toml (tests/faults/iref_capacitor_dropped_digit.patch) enters the iref capacitors of the output stage as 6 um squares in both the schematic and the layout table, and bias_step at fast_cold reads 37.8% against the 20% row (`signoff sim signoff/comla.toml bias_step --corner fast_cold` on the patched copy, extracted).
 
 ### Changing device values
 
 When the schematic values change, edit only the tables at the top of layout/core.py (a size that differs between the stages goes into that stage's BIAS entry), and run `make layout-check`. Every position follows from the PCell shapes. The floor plan has these limits:
 
 - MD must be a whole number of rows of four 30-finger blocks (120 fingers a row). A resistor in the section must split into equal pieces on the 5 nm grid.
-- The output stage takes its reference units left of the row, the k-th at 7·k um left of group 1, with its emitter on emit2, emit3 and so on. Each reference unit adds an MD head, a CI with its RZ and a channel wire.
+- The output stage takes its reference units left of the row, the k-th at 7·k um left of group 1, with its emitter on emit2, emit3 and so on. Each fixed reference unit adds an MD head, a CI with its RZ and a channel wire.
+- The switched units (the switched entry of BIAS, with the sizes of the BACKOFF table) follow the fixed ones. Each shares the MD of the fixed unit whose number it takes modulo the fixed count, and all of them put their emitters on the one Metal5 wire to emit1. The decoder serves exactly two, and the script stops for any other count.
 - If a riser would come too near another net's, the script stops with both shapes named. Change the order of the devices in bias_section or the track order in TRACKS.

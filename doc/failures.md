@@ -89,3 +89,15 @@ The crossing runs on the extracted core gave a peak over settled vcc current of 
 ## Controller setup missed at 1 GHz on the slow corner
 
 The first controller compared the target with bo, checked a binary settle counter and chose the next code in one cycle, with burst and level used straight from the ports. On the stock flow its worst setup slack was −0.37 ns at the slow corner (1.08 V, 125 C), from burst through four gates to bo[1], and −0.30 ns between registers. The slow library leaves room for only about two gates between registers at 1 GHz. The fix samples the inputs in registers, registers the comparison and the step decision, and replaces the counter with a shift register whose first bit is the only one the step drives. The worst setup slack is now +0.049 ns (flow, slow corner, routed layout). A request now reaches bo four clock cycles after it is sampled.
+
+## Back-off switches too narrow for the bias-section wiring
+
+The first drawing of the back-off section had 1 um pull-downs and decoder NMOS at 0.13 um length. The layout check failed on Metal2 spacing, five times. A device whose Activ is under 1.9 um tall reaches its tracks through two Metal2 leads from its diffusion stripes, and at 0.13 um length the stripes stand so close that the leads come within 0.11 um. The fix draws every pull-down and every decoder transistor 2 um wide, tall enough for the Metal2 bars that the wider devices use.
+
+## Buried-layer width at the switches' well tie
+
+The well tie of the switches on the bias line was first placed 0.5 um left of the switches, near the bottom of their Activ. The layout check failed on the minimum width of the derived buried layer beside the tie. The fix places the tie 3 um left of the switches at their mid-height, as the tie of MPC is placed.
+
+## Metal3 notch between two ground risers
+
+Once the bias section grew longer, the ground riser of the RZ beside the second CI landed 0.09 um from the ground riser of a decoder NMOS. Both are ground, and the script's clash check ignored shapes of the riser's own net, so the layout check found the notch (Metal3 space). The fix moves RZ left until its riser keeps clear of every net's Metal3, its own included. The driver cell is drawn the same as before.
