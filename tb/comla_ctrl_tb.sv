@@ -9,13 +9,7 @@ module comla_ctrl_tb;
     localparam int CONVERGE_CYCLES = REQUEST_LATENCY + 3 * SETTLE_CYCLES + 2;
     localparam int RANDOM_CYCLES = 4000;
 
-    // Expected model figures at tt: S21 at 60 GHz of the S-parameter run,
-    // and the idle run's currents (15.96 mA array, 6.00 mA driver) with the
-    // output stage at 1, 2/3 and 1/2 of its reference
-    localparam real GAIN_FULL_DB = 16.17;
     localparam real GAIN_TOLERANCE_DB = 0.5;
-    localparam real ICC_DRIVER_A = 6.00e-3;
-    localparam real ICC_OUTPUT_A = 15.96e-3;
     localparam real ICC_TOLERANCE = 0.05;
 
     logic       clk = 1'b0;
@@ -56,13 +50,11 @@ module comla_ctrl_tb;
         .clk(clk), .rst_n(rst_n), .burst(burst), .level(level), .bo(bo)
     );
 
-    // Testbench-only stand-in for the real-number model comla_pa, with the
-    // same ports, until the model is wired in here
-    comla_pa_standin pa (
+    comla_pa #(.CORNER("tt")) pa (
         .bo(bo), .in_i(in_i), .in_q(in_q), .out_i(out_i), .out_q(out_q), .icc(icc)
     );
 
-    comla_pa_standin pa_codes (
+    comla_pa #(.CORNER("tt")) pa_codes (
         .bo(code), .in_i(in_i), .in_q(in_q), .out_i(code_out_i), .out_q(code_out_q), .icc(code_icc)
     );
 
@@ -169,12 +161,21 @@ module comla_ctrl_tb;
             check_model(bo, out_i, out_q, icc, "controller");
     end
 
-    // Model figures for one code
+    // Expected model figures at tt: gain_db and icc_idle_ma of the records
+    // model/params/tt_bo00.txt, tt_bo01.txt and tt_bo10.txt
+    function automatic real expected_gain_db(input logic [1:0] value);
+        case (value)
+            2'b00:   return 16.168;
+            2'b01:   return 15.776;
+            default: return 15.433;
+        endcase
+    endfunction
+
     function automatic real expected_icc(input logic [1:0] value);
         case (value)
-            2'b00:   return ICC_DRIVER_A + ICC_OUTPUT_A;
-            2'b01:   return ICC_DRIVER_A + ICC_OUTPUT_A * 2.0 / 3.0;
-            default: return ICC_DRIVER_A + ICC_OUTPUT_A / 2.0;
+            2'b00:   return 21.967e-3;
+            2'b01:   return 16.711e-3;
+            default: return 14.054e-3;
         endcase
     endfunction
 
@@ -186,8 +187,10 @@ module comla_ctrl_tb;
                                input string where);
         real gain;
         real want_icc;
+        real want_gain;
         gain = gain_db(o_i, o_q);
         want_icc = expected_icc(value);
+        want_gain = expected_gain_db(value);
         model_checks[value] = model_checks[value] + 1;
         if (current < want_icc * (1.0 - ICC_TOLERANCE) || current > want_icc * (1.0 + ICC_TOLERANCE)) begin
             bad_model = bad_model + 1;
@@ -195,10 +198,10 @@ module comla_ctrl_tb;
                 $display("FAIL model (%s): icc %.3f mA at bo = %0d, expected %.3f mA", where,
                          current * 1e3, value, want_icc * 1e3);
         end
-        if (value == 2'b00 && (gain < GAIN_FULL_DB - GAIN_TOLERANCE_DB || gain > GAIN_FULL_DB + GAIN_TOLERANCE_DB)) begin
+        if (gain < want_gain - GAIN_TOLERANCE_DB || gain > want_gain + GAIN_TOLERANCE_DB) begin
             bad_model = bad_model + 1;
             if (bad_model <= 5)
-                $display("FAIL model (%s): gain %.2f dB at full bias, expected %.2f dB", where, gain, GAIN_FULL_DB);
+                $display("FAIL model (%s): gain %.2f dB at bo = %0d, expected %.2f dB", where, gain, value, want_gain);
         end
     endtask
 
@@ -254,7 +257,7 @@ module comla_ctrl_tb;
         for (int i = 0; i < 4; i++) model_checks[i] = 0;
         drive(0.02, 0.3);
 
-        $display("model: testbench stand-in comla_pa_standin");
+        $display("model: comla_pa at tt");
         $display("power-up reset");
         reset_pulse(0.3);
         cycles(2 * SETTLE_CYCLES);
