@@ -14,9 +14,9 @@ comla_ctrl (rtl/comla_ctrl.sv) drives the back-off code bo[1:0] of the output st
 
 | Parameter | Default | Description |
 |---|---|---|
-| SETTLE_CYCLES | 8 | Least number of clock cycles between two steps of bo, at least 3 |
+| SETTLE_CYCLES | 12 | Least number of clock cycles between two steps of bo, at least 3 |
 
-SETTLE_CYCLES must exceed the settling time of the output-stage current after one step, which the back-off bench measures on transistors. At 1 GHz the default gives 8 ns. A value below 3 stops the elaboration with an error.
+SETTLE_CYCLES must exceed the settling time of the output-stage current after one step, which the mode-change bench measures on transistors (see Mode change on transistors below). At 1 GHz the default gives 12 ns. A value below 3 stops the elaboration with an error.
 
 ## Behaviour
 
@@ -40,7 +40,7 @@ The slow library leaves about two gates between registers at 1 GHz, so the input
 
 bo can still change at the first edge that samples burst high, because that step was decided a cycle earlier. Raise burst at least one clock cycle before the burst starts.
 
-The controller holds 21 registers (two for the reset synchroniser, three input registers, two for the target, four for the comparison and decision, two for bo and eight for the settle timer) and 43 cells after synthesis.
+The controller holds 25 registers (two for the reset synchroniser, three input registers, two for the target, four for the comparison and decision, two for bo and twelve for the settle timer) and 47 cells after synthesis.
 
 ## Flow results
 
@@ -60,12 +60,12 @@ The figures below come from the routed layout of one run of `signoff sim signoff
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Worst setup slack | 0.049 ns | 0.419 ns | at least 0 |
-| Worst hold slack | 0.096 ns | 0.043 ns | at least 0 |
+| Worst setup slack | 0.053 ns | 0.418 ns | at least 0 |
+| Worst hold slack | 0.093 ns | 0.041 ns | at least 0 |
 | Routing violations, with antenna violations | 0 | | 0 |
-| Design area | 1437 um2 in a 80 um by 80 um core | | |
+| Cell area after synthesis | 1439 um2 in a 80 um by 80 um core | | |
 
-The setup path that binds runs from the decision register through the step gate to bo[0]. The hold path that binds is the level input into its register at the fast corner.
+The setup path that binds runs between the two decision registers (ready to ready_high) at the slow corner. The hold path that binds is the level input into its register at the fast corner.
 
 ## Reset test
 
@@ -73,11 +73,11 @@ The reset test (tb/comla_ctrl_reset_tb.sv, bench reset, row logic_reset) holds r
 
 `signoff sim signoff/comla.toml reset` reads 0 unknown outputs in 657 samples (logic_reset, at most 0).
 
-The planted fault tests/faults/settle_timer_unreset.patch leaves the settle timer out of the reset. On a patched copy the reset test reads 543 unknown outputs and the logic bench 4490 failures, so both catch it.
+The planted fault tests/faults/settle_timer_unreset.patch leaves the settle timer out of the reset. On a patched copy the reset test reads 543 unknown outputs and the logic bench 4638 failures, so both catch it.
 
 ## Logic bench
 
-The logic bench (tb/comla_ctrl_tb.sv, bench logic, row logic_bench) runs the controller with SETTLE_CYCLES = 8 around the amplifier model and prints the number of failed checks as failures. It drives a power-up reset, each level change of one and two steps, illegal requests at rest, during a change and right after a request, a long burst and a run of short ones during a change, a reset during a change, and 4000 cycles of random requests and bursts from a fixed seed. Between the clock edges it checks:
+The logic bench (tb/comla_ctrl_tb.sv, bench logic, row logic_bench) runs the controller with SETTLE_CYCLES = 12 around the real-number model comla_pa at tt and prints the number of failed checks as failures. It drives a power-up reset, each level change of one and two steps, illegal requests at rest, during a change and right after a request, a long burst and a run of short ones during a change, a reset during a change, and 4000 cycles of random requests and bursts from a fixed seed. Between the clock edges it checks:
 
 | Check | Fails when |
 |---|---|
@@ -88,13 +88,34 @@ The logic bench (tb/comla_ctrl_tb.sv, bench logic, row logic_bench) runs the con
 | reset | bo is not 00 while rst_n is low |
 | reference | bo differs from a reference model of the timing table above |
 | converge | bo has not reached a held request after 30 cycles |
-| model | the supply current at the code is off by more than 5%, or the small-signal gain at full bias is more than 0.5 dB off 16.17 dB |
+| model | the supply current at the code is off by more than 5%, or the small-signal gain at the code is more than 0.5 dB off, from the record of that code |
 | coverage | no step, no step held by a burst or no illegal request occurred |
 
-The model figures are checked once bo has held its code for SETTLE_CYCLES cycles, with a small-signal drive of −36 dBm to −20 dBm. The expected supply current is the idle run's 6.00 mA driver and 15.96 mA output stage at tt, with the output stage at 1, 2/3 and 1/2 of it for the codes 00, 01 and 10. A separate model instance is also driven with the codes 00, 01 and 10, and the gain must fall with the code.
+The model figures are checked once bo has held its code for SETTLE_CYCLES cycles, with a small-signal drive of −36 dBm to −20 dBm. The expected values are the gain_db and icc_idle_ma of the model's records at tt:
 
-The real-number model is not in the project yet. Until it is, the bench drives tb/comla_pa_standin.sv, a stand-in with the model's ports, the full-bias gain of the S-parameter run at tt (16.17 dB), the currents above, and a gain assumed to follow the output-stage current. Its model checks therefore only show that the codes reach the model's ports, and signoff/pending keeps the item open.
+| Code | Gain | Supply current |
+|---|---|---|
+| 00 | 16.168 dB | 21.967 mA |
+| 01 | 15.776 dB | 16.711 mA |
+| 10 | 15.433 dB | 14.054 mA |
 
-`signoff sim signoff/comla.toml logic` reads 0 failures, with 127 steps, 928 cycles in which a due step was held by a burst and 1305 illegal requests sampled (logic_bench, at most 0, on the stand-in).
+The drive adds at most about 0.3 mA to the idle current (code 10 at −20 dBm), well inside the 5%. A separate model instance is also driven with the codes 00, 01 and 10, and the gain must fall with the code. When the records are fitted again, copy the new values into the bench. The model stops the run with a fatal error on bo = 11 or on a code without a record, so a controller that drives 11 fails the bench with no figure printed.
 
-Hand runs on patched copies of the controller and the stand-in show that each check can fail. A settle time one cycle short, a step that ignores burst, a target that takes the illegal code, a comparison made with the raw request and the unreset settle timer each gave between 87 and 4490 failures, a supply current 1.5 mA high gave 3496 and a gain that does not fall with the code gave 1.
+`signoff sim signoff/comla.toml logic` reads 0 failures, with 113 steps, 828 cycles in which a due step was held by a burst and 1341 illegal requests sampled (logic_bench, at most 0, on the model at tt).
+
+Hand runs on patched copies of the controller and the model show that the checks can still fail:
+
+| Patched copy | Logic bench |
+|---|---|
+| icc_idle_ma of the 01 record 1.5 mA high | 921 failures (model) |
+| gain_db of the 10 record 1 dB low | 1255 failures (model) |
+| gain_db of the 10 record 15.9 dB, above that of 01 | 1 failure (gain does not fall) |
+| model reads the set of code 00 whatever bo is | 3432 failures (model) |
+| record of code 01 removed | fatal error in the model, no figure |
+| settle timer one cycle short | 158 failures (wait, reference) |
+| settle timer left out of the reset (the planted fault) | 4638 failures (code, converge, coverage) |
+| step that ignores burst | fatal error in the model on bo = 11, no figure |
+| target that takes the illegal code | fatal error in the model on bo = 11, no figure |
+| comparison made with the raw request | fatal error in the model on bo = 11, no figure |
+
+A run that stops with a fatal error prints no failures figure, so scripts/icarus.sh and the logic_bench row fail.
