@@ -101,3 +101,11 @@ The well tie of the switches on the bias line was first placed 0.5 um left of th
 ## Metal3 notch between two ground risers
 
 Once the bias section grew longer, the ground riser of the RZ beside the second CI landed 0.09 um from the ground riser of a decoder NMOS. Both are ground, and the script's clash check ignored shapes of the riser's own net, so the layout check found the notch (Metal3 space). The fix moves RZ left until its riser keeps clear of every net's Metal3, its own included. The driver cell is drawn the same as before.
+
+## Controller clocked twice in the mode-change bench
+
+In the first co-simulation of the controller in ngspice, bo stepped every 4 ns with a wait of 8 cycles. The clock reached Icarus through an adc_bridge whose in_low and in_high were 30% and 70% of vddl, and the bridge reads a voltage between them as unknown. Each 50 ps clock edge therefore passed through x, and Verilog takes both 0 to x and x to 1 as rising edges, so every clock edge clocked the controller twice. The fix gives the input bridges one threshold, half of vddl, for both in_low and in_high. The steps are now exactly SETTLE_CYCLES apart (wait_ns of backoff_step).
+
+## Mode-change transient ran without its controller
+
+The first mode-change bench was one deck that ran the AC analysis for the drive level and then the transient. The transient printed "mismatched XSPICE/co-simulator input counts: 5/0" and ran with the controller's outputs stuck. Icarus's simulation library runs only once in a process, and the operating point of the AC analysis had already used it. The fix makes backoff_step a command bench that runs the AC analysis in its own ngspice process with bo held at 00, and the transient in a second one. The script also treats that warning as an error.
