@@ -54,7 +54,7 @@ The project's own rows, on the same runs:
 
 ![S-parameters and Rollett K at the five corners](doc/sparam_corners.png)
 
-The plot is made by `make plots` from the sparam bench at the five corners on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model comla_pa (doc/model.md) is fitted at each corner from the extracted layout, and at the compression drive, which its fit never sees, it agrees with the transistors within 0.13 dB (slow_cold) against the 0.5 dB of the model_agreement row (`make model-params`, one `signoff sim` of the model bench a corner). The back-off controller meets its reset, timing and routing rows on the stock flow (doc/controller.md). The back-off mode is not built yet, so its part stands in signoff/pending, and the amplifier's sign-off reads SIGNOFF OPEN. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
+The plot is made by `make plots` from the sparam bench at the five corners on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model comla_pa (doc/model.md) is fitted at each corner from the extracted layout, and at the compression drive, which its fit never sees, it agrees with the transistors within 0.13 dB (slow_cold) against the 0.5 dB of the model_agreement row (`make model-params`, one `signoff sim` of the model bench a corner). The back-off controller meets its reset, timing and routing rows on the stock flow (doc/controller.md). In back-off mode (bo = 01 and 10) the output stage runs at 10.7 and 8.0 mA instead of 16.0 mA (idle, tt), and at 6 dB below the compression output power PAE rises from 2.15% to 3.00% at tt (backoff bench, extracted), with at least 97 degrees of margin in the output bias loop (backoff_loop at fast_cold and slow_hot). What is still open stands in signoff/pending. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
 
 ## Set-up
 
@@ -81,7 +81,7 @@ Other targets:
 | `make overdrive` | Drive from compression to 6 dB above it at tt and fast_cold, for the maximum ratings |
 | `make device` | The one-emitter sizing bench at tt and slow_cold |
 | `make flow` | Place and route the back-off controller on the stock flow and time it at the slow and fast corners (build/flow) |
-| `make model-params` | Fit the real-number model at every corner into model/params (MODEL_JOBS corners at once, three ngspice runs each) |
+| `make model-params` | Fit the real-number model at every corner into model/params (MODEL_JOBS corners at once, three ngspice runs each, MODEL_CODES="01 10" for the back-off sets, MODEL_CORNERS to pick corners) |
 | `make model-sweep` | AM-AM, AM-PM and supply current of the model from 30 dB below to 10 dB above the compression drive (doc/model_amam.png) |
 | `make model-spectrum` | EVM, ACLR and spectrum of a long pi/2-16QAM record through the model (doc/model_spectrum.png) |
 
@@ -95,7 +95,7 @@ CI runs .ci/run, which installs what it uses, builds from source, runs the tests
 | layout/ | The layout script of both cells (KLayout PCells) and the picture script |
 | netlist/ | Coil model and the two-stage netlist with the drawn bus |
 | bench/ | ngspice testbenches, one deck each |
-| measure/ | Measurement scripts (S-parameters, drive, device, load-pull, compression) |
+| measure/ | Measurement scripts (S-parameters, drive, device, load-pull, compression, loop gain, back-off) |
 | model/ | Real-number model comla_pa, its file bench, the fit bench, the carrier and long-record scripts, and the fitted sets in model/params |
 | scripts/ | Results table, finger merge, crossing, mismatch and plot runs |
 | rtl/ | Back-off controller comla_ctrl |

@@ -190,11 +190,11 @@ In back-off mode the output stage runs at a lower current, which holds PAE up at
 | 01 | QR1, QR2, QR3 | 0.67 mA | 10.71 mA | 21.1 mW | 1.367 V |
 | 10 | QR1 to QR4 | 0.5 mA | 8.05 mA | 18.4 mW | 1.347 V |
 
-The currents are from the idle bench at tt on the extracted cells, one run a setting (`signoff sim signoff/comla.toml idle --corner tt --samples 0`, with `--at bit0=1` for 01 and `--at bit1=1` for 10). The output stage stays within 0.7% of 16 times iref2 over the number of conducting units. Code 11 turns both switched units on, as 10 does.
+The currents are from the idle bench at tt on the extracted cells, one run a setting (`signoff sim signoff/comla.toml idle --corner tt --samples 0`, with `--at bit0=1` for 01 and `--at bit1=1` for 10). The output stage stays within 0.7% of 16 times iref2 over the number of conducting units. By the decoder's logic, code 11 turns both switched units on, as 10 does. It was not simulated.
 
 ### Circuit
 
-QR3 and QR4 have the 3.12 kohm ballast RBR of the fixed units. The collector of QR3 is on cref1 and that of QR4 on cref2, so each shares the MD of a fixed unit and needs no diode, CI or clamp switch of its own. Both emitters are on emit1. The outer groups sit symmetrically on the emitter bus, so emit1 is at the DC level of emit4, and the channel along the row has one free metal left for the wire (see the layout section Output stage). With 01, MD1 carries two units and MD2 one, so cref1 sits about 30 mV under cref2, and QR2 carries 0.75% more than QR1 and QR3 (bias step at fast_cold).
+QR3 and QR4 have the 3.12 kohm ballast RBR of the fixed units. The collector of QR3 is on cref1 and that of QR4 on cref2, so each shares the MD of a fixed unit and needs no diode, CI or clamp switch of its own. Both emitters are on emit1. The outer groups sit symmetrically on the emitter bus, so emit1 is at the DC level of emit4, and the channel along the row has one free metal left for the wire (see the layout section Output stage). With 01, MD1 carries two units and MD2 one, so cref1 sits about 30 mV under cref2, and QR2 carries 0.75% more than QR1 and QR3 (the step run of backoff_loop at fast_cold).
 
 Each switched unit is fed from the bias line through a series sg13_lv_pmos MS, with its body on the bias line. The bias line sits between 0.82 and 0.95 V, so a PMOS with its gate at ground conducts the unit's base current, where an NMOS with its gate at vddl would not. An sg13_lv_nmos MG pulls the node between MS and RBR (sw3, sw4) to ground and holds the unit off through RBR. One signal drives both gates of a unit, high for off. A decoder on vddl in the same cell makes off3 = bo1 NOR bo0 and off4 = NOT bo1, from the NOR (MNP1, MNP0, MNN1, MNN0) and the inverter (MIP, MIN).
 
@@ -223,7 +223,7 @@ The backoff bench (bench/backoff.sp with measure/backoff.py) first drives the am
 | Peak VCE of any HBT in the three runs | 1.23 V | 1.29 V |
 | Peak VCE of any HBT at the compression drive | 1.47 V | 1.52 V |
 
-The runs are `signoff sim signoff/comla.toml backoff --corner tt` and `--corner fast_cold`. Every record is steady from its first nanosecond, with no drift on the bias lines, the iref2 pin or the collectors, and the switched feeds sit at ground or at the bias line. At 10 the stage gives 1.40 times the full-bias PAE, short of the aim of twice it. The driver (6 mA), iref1 and iref2 (about 4.1 mW at their pins) and vddl stay as they are, about 10.4 mW, and at −2.3 dBm out they cap the gain in PAE whatever the output stage draws. Even with no output-stage current at all, the ratio would be 2.6. The back-off PAE row (backoff_pae) is a stretch row and gates nothing.
+The runs are `signoff sim signoff/comla.toml backoff --corner tt` and `--corner fast_cold`. Every record is steady from its first nanosecond, with no drift on the bias lines, the iref2 pin or the collectors, and the switched feeds sit at ground or at the bias line. At 10 the amplifier gives 1.40 times the full-bias PAE, short of twice the full-bias figure. The driver (6 mA), iref1 and iref2 (about 4.1 mW at their pins) and vddl stay as they are, about 10.4 mW, and at −2.3 dBm out they cap the gain in PAE whatever the output stage draws. By hand, even an output stage that drew nothing would give only 2.6 times. The back-off PAE row (backoff_pae) is a stretch row and gates nothing.
 
 ### Bias loop
 
@@ -235,7 +235,7 @@ The backoff_loop bench (measure/backoff_loop.py) opens the output loop at the fo
 | Phase margin, 00, 01 and 10 (degrees) | 110.5, 106.2, 103.2 | 103.6, 99.5, 97.5 | 114.2, 114.7, 112.6 |
 | Overshoot after a 10% iref2 step, 00, 01 and 10 | 3.3%, 3.3%, 3.1% | 6.1%, 5.4%, 4.9% | 0.9%, 1.2%, 1.3% |
 
-The runs are `signoff sim signoff/comla.toml backoff_loop --corner C` at each of the three corners. The rows backoff_loop_margin (at least 45 degrees) and backoff_loop_overshoot (at most 20%) hold at fast_cold and slow_hot. The loop gain does not follow the number of conducting units. Below 1 GHz it rises by up to 1.55 times from 00 to 10, and above 3 GHz it is the same in every setting. It follows the array's current, because the bases of the array and the reference units load the follower through their ballasts, and at a lower current their input resistance is higher. The margin falls by at most 7 degrees, so the loop needs no more CI and no other compensation. The step records at fast_cold show each signal rising once, with the slow thermal settling of the bias line after it, in every setting.
+The runs are `signoff sim signoff/comla.toml backoff_loop --corner C` at each of the three corners. The rows backoff_loop_margin (at least 45 degrees) and backoff_loop_overshoot (at most 20%) hold at fast_cold and slow_hot. The loop gain does not follow the number of conducting units. Below 1 GHz it rises by up to 1.55 times from 00 to 10, and above 3 GHz it is the same in every setting. The likely cause is the load on the bias line. The bases of the array and the reference units load the follower through their ballasts, and at a lower current their input resistance is higher, so more of the follower's swing reaches each reference base. The margin falls by at most 7 degrees, so the loop needs no more CI and no other compensation. The step records at fast_cold show each signal rising once, with the slow thermal settling of the bias line after it, in every setting.
 
 ## Mismatch
 
@@ -347,7 +347,7 @@ A trunk carries at most 8 mA of DC, and the kit's DC limits are 15 mA/um on TopM
 
 The benches simulate Magic's netlist of each cell with the parallel fingers of every MOS merged into one device with ng fingers, as the schematic draws them (scripts/fingers.py, run by `make layout` into build/fingers). Magic gives every finger of MD its own transistor, 724 PMOS for the three diodes, and one drive run at tt took about 24 minutes. Merged, it takes about 2.3 minutes, and the idle bench at tt reads the same currents on both netlists (15.961 mA in the array, 6.001 mA in the driver). signoff/comla_core.toml still runs LVS on Magic's own extraction, and checks the merged netlist against the schematic.
 
-The planted layout fault (tests/faults/reference_emitter_open.patch) drops the channel join of each fixed reference emitter, which leaves QR1 and QR2 open. LVS of comla_out catches it (`signoff run signoff/comla_core.toml --only faults`). Its build is `make gds`, the drawing alone, because the extraction step of `make layout` already refuses a layout that does not match its schematic. The planted bias fault of signoff/comla.toml (tests/faults/iref_capacitor_dropped_digit.patch) enters the iref capacitors of the output stage as 6 um squares in both the schematic and the layout table, and bias_step at fast_cold reads 37.8% against the 20% row (`signoff sim signoff/comla.toml bias_step --corner fast_cold` on the patched copy, extracted).
+The planted layout fault (tests/faults/reference_emitter_open.patch) drops the channel join of each fixed reference emitter, which leaves QR1 and QR2 open. LVS of comla_out catches it (`signoff run signoff/comla_core.toml --only faults`). Its build is `make gds`, the drawing alone, because the extraction step of `make layout` already refuses a layout that does not match its schematic. The planted bias fault of signoff/comla.toml (tests/faults/iref_capacitor_dropped_digit.patch) enters the iref capacitors of the output stage as 6 um squares in both the schematic and the layout table, and bias_step at fast_cold reads 43.4% against the 20% row (`signoff sim signoff/comla.toml bias_step --corner fast_cold` on the patched copy, extracted).
 
 ### Changing device values
 

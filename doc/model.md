@@ -53,13 +53,13 @@ Each transient is measured as the drive bench does it (measure/drive.py): the fu
 
 The records of the drive 4 dB above the compression drive at tt and of the compression drive at slow_hot were plotted and read. The output envelope is steady from the first nanosecond, the vcc current settles within about 0.2 ns of the start of the tone and then drifts with the emitter temperature by 0.21 mA (tt, upper drive) and 0.04 mA (slow_hot) from 1 ns to the end, and the collectors swing without ringing. The upper drive takes the output collectors to 1.71 V peak at tt, and the compression drive at slow_hot to 1.42 V.
 
-`make model-params` runs the bench at every corner (MODEL_JOBS corners at once, 3 by default, each with three ngspice runs) and copies each corner's record to model/params/CORNER_bo00.txt. The records are generated files. Their first lines name the run and the transistor figures that they were fitted from. The bench takes the bo code from `model/fit.py --bo CODE` or from the variable COMLA_BO, and sets the pins with `alter` on vbo1 and vbo0 at that corner's vddl. It refuses codes 01 and 10 while comla has no bo1 bo0 ports. Once it has them, `make model-params MODEL_CODES="01 10"` writes the back-off sets.
+`make model-params` runs the bench at every corner (MODEL_JOBS corners at once, 3 by default, each with three ngspice runs) and copies each corner's record to model/params/CORNER_bo00.txt. The records are generated files. Their first lines name the run and the transistor figures that they were fitted from. The bench takes the bo code from `model/fit.py --bo CODE` or from the variable COMLA_BO, and sets the pins with `alter` on vbo1 and vbo0 at that corner's vddl. `make model-params MODEL_CODES="01 10"` writes the back-off sets, and MODEL_CORNERS limits the run to some corners. The model loads the bo 00 set of a corner before any other, so a back-off fit copies the committed model/params/CORNER_bo00.txt beside its own record and stops if there is none.
 
 Note that the transient itself reads below the AC analysis. At tt, with a drive 20 dB below the compression drive, the 0.25 ps step gives 0.084 dB less gain and 1.8° less phase than the AC analysis, and a 0.125 ps step gives 0.023 dB and 0.48° (runs of the bench's drive deck by hand). The error falls with the square of the step, so it is the integration error of the second-order gear method. The fit takes the common phase into its offset, but the gain offset is read as compression. That is why p comes out near 1, a softer bend than the transistors have. The drive bench's figures carry the same offset.
 
 ## Fitted sets at bo 00
 
-From one `make model-params` run on the extracted layout. The sets for bo 01 and 10 are not fitted yet, because comla has no back-off pins yet.
+From one `make model-params` run on the extracted layout, drawn before the back-off units were added. The sparam bench at tt now reads 16.12 dB of S21 against the 16.17 dB of that layout (`signoff sim signoff/comla.toml sparam --corner tt`, extracted).
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -72,6 +72,21 @@ From one `make model-params` run on the extracted layout. The sets for bo 01 and
 | icc_exponent | 2.269 | 2.138 | 2.007 | 2.341 | 2.241 |
 
 Asat, ampm_deg and icc_rise_ma describe where the curves go at saturation, far beyond the fitted drives, so they are extrapolations and vary a lot between corners. Inside the fitted span the model's phase moves by at most 1.04° (fast_cold, 4 dB above the compression drive).
+
+## Fitted sets in back-off
+
+From `make model-params MODEL_CODES="01 10" MODEL_JOBS=1 MODEL_CORNERS=tt` on the extracted layout. Each set is fitted at its own compression drive (4 dBm − S21 of that setting). The other corners are not fitted yet.
+
+| Parameter | tt, bo 01 | tt, bo 10 |
+|---|---|---|
+| gain_db | 15.776 | 15.433 |
+| asat_v (V) | 1.786 | 1.845 |
+| smoothness_p | 0.923 | 0.874 |
+| ampm_deg | 3.67 | 3.41 |
+| icc_idle_ma | 16.711 | 14.054 |
+| icc_rise_ma | 35.12 | 46.27 |
+| icc_exponent | 2.302 | 2.175 |
+| pout_error_db at the compression drive | 0.061 | 0.045 |
 
 ## Agreement with the transistors
 
