@@ -119,3 +119,46 @@ Hand runs on patched copies of the controller and the model show that the checks
 | comparison made with the raw request | fatal error in the model on bo = 11, no figure |
 
 A run that stops with a fatal error prints no failures figure, so scripts/icarus.sh and the logic_bench row fail.
+
+## Mode change on transistors
+
+The mode-change bench (bench backoff_step, rows backoff_settle, backoff_step_vce and backoff_step_iref) runs the controller inside a transient of the whole amplifier on the extracted cells, at every corner. measure/backoff_step.py compiles rtl/comla_ctrl.sv and the wrapper bench/comla_ctrl_step.sv with Icarus into the run folder, and ngspice runs the result through d_cosim. The co-simulation does not keep the order of the ports, so the wrapper passes the controller one input vector (level, burst, rst_n and clk from the top bit down) and one output vector (bo). The first node of each node list in bench/backoff_step.sp is the top bit.
+
+The circuit around the amplifier is in bench/backoff_step.sp:
+
+| Signal | Source |
+|---|---|
+| vcc, vddl, iref1, iref2 | The supplies and compliant references of the other benches, from the operating point |
+| rfin, rfout | A 60 GHz tone from 50 ohm into a 50 ohm load, 6 dB below the compression drive (4 dBm − S21 − 6 dB available) |
+| clk, rst_n, burst, level | Bench sources at vddl levels with 50 ps edges, through adc_bridges that switch at half of vddl |
+| bo1, bo0 | dac_bridges with 70 ps edges and 150 ps from the clock edge, then 1 kohm and 20 fF to each pin, as the bench supplies have it |
+
+Icarus runs only once in an ngspice process, so the script first runs an AC analysis with bo held at 00 in its own process, and takes that corner's S21 at 60 GHz for the drive. The transient then starts with the tone on, releases rst_n at 2 ns and requests level 2 at 14 ns. The first step comes at 18.7 ns, after more than 15 ns at full bias, which is the drive bench's settling time. The controller steps 00, 01, 10 with its wait of 12 cycles, holds 10 for 16 ns, steps back 10, 01, 00 on a request of level 0, and the run ends 16 ns after the last step, at 78 ns. The step is 0.25 ps on one ngspice thread.
+
+The output-stage current is the current of the collector feed Lc2, read from the branch of its coil, which carries all of its DC. It is averaged over each 60 GHz period. Each step starts where the first bo pin crosses half of vddl. Its final value is the mean over the last nanosecond before the next step or the end of the run, and settle_ns is the longest time over the four steps until the current stays within 5% of the step of that value. vce_max_v is the peak of every HBT's VCE (driver, array groups, the four output reference units, the driver's reference unit and both detector diodes) from 15 ns on, and iref_max_v the peak of both reference pins over the same time. The driver's current (Lc1) is recorded as well and stays at 6.0 to 6.3 mA through every step. Note that the 01 level on the way down is held for the wait only, so its final value still carries a slow thermal tail (11.20 mA at tt, against 11.02 mA after the same wait on the way back). Against the later value the current is within 3.6% of the step when the next step comes.
+
+These figures come from `signoff sim signoff/comla.toml backoff_step --corner C` on the extracted layout, two corners at a time on two cores:
+
+| Corner | S21 | Available input | settle_ns | vce_max_v | iref_max_v | Output stage at 00, 01, 10 | Transient run time |
+|---|---|---|---|---|---|---|---|
+| tt | 16.12 dB | −18.12 dBm | 7.47 | 1.245 V | 1.459 V | 16.10, 11.02, 8.57 mA | 651 s |
+| slow_cold | 14.46 dB | −16.46 dBm | 6.23 | 1.196 V | 1.585 V | 15.91, 10.88, 8.44 mA | 647 s |
+| slow_hot | 13.11 dB | −15.11 dBm | 5.48 | 1.192 V | 1.474 V | 16.01, 10.97, 8.50 mA | 634 s |
+| fast_cold | 18.19 dB | −20.19 dBm | 9.43 | 1.299 V | 1.417 V | 16.27, 11.13, 8.69 mA | 631 s |
+| fast_hot | 17.05 dB | −19.05 dBm | 8.19 | 1.293 V | 1.277 V | 16.44, 11.24, 8.74 mA | 628 s |
+
+The settling of each step, in ns:
+
+| Corner | 00 to 01 | 01 to 10 | 10 to 01 | 01 to 00 |
+|---|---|---|---|---|
+| tt | 3.47 | 7.47 | 2.08 | 2.69 |
+| slow_cold | 3.74 | 6.23 | 2.57 | 3.34 |
+| slow_hot | 4.06 | 5.48 | 3.13 | 4.01 |
+| fast_cold | 3.53 | 9.43 | 1.58 | 2.02 |
+| fast_hot | 3.25 | 8.19 | 1.82 | 2.34 |
+
+The step from 01 to 10 is the slowest at every corner, and the slowest of all is 9.43 ns at fast_cold. The former wait of 8 cycles would fail there, and the wait of 12 cycles leaves 2.6 ns. Every step is exactly 12.0 ns after the one before it (wait_ns). The peak VCE stays 0.30 V under the 1.6 V limit, because the tone is small. The iref2 pin comes within 15 mV of the 1.6 V limit at slow_cold, where it already rests at 1.535 V.
+
+The waveforms of every corner were plotted and read (bo pins, both bias lines, the reference bases, both iref pins, the collectors, the stage currents and the vcc current). A step down connects a reference base to the bias line through its switch, and the base charge pulls the bias line down by 34 to 66 mV for about 0.2 ns. The output-stage current follows it down, by up to 3.7 mA below its new value (fast_cold, 00 to 01), rises once above its new value by 1.3 to 2.6 mA about 0.5 ns after the edge, and then settles with a time constant near 1 ns and a slower thermal tail. iref2 rises by 34 to 65 mV with it and decays in about 1 ns. A step up lifts the bias line by 12 to 23 mV for under 0.1 ns, with a current spike of at most 0.47 mA above the new value (fast_cold, 10 to 01), and the current then rises to its new value with about the same time constant. Nothing rings past the one undershoot and overshoot. After the first settling, the averaged vcc current never rises above its full-bias value (22.0 to 22.8 mA), and the collectors show no spike beyond the swing of the tone. The bo1 pin moves down by about 20 mV while bo0 switches, through the gate capacitance of the decoder. The controller changes bo only between bursts, so the current dip on a step down, which lowers the gain for a fraction of a nanosecond, falls outside a burst.
+
+measure/backoff_step.py has its tests in tests/test_backoff_step.py. They build records with known exponential steps under a 6 GHz ripple and check the settling time, the worst step in either place, falling and rising currents, a current that lags the bo edge, the peak VCE and reference pin in either column, and that a truncated, missing or garbled record, a two-level jump of bo, a step that moves no current and a run with no step all fail.
