@@ -51,6 +51,9 @@ The project's own rows, on the same runs:
 | Peak vcc current during power-up over settled | at most 2 | 1.006 (slow_cold) | func |
 | Reference current delivered into each iref pin | at least 99% | 100.02% (slow_cold) | func |
 | Highest iref pin | at most 1.6 V | 1.535 V (slow_cold) | idle |
+| Settling of the output-stage current after a bo step, controller in the run | at most 12 ns | 9.43 ns (fast_cold) | backoff_step |
+| Peak VCE while the controller steps bo under a tone | at most 1.6 V | 1.299 V (fast_cold) | backoff_step |
+| Peak iref pin while the controller steps bo | at most 1.6 V | 1.585 V (slow_cold) | backoff_step |
 
 ![S-parameters and Rollett K at the five corners](doc/sparam_corners.png)
 
@@ -99,7 +102,7 @@ CI runs .ci/run, which installs what it uses, builds from source, runs the tests
 | model/ | Real-number model comla_pa, its file bench, the fit bench, the carrier and long-record scripts, and the fitted sets in model/params |
 | scripts/ | Results table, finger merge, crossing, mismatch and plot runs |
 | rtl/ | Back-off controller comla_ctrl |
-| tb/ | Reset test and logic bench of the controller, with the stand-in of the model's ports |
+| tb/ | Reset test and logic bench of the controller, the logic bench around the real-number model |
 | flow/ | Stock-flow design files, the flow and timing script and its figure reader |
 | tests/ | Tests of the measurement and flow scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
