@@ -26,6 +26,7 @@ BAND = 0.05
 SETTLED_FROM_S = 15e-9
 FINAL_S = 1e-9
 TIMEOUT_S = 1500
+EXIT_UNSETTLED = 3
 
 # bo pin crossings closer than this are one step (both bits of 01 to 10)
 GROUP_S = 0.5e-9
@@ -120,39 +121,52 @@ def window_mean(grid, averaged, start, stop) -> float:
     return float(np.mean(averaged[inside]))
 
 
-def settling(grid, averaged, steps, end, band, final, period) -> list[dict]:
-    """Settling of the averaged current after each step.
+def settling(grid, averaged, start, steps, end, band, final, period) -> tuple[list[dict], dict[str, float]]:
+    """Settling of the averaged current after each step, and the final current of each code.
 
-    The final value of a step is the mean over the last final seconds of
-    averages that end before the next step or the end of the record, and the
-    band is band times the change from the final value of the step before.
+    Every hold of a code ends with the mean over the last final seconds of
+    averages that end before the next step or the end of the record. The
+    final current of a code is that of its longest hold, and a step must
+    bring the current within band times its change of that value.
     """
-    results = []
-    first = steps[0][0]
-    if first - final < grid[0]:
-        raise MeasureError(f"first step at {first * 1e9:.3f} ns leaves no {final * 1e9:g} ns before it")
-    before = window_mean(grid, averaged, first - 0.5 * period - final, first - 0.5 * period)
-    for index, (at, code_before, code_after) in enumerate(steps):
-        stop = steps[index + 1][0] if index + 1 < len(steps) else end
-        if stop - at <= final:
-            raise MeasureError(f"step at {at * 1e9:.3f} ns is held less than {final * 1e9:g} ns")
+    # read the end of every hold
+    holds = []
+    edges = [grid[0]] + [at for at, _, _ in steps] + [end]
+    codes = [start] + [after for _, _, after in steps]
+    for begin, stop, code in zip(edges, edges[1:], codes):
+        if stop - begin <= final + 0.5 * period:
+            raise MeasureError(f"code {code} at {begin * 1e9:.3f} ns is held less than {final * 1e9:g} ns")
         value = window_mean(grid, averaged, stop - 0.5 * period - final, stop - 0.5 * period)
+        holds.append({"code": code, "begin": begin, "stop": stop, "value": value})
+    finals = {}
+    for code in sorted({hold["code"] for hold in holds}):
+        longest = max((hold for hold in holds if hold["code"] == code), key=lambda hold: hold["stop"] - hold["begin"])
+        finals[code] = longest["value"]
+
+    # settle each step on the final current of its code
+    results = []
+    for index, (at, code_before, code_after) in enumerate(steps):
+        before = holds[index]["value"]
+        stop = holds[index + 1]["stop"]
+        value = finals[code_after]
         size = abs(value - before)
         if size < 1e-3 * max(abs(value), abs(before)) or size == 0:
             raise MeasureError(
                 f"step {code_before} to {code_after} at {at * 1e9:.3f} ns moves the current by {size * 1e3:.4g} mA only"
             )
+
         # leave out the averages that reach past the next step
         inside = (grid >= at) & (grid < stop - 0.5 * period)
         outside = np.abs(averaged[inside] - value) > band * size
         times = grid[inside]
+        settled = not outside[-1]
         settle = float(times[np.nonzero(outside)[0][-1]] - at) if np.any(outside) else 0.0
         results.append(
-            {"initial": before, "at": at, "before": code_before, "after": code_after, "current": value, "size": size,
-             "settle": settle, "held": stop - at}
+            {"at": at, "before": code_before, "after": code_after, "current": value, "size": size,
+             "settle": settle if settled else stop - at, "settled": settled, "held": stop - at,
+             "left": holds[index + 1]["value"]}
         )
-        before = value
-    return results
+    return results, finals
 
 
 # figures
@@ -197,12 +211,13 @@ def measure(stem, frequency=FREQUENCY, band=BAND, settled_from=SETTLED_FROM_S, f
 
     # settle each step
     grid, averaged = period_average(time_s, current, frequency)
-    results = settling(grid, averaged, steps, float(grid[-1]), band, final, 1.0 / frequency)
+    results, finals = settling(grid, averaged, start, steps, float(grid[-1]), band, final, 1.0 / frequency)
     for result in results:
+        outcome = "settled in" if result["settled"] else "NOT settled within the band after"
         progress(
             f"{result['before']} to {result['after']} at {result['at'] * 1e9:.3f} ns: "
-            f"{result['current'] * 1e3:.3f} mA, step {result['size'] * 1e3:.3f} mA, "
-            f"settled in {result['settle'] * 1e9:.3f} ns of {result['held'] * 1e9:.3f} ns"
+            f"final {result['current'] * 1e3:.3f} mA, {result['left'] * 1e3:.3f} mA when it is left, "
+            f"step {result['size'] * 1e3:.3f} mA, {outcome} {result['settle'] * 1e9:.3f} ns of {result['held'] * 1e9:.3f} ns"
         )
 
     # take the peak VCE after the settling
@@ -215,15 +230,16 @@ def measure(stem, frequency=FREQUENCY, band=BAND, settled_from=SETTLED_FROM_S, f
         "vce_max_v": vce_max,
         "iref_max_v": iref_max,
         "steps": float(len(steps)),
-        "iout_00_ma": 1e3 * results[0]["initial"],
     }
     if len(steps) > 1:
         figures["wait_ns"] = 1e9 * min(b[0] - a[0] for a, b in zip(steps, steps[1:]))
-    for code in ("01", "10"):
-        settled = [result["current"] for result in results if result["after"] == code]
-        if settled:
-            figures[f"iout_{code}_ma"] = 1e3 * settled[-1]
-    return figures
+    for code, value in finals.items():
+        figures[f"iout_{code}_ma"] = 1e3 * value
+    unsettled = [
+        f"{result['before']} to {result['after']} at {result['at'] * 1e9:.3f} ns"
+        for result in results if not result["settled"]
+    ]
+    return figures, unsettled
 
 
 # simulation
@@ -373,25 +389,30 @@ def main(argv=None) -> int:
         prog="backoff_step.py",
         description="Settling of the output-stage current and peak VCE through a change of the back-off code.",
         formatter_class=argparse.RawDescriptionHelpFormatter,
-        epilog="""\
+        epilog=f"""\
 STEM.txt is an ngspice wrdata table (wr_singlescale, wr_vecnames) with the
 columns time, v(vddl), v(bo1), v(bo0), i_out (output-stage current), vce*
 (collector-emitter voltage of each transistor) and v(iref*) (reference pin
-voltages). STEM.params gives tstop,
-which the record must reach. Without STEM, the script runs the bench in
-$SIGNOFF_DIR from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and measures its record.
+voltages). STEM.params gives tstop, which the record must reach. Without
+STEM, the script runs the bench in $SIGNOFF_DIR from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and measures its record.
 
 A step is a change of the code on the bo pins, each read at half of vddl,
 and its time is the first pin crossing. The current is averaged over one
-period, and its final value after a step is the mean over the last FINAL ns
-before the next step or the end. These figures are printed:
+period. Each hold of a code ends with the mean over its last FINAL ns, and
+the final current of a code is that of its longest hold. These figures are
+printed:
   settle_ns    longest time from a step until the current stays within
-               BAND of the change from the final value before the step
+               BAND of its change of the final current of the new code
   vce_max_v    peak of the vce* columns from SETTLED ns on
   iref_max_v   peak of the v(iref*) columns from SETTLED ns on
   steps        number of steps
   wait_ns      shortest time between two steps
-  iout_CODE_ma final current at each code (00 before the first step)
+  iout_CODE_ma final current of each code
+
+The exit status is 0, 1 when an input cannot be measured (nothing is printed),
+and {EXIT_UNSETTLED} when the figures are printed but the current of some step is
+still outside its band when the next step comes.
 """,
     )
     parser.add_argument("stem", nargs="?", metavar="STEM", help="reads STEM.txt and STEM.params")
@@ -415,10 +436,16 @@ before the next step or the end. These figures are printed:
                 Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
             )
             progress(f"simulated in {time.monotonic() - started:.0f} s")
-        figures = measure(stem, args.frequency, args.band, args.settled * 1e-9, args.final * 1e-9)
+        figures, unsettled = measure(stem, args.frequency, args.band, args.settled * 1e-9, args.final * 1e-9)
         emit_all(figures)
     except MeasureError as exc:
         return fail("backoff_step.py", str(exc))
+    if unsettled:
+        return fail(
+            "backoff_step.py",
+            f"current outside its band when the next step came: {', '.join(unsettled)}",
+            EXIT_UNSETTLED,
+        )
     return 0
 
 

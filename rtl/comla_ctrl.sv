@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module comla_ctrl #(
-    parameter int unsigned SETTLE_CYCLES = 12
+    parameter int unsigned SETTLE_CYCLES = 14
 ) (
     input  logic       clk,
     input  logic       rst_n,

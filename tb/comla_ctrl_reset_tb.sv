@@ -4,7 +4,7 @@
 
 module comla_ctrl_reset_tb;
 
-    localparam int SETTLE_CYCLES = 12;
+    localparam int SETTLE_CYCLES = 14;
     localparam int RUN_CYCLES = 200;
 
     logic       clk = 1'b0;

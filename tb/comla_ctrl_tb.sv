@@ -4,7 +4,7 @@
 
 module comla_ctrl_tb;
 
-    localparam int SETTLE_CYCLES = 12;
+    localparam int SETTLE_CYCLES = 14;
     localparam int REQUEST_LATENCY = 4;
     localparam int CONVERGE_CYCLES = REQUEST_LATENCY + 3 * SETTLE_CYCLES + 2;
     localparam int RANDOM_CYCLES = 4000;

@@ -12,10 +12,10 @@ from conftest import assert_fails, figures, run_script
 FREQUENCY = 6e9
 VDDL = 1.2
 EDGE = 70e-12
-TSTOP = 70e-9
+TSTOP = 95e-9
 
-# steps of the down and back sequence: time, code after
-SEQUENCE = [(15e-9, "01"), (27e-9, "10"), (45e-9, "01"), (57e-9, "00")]
+# steps of the down and back sequence and the final step to 01: time, code after
+SEQUENCE = [(15e-9, "01"), (27e-9, "10"), (45e-9, "01"), (57e-9, "00"), (69e-9, "01")]
 CURRENTS = {"00": 16e-3, "01": 10.7e-3, "10": 8e-3}
 
 
@@ -76,12 +76,12 @@ def measure(stem, *extra):
 
 
 def test_known_settling(tmp_path):
-    stem = write_record(tmp_path / "run", taus=[1e-9, 2e-9, 0.5e-9, 1.5e-9])
+    stem = write_record(tmp_path / "run", taus=[1e-9, 2e-9, 0.5e-9, 1.5e-9, 1e-9])
     result = measure(stem)
     assert result.returncode == 0, result.stderr
     values = figures(result)
     assert values["settle_ns"] == pytest.approx(2.0 * math.log(20), abs=0.05)
-    assert values["steps"] == 4
+    assert values["steps"] == 5
     assert values["wait_ns"] == pytest.approx(12.0, abs=0.05)
     assert values["iout_00_ma"] == pytest.approx(16.0, abs=0.01)
     assert values["iout_01_ma"] == pytest.approx(10.7, abs=0.01)
@@ -89,51 +89,54 @@ def test_known_settling(tmp_path):
     assert values["vce_max_v"] == pytest.approx(1.52, abs=0.01)
 
 
-def expected_settle(tau, held, final=1e-9):
-    """Settling of an exponential whose final value is read over the last ns it is held."""
-    rest = tau / final * (math.exp(-(held - final) / tau) - math.exp(-held / tau))
-    return tau * math.log(1 / (0.05 + 0.95 * rest))
-
-
-@pytest.mark.parametrize("taus", [[2.5e-9, 0.5e-9, 0.5e-9, 1e-9], [1e-9, 0.5e-9, 2.5e-9, 0.5e-9]])
+@pytest.mark.parametrize("taus", [[2.5e-9, 0.5e-9, 0.5e-9, 1e-9, 0.5e-9], [1e-9, 0.5e-9, 0.5e-9, 0.5e-9, 2.5e-9]])
 def test_slowest_step_in_either_place(tmp_path, taus):
     values = figures(measure(write_record(tmp_path / "run", taus=taus)))
-    assert values["settle_ns"] * 1e-9 == pytest.approx(expected_settle(2.5e-9, 12e-9), abs=0.05e-9)
+    assert values["settle_ns"] == pytest.approx(2.5 * math.log(20), abs=0.05)
+
+
+def test_step_left_before_it_settles_fails(tmp_path):
+    # After 12 ns a 5 ns time constant leaves 9% of the step, so the 01 of
+    # the way down is left outside its band.
+    result = measure(write_record(tmp_path / "run", taus=[5e-9, 0.5e-9, 0.5e-9, 0.5e-9, 0.5e-9]))
+    assert result.returncode == 3, result.stderr
+    assert "outside its band" in result.stderr.strip().splitlines()[-1]
+    assert figures(result)["settle_ns"] == pytest.approx(12.0, abs=0.05)
 
 
 def test_rising_and_falling_current(tmp_path):
     rising = {"00": 8e-3, "01": 10.7e-3, "10": 16e-3}
-    values = figures(measure(write_record(tmp_path / "run", taus=[1e-9, 2e-9, 0.5e-9, 1.5e-9], currents=rising)))
+    values = figures(measure(write_record(tmp_path / "run", taus=[1e-9, 2e-9, 0.5e-9, 1.5e-9, 1e-9], currents=rising)))
     assert values["settle_ns"] == pytest.approx(2.0 * math.log(20), abs=0.05)
     assert values["iout_10_ma"] == pytest.approx(16.0, abs=0.01)
 
 
 def test_settling_counts_from_the_bo_edge(tmp_path):
-    stem = write_record(tmp_path / "run", taus=[1e-9, 2e-9, 0.5e-9, 1.5e-9], delay=0.5e-9)
+    stem = write_record(tmp_path / "run", taus=[1e-9, 2e-9, 0.5e-9, 1.5e-9, 1e-9], delay=0.5e-9)
     values = figures(measure(stem))
     assert values["settle_ns"] == pytest.approx(0.5 + 2.0 * math.log(20), abs=0.05)
 
 
 @pytest.mark.parametrize("vce", [((1.45, 30e-9), (1.52, 50e-9)), ((1.52, 50e-9), (1.45, 30e-9))])
 def test_highest_vce_in_either_column(tmp_path, vce):
-    values = figures(measure(write_record(tmp_path / "run", taus=[1e-9] * 4, vce=vce)))
+    values = figures(measure(write_record(tmp_path / "run", taus=[1e-9] * 5, vce=vce)))
     assert values["vce_max_v"] == pytest.approx(1.52, abs=0.01)
 
 
 @pytest.mark.parametrize("iref", [((1.43, 40e-9), (1.47, 15.1e-9)), ((1.47, 15.1e-9), (1.43, 40e-9))])
 def test_highest_reference_pin_in_either_column(tmp_path, iref):
-    values = figures(measure(write_record(tmp_path / "run", taus=[1e-9] * 4, iref=iref)))
+    values = figures(measure(write_record(tmp_path / "run", taus=[1e-9] * 5, iref=iref)))
     assert values["iref_max_v"] == pytest.approx(1.47, abs=0.002)
 
 
 def test_vce_before_the_settling_is_left_out(tmp_path):
-    stem = write_record(tmp_path / "run", taus=[1e-9] * 4)
+    stem = write_record(tmp_path / "run", taus=[1e-9] * 5)
     assert figures(measure(stem))["vce_max_v"] < 1.6
     assert figures(measure(stem, "--settled", 1))["vce_max_v"] > 1.8
 
 
 def test_truncated_record_fails(tmp_path):
-    stem = write_record(tmp_path / "run", taus=[1e-9] * 4)
+    stem = write_record(tmp_path / "run", taus=[1e-9] * 5)
     lines = open(f"{stem}.txt").read().splitlines()
     with open(f"{stem}.txt", "w") as handle:
         handle.write("\n".join(lines[: len(lines) * 2 // 3]) + "\n")
@@ -141,13 +144,13 @@ def test_truncated_record_fails(tmp_path):
 
 
 def test_missing_record_fails(tmp_path):
-    stem = write_record(tmp_path / "run", taus=[1e-9] * 4)
+    stem = write_record(tmp_path / "run", taus=[1e-9] * 5)
     (tmp_path / "run.txt").unlink()
     assert_fails(measure(stem), "backoff_step", "no such file")
 
 
 def test_garbled_line_fails(tmp_path):
-    stem = write_record(tmp_path / "run", taus=[1e-9] * 4)
+    stem = write_record(tmp_path / "run", taus=[1e-9] * 5)
     lines = open(f"{stem}.txt").read().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     with open(f"{stem}.txt", "w") as handle:
@@ -162,7 +165,7 @@ def test_two_level_jump_fails(tmp_path):
 
 def test_step_that_moves_no_current_fails(tmp_path):
     flat = {"00": 16e-3, "01": 16e-3, "10": 16e-3}
-    stem = write_record(tmp_path / "run", taus=[1e-9] * 4, currents=flat)
+    stem = write_record(tmp_path / "run", taus=[1e-9] * 5, currents=flat)
     assert_fails(measure(stem), "backoff_step", "moves the current")
 
 
