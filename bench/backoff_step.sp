@@ -1,15 +1,12 @@
 * Comla back-off mode change under a 60 GHz tone, controller in the loop
 
 * Request times. The amplifier settles 15 ns at full bias before the first
-* step to level 2 and holds 10 for hold. The request of level 0 brings bo
-* back, and level 1 is requested right after the last step back, so that 00
-* lasts one wait and 01 is held for hold and 4 ns at the end, which gives
-* the final current of 01. controller = 0 leaves the controller out and holds
-* bo at 00.
+* step, holds the lowest code for hold and 4 ns, and runs on for hold and 4 ns
+* after the last step back. controller = 0 leaves the controller out and
+* holds bo at 00.
 .param settle_cycles=14 request_down=14n hold=16n
 .param request_up={request_down + 4n + settle_cycles*1n + hold}
-.param request_one={request_up + 4n + settle_cycles*1n + 1n}
-.param tstop={request_one + settle_cycles*1n + hold + 4n}
+.param tstop={request_up + 4n + settle_cycles*1n + hold}
 .csparam tstop={tstop}
 
 * supplies and references
@@ -43,7 +40,7 @@ vclock clock 0 pulse(0 {vddl} 0.5n 50p 50p 450p 1n)
 vreset reset 0 pwl(0 0 2n 0 2.05n {vddl})
 vburst burst 0 0
 vlevel1 level1 0 pwl(0 0 {request_down} 0 {request_down+50p} {vddl} {request_up} {vddl} {request_up+50p} 0)
-vlevel0 level0 0 pwl(0 0 {request_one} 0 {request_one+50p} {vddl})
+vlevel0 level0 0 0
 
 * The input bridges switch at one threshold. A band between in_low and
 * in_high reads as unknown, and Verilog takes 0 to x and x to 1 as two

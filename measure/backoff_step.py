@@ -126,8 +126,8 @@ def settling(grid, averaged, start, steps, end, band, final, period) -> tuple[li
 
     Every hold of a code ends with the mean over the last final seconds of
     averages that end before the next step or the end of the record. The
-    final current of a code is that of its longest hold, and a step must
-    bring the current within band times its change of that value.
+    final current of a code is that of its last hold, and a step must bring
+    the current within band times its change of that value.
     """
     # read the end of every hold
     holds = []
@@ -138,10 +138,9 @@ def settling(grid, averaged, start, steps, end, band, final, period) -> tuple[li
             raise MeasureError(f"code {code} at {begin * 1e9:.3f} ns is held less than {final * 1e9:g} ns")
         value = window_mean(grid, averaged, stop - 0.5 * period - final, stop - 0.5 * period)
         holds.append({"code": code, "begin": begin, "stop": stop, "value": value})
-    finals = {}
-    for code in sorted({hold["code"] for hold in holds}):
-        longest = max((hold for hold in holds if hold["code"] == code), key=lambda hold: hold["stop"] - hold["begin"])
-        finals[code] = longest["value"]
+    # The last hold of 01 is on the way back, which comes from below and
+    # settles in a few ns, while the way down carries a slow thermal tail.
+    finals = {hold["code"]: hold["value"] for hold in holds}
 
     # settle each step on the final current of its code
     results = []
@@ -400,7 +399,7 @@ $SIGNOFF_NETLIST and measures its record.
 A step is a change of the code on the bo pins, each read at half of vddl,
 and its time is the first pin crossing. The current is averaged over one
 period. Each hold of a code ends with the mean over its last FINAL ns, and
-the final current of a code is that of its longest hold. These figures are
+the final current of a code is that of its last hold. These figures are
 printed:
   settle_ns    longest time from a step until the current stays within
                BAND of its change of the final current of the new code
