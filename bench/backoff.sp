@@ -58,8 +58,8 @@ echo "backoff: compression output $&compression_dbm dBm, target $&target_dbm dBm
 set target = "$&target_dbm"
 destroy all
 
-* Each setting: its own gain for a first drive, two 3 ns runs to correct it,
-* then the 15 ns run that is measured. The bits follow from the code (00, 01, 10).
+* Give each setting a first drive from its own gain, correct it on two 3 ns
+* runs, then measure a 15 ns run. The bits follow from the code (00, 01, 10).
 foreach code 00 01 10
   let number = $code
   let bit1 = number*(number - 1)/90
@@ -106,7 +106,7 @@ foreach code 00 01 10
   echo "tstop 15e-9" >> backoff{$code}.params
   echo "target_dbm $target" >> backoff{$code}.params
 
-  * measured run, with the bias lines and the reference nodes kept for reading
+  * measure a 15 ns run, and keep the bias lines and the reference nodes for reading
   save v(rfout) v(vcc) v(vddl) v(iref1) v(iref2) i(vcc) i(vddl) i(vmeter1) i(vmeter2) xdut.d1 xdut.xfront.e1 xdut.xback.xarray.col1 xdut.xback.xarray.emit1 xdut.xback.xarray.col2 xdut.xback.xarray.emit2 xdut.xback.xarray.col3 xdut.xback.xarray.emit3 xdut.xback.xarray.col4 xdut.xback.xarray.emit4 xdut.xfront.xdrv.cref1 xdut.xback.xarray.xout.cref1 xdut.xback.xarray.xout.cref2 xdut.xback.xarray.xout.bias xdut.xfront.xdrv.bias xdut.xback.xarray.xout.sw3 xdut.xback.xarray.xout.sw4
   tran 0.25p 15n 0 0.25p
   let p_vcc = -v(vcc)*i(vcc)

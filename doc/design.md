@@ -210,20 +210,20 @@ The switches sit on the bias line, not in the base, so their capacitance stays o
 
 The backoff bench (bench/backoff.sp with measure/backoff.py) first drives the amplifier at full bias at the drive bench's compression drive (4 dBm − S21 available) and reads the output power. It then aims each setting at 6 dB below that output. It takes the setting's own S21 for a first drive, corrects the drive on two 3 ns runs, and measures a 15 ns run with the drive bench's windows, which must agree within 0.05 dB. PAE counts vcc, vddl and both reference pins, as the drive bench does.
 
-| backoff, extracted | tt | fast_cold |
-|---|---|---|
-| Output power at the compression drive | 3.70 dBm | 3.80 dBm |
-| Target output power | −2.30 dBm | −2.20 dBm |
-| Output power, 00, 01 and 10 | −2.303, −2.304, −2.303 dBm | −2.197, −2.198, −2.197 dBm |
-| Available input power, 00, 01 and 10 | −18.29, −17.93, −17.57 dBm | −20.31, −19.93, −19.53 dBm |
-| DC power, 00, 01 and 10 | 26.7, 21.5, 19.0 mW | 28.0, 22.5, 19.9 mW |
-| PAE, 00 (pae_full_pct) | 2.15% | 2.12% |
-| PAE, 01 | 2.66% | 2.63% |
-| PAE, 10 (pae_pct, the better setting) | 3.00% | 2.97% |
-| Peak VCE of any HBT in the three runs | 1.23 V | 1.29 V |
-| Peak VCE of any HBT at the compression drive | 1.47 V | 1.52 V |
+| backoff, extracted | tt | fast_cold | slow_hot |
+|---|---|---|---|
+| Output power at the compression drive | 3.70 dBm | 3.80 dBm | 3.44 dBm |
+| Target output power | −2.30 dBm | −2.20 dBm | −2.56 dBm |
+| Output power, 00, 01 and 10 | −2.303, −2.304, −2.303 dBm | −2.197, −2.198, −2.197 dBm | −2.556, −2.556, −2.556 dBm |
+| Available input power, 00, 01 and 10 | −18.29, −17.93, −17.57 dBm | −20.31, −19.93, −19.53 dBm | −15.48, −15.11, −14.74 dBm |
+| DC power, 00, 01 and 10 | 26.7, 21.5, 19.0 mW | 28.0, 22.5, 19.9 mW | 25.5, 20.6, 18.2 mW |
+| PAE, 00 (pae_full_pct) | 2.15% | 2.12% | 2.06% |
+| PAE, 01 | 2.66% | 2.63% | 2.54% |
+| PAE, 10 (pae_pct, the better setting) | 3.00% | 2.97% | 2.87% |
+| Peak VCE of any HBT in the three runs | 1.23 V | 1.29 V | 1.18 V |
+| Peak VCE of any HBT at the compression drive | 1.47 V | 1.52 V | 1.41 V |
 
-The runs are `signoff sim signoff/comla.toml backoff --corner tt` and `--corner fast_cold`. Every record is steady from its first nanosecond, with no drift on the bias lines, the iref2 pin or the collectors, and the switched feeds sit at ground or at the bias line. At 10 the amplifier gives 1.40 times the full-bias PAE, short of twice the full-bias figure. The driver (6 mA), iref1 and iref2 (about 4.1 mW at their pins) and vddl stay as they are, about 10.4 mW, and at −2.3 dBm out they cap the gain in PAE whatever the output stage draws. By hand, even an output stage that drew nothing would give only 2.6 times. The back-off PAE row (backoff_pae) is a stretch row and gates nothing.
+The runs are `signoff sim signoff/comla.toml backoff --corner C` at each of the three corners. Every record is steady from its first nanosecond, with no drift on the bias lines, the iref2 pin or the collectors, and the switched feeds sit at ground or at the bias line. At 10 the amplifier gives 1.39 to 1.40 times the full-bias PAE, short of twice the full-bias figure. The driver (6 mA), iref1 and iref2 (about 4.1 mW at their pins) and vddl stay as they are, about 10.4 mW, and at −2.3 dBm out they cap the gain in PAE whatever the output stage draws. By hand, even an output stage that drew nothing would give only 2.6 times. The back-off PAE row (backoff_pae) is a stretch row and gates nothing.
 
 ### Bias loop
 
@@ -236,6 +236,26 @@ The backoff_loop bench (measure/backoff_loop.py) opens the output loop at the fo
 | Overshoot after a 10% iref2 step, 00, 01 and 10 | 3.3%, 3.3%, 3.1% | 6.1%, 5.4%, 4.9% | 0.9%, 1.2%, 1.3% |
 
 The runs are `signoff sim signoff/comla.toml backoff_loop --corner C` at each of the three corners. The rows backoff_loop_margin (at least 45 degrees) and backoff_loop_overshoot (at most 20%) hold at fast_cold and slow_hot. The loop gain does not follow the number of conducting units. Below 1 GHz it rises by up to 1.55 times from 00 to 10, and above 3 GHz it is the same in every setting. The likely cause is the load on the bias line. The bases of the array and the reference units load the follower through their ballasts, and at a lower current their input resistance is higher, so more of the follower's swing reaches each reference base. The margin falls by at most 7 degrees, so the loop needs no more CI and no other compensation. The step records at fast_cold show each signal rising once, with the slow thermal settling of the bias line after it, in every setting.
+
+### Full bias with the back-off devices
+
+The switched units, their switches and the Metal5 wire on emit1 load the full-bias circuit a little. These single runs on the extracted cells at full bias were compared with the figures above.
+
+| Bench and corner | Now | Before the back-off devices |
+|---|---|---|
+| sparam, tt: S21 at 60 GHz, worst S11, least K | 16.12 dB, −15.9 dB, 3.00 | 16.16 dB, −15.9 dB, 2.98 |
+| drive, slow_hot: Pout, peak VCE, PAE | 3.44 dBm, 1.41 V, 7.97% | 3.44 dBm, 1.41 V, 7.98% |
+| idle, tt: output-stage current, DC power | 15.96 mA, 26.5 mW | 15.96 mA, 26.5 mW |
+| bias_step, fast_cold: worst overshoot | 7.8% | 7.8% |
+| func, slow_cold: power-up surge, delivered reference, tone gain | 1.006, 100.02%, 14.37 dB | 1.006, 100.02% |
+| loopgain, tt: output crossing and margin | 331 MHz, 110.5 degrees | 338 MHz, 113 degrees |
+| interstage, slow_hot: cascade ratio | 2.37 | 2.39 |
+| sparam_series, tt: least K, largest \|Δ\| | 3.04, 0.784 | 3.02, 0.784 |
+| group_modes, fast_cold: kick decay, inputs and collectors | 3.2e-6, 9.0e-6 | 3.2e-6, 8.5e-6 |
+| loadpull, tt: optimum against the hand value | 5.5% (27.6 against 29.3 ohm) | 5.2% |
+| overdrive, fast_cold: peak VCE of the output array at 0, 1 and 2 dB over | 1.52, 1.58, 1.64 V | 1.52, 1.58, 1.64 V |
+
+Each run is `signoff sim signoff/comla.toml BENCH --corner C --samples 0`. The largest move is 0.04 dB of S21 at tt, from the capacitance that the switched units and their wire add to emit1 and the bias line. The overdrive rating is unchanged, and QR3 and QR4, off at full bias, stay under 1.1 V at every overdrive step.
 
 ## Mismatch
 
