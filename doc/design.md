@@ -190,7 +190,7 @@ In back-off mode the output stage runs at a lower current, which holds PAE up at
 | 01 | QR1, QR2, QR3 | 0.67 mA | 10.71 mA | 21.1 mW | 1.367 V |
 | 10 | QR1 to QR4 | 0.5 mA | 8.05 mA | 18.4 mW | 1.347 V |
 
-The currents are from the idle bench at tt on the extracted cells, one run a setting (`signoff sim signoff/comla.toml idle --corner tt --samples 0`, with `--at bit0=1` for 01 and `--at bit1=1` for 10). The output stage stays within 0.7% of 16 times iref2 over the number of conducting units. By the decoder's logic, code 11 turns both switched units on, as 10 does. It was not simulated.
+The currents are from the idle bench at tt on the extracted cells, one run a setting (`signoff sim signoff/comla.toml idle --corner tt --samples 0`, with `--at bit0=1` for 01 and `--at bit1=1` for 10). The output stage stays within 0.7% of 16 times iref2 over the number of conducting units. The same runs at slow_cold read 15.80, 10.61 and 7.98 mA, and at fast_hot 16.26, 10.87 and 8.15 mA, with the iref2 pin at most 1.535 V (slow_cold, 00). By the decoder's logic, code 11 turns both switched units on, as 10 does. It was not simulated.
 
 ### Circuit
 
