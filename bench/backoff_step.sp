@@ -1,7 +1,7 @@
 * Comla back-off mode change under a 60 GHz tone, controller in the loop
 
 * Request times. The amplifier settles 15 ns at full bias before the first
-* step, holds the lowest code for hold and 4 ns, and runs on for hold and 4 ns
+* step, holds the lowest code for hold and 4 ns, and runs on for about hold
 * after the last step back. controller = 0 leaves the controller out and
 * holds bo at 00.
 .param settle_cycles=14 request_down=14n hold=16n

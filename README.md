@@ -51,7 +51,7 @@ The project's own rows, on the same runs:
 | Peak vcc current during power-up over settled | at most 2 | 1.006 (slow_cold) | func |
 | Reference current delivered into each iref pin | at least 99% | 100.02% (slow_cold) | func |
 | Highest iref pin | at most 1.6 V | 1.535 V (slow_cold) | idle |
-| Settling of the output-stage current after a bo step, controller in the run | at most 12 ns | 9.43 ns (fast_cold) | backoff_step |
+| Settling of the output-stage current after a bo step, controller in the run | at most 14 ns | 11.54 ns (fast_cold) | backoff_step |
 | Peak VCE while the controller steps bo under a tone | at most 1.6 V | 1.299 V (fast_cold) | backoff_step |
 | Peak iref pin while the controller steps bo | at most 1.6 V | 1.585 V (slow_cold) | backoff_step |
 

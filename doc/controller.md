@@ -14,9 +14,9 @@ comla_ctrl (rtl/comla_ctrl.sv) drives the back-off code bo[1:0] of the output st
 
 | Parameter | Default | Description |
 |---|---|---|
-| SETTLE_CYCLES | 12 | Least number of clock cycles between two steps of bo, at least 3 |
+| SETTLE_CYCLES | 14 | Least number of clock cycles between two steps of bo, at least 3 |
 
-SETTLE_CYCLES must exceed the settling time of the output-stage current after one step, which the mode-change bench measures on transistors (see Mode change on transistors below). At 1 GHz the default gives 12 ns. A value below 3 stops the elaboration with an error.
+SETTLE_CYCLES must exceed the settling time of the output-stage current after one step, which the mode-change bench measures on transistors (see Mode change on transistors below). At 1 GHz the default gives 14 ns. A value below 3 stops the elaboration with an error.
 
 ## Behaviour
 
@@ -40,7 +40,7 @@ The slow library leaves about two gates between registers at 1 GHz, so the input
 
 bo can still change at the first edge that samples burst high, because that step was decided a cycle earlier. Raise burst at least one clock cycle before the burst starts.
 
-The controller holds 25 registers (two for the reset synchroniser, three input registers, two for the target, four for the comparison and decision, two for bo and twelve for the settle timer) and 47 cells after synthesis.
+The controller holds 27 registers (two for the reset synchroniser, three input registers, two for the target, four for the comparison and decision, two for bo and fourteen for the settle timer) and 49 cells after synthesis.
 
 ## Flow results
 
@@ -60,12 +60,12 @@ The figures below come from the routed layout of one run of `signoff sim signoff
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Worst setup slack | 0.053 ns | 0.418 ns | at least 0 |
-| Worst hold slack | 0.093 ns | 0.041 ns | at least 0 |
+| Worst setup slack | 0.029 ns | 0.418 ns | at least 0 |
+| Worst hold slack | 0.089 ns | 0.040 ns | at least 0 |
 | Routing violations, with antenna violations | 0 | | 0 |
-| Cell area after synthesis | 1439 um2 in a 80 um by 80 um core | | |
+| Cell area after synthesis | 1537 um2 in a 80 um by 80 um core | | |
 
-The setup path that binds runs between the two decision registers (ready to ready_high) at the slow corner. The hold path that binds is the level input into its register at the fast corner.
+The setup path that binds runs from the decision register ready to bo[0] at the slow corner. The hold path that binds is the level input into its register at the fast corner.
 
 ## Reset test
 
@@ -73,11 +73,11 @@ The reset test (tb/comla_ctrl_reset_tb.sv, bench reset, row logic_reset) holds r
 
 `signoff sim signoff/comla.toml reset` reads 0 unknown outputs in 657 samples (logic_reset, at most 0).
 
-The planted fault tests/faults/settle_timer_unreset.patch leaves the settle timer out of the reset. On a patched copy the reset test reads 543 unknown outputs and the logic bench 4638 failures, so both catch it.
+The planted fault tests/faults/settle_timer_unreset.patch leaves the settle timer out of the reset. On a patched copy the reset test reads 543 unknown outputs and the logic bench 4712 failures, so both catch it.
 
 ## Logic bench
 
-The logic bench (tb/comla_ctrl_tb.sv, bench logic, row logic_bench) runs the controller with SETTLE_CYCLES = 12 around the real-number model comla_pa at tt and prints the number of failed checks as failures. It drives a power-up reset, each level change of one and two steps, illegal requests at rest, during a change and right after a request, a long burst and a run of short ones during a change, a reset during a change, and 4000 cycles of random requests and bursts from a fixed seed. Between the clock edges it checks:
+The logic bench (tb/comla_ctrl_tb.sv, bench logic, row logic_bench) runs the controller with SETTLE_CYCLES = 14 around the real-number model comla_pa at tt and prints the number of failed checks as failures. It drives a power-up reset, each level change of one and two steps, illegal requests at rest, during a change and right after a request, a long burst and a run of short ones during a change, a reset during a change, and 4000 cycles of random requests and bursts from a fixed seed. Between the clock edges it checks:
 
 | Check | Fails when |
 |---|---|
@@ -87,7 +87,7 @@ The logic bench (tb/comla_ctrl_tb.sv, bench logic, row logic_bench) runs the con
 | burst | a step comes at the edge after burst was sampled high |
 | reset | bo is not 00 while rst_n is low |
 | reference | bo differs from a reference model of the timing table above |
-| converge | bo has not reached a held request after 30 cycles |
+| converge | bo has not reached a held request after 4 + 3 SETTLE_CYCLES + 2 cycles (48) |
 | model | the supply current at the code is off by more than 5%, or the small-signal gain at the code is more than 0.5 dB off, from the record of that code |
 | coverage | no step, no step held by a burst or no illegal request occurred |
 
@@ -101,19 +101,19 @@ The model figures are checked once bo has held its code for SETTLE_CYCLES cycles
 
 The drive adds at most about 0.3 mA to the idle current (code 10 at −20 dBm), well inside the 5%. A separate model instance is also driven with the codes 00, 01 and 10, and the gain must fall with the code. When the records are fitted again, copy the new values into the bench. The model stops the run with a fatal error on bo = 11 or on a code without a record, so a controller that drives 11 fails the bench with no figure printed.
 
-`signoff sim signoff/comla.toml logic` reads 0 failures, with 113 steps, 828 cycles in which a due step was held by a burst and 1341 illegal requests sampled (logic_bench, at most 0, on the model at tt).
+`signoff sim signoff/comla.toml logic` reads 0 failures, with 111 steps, 821 cycles in which a due step was held by a burst and 1359 illegal requests sampled (logic_bench, at most 0, on the model at tt).
 
 Hand runs on patched copies of the controller and the model show that the checks can still fail:
 
 | Patched copy | Logic bench |
 |---|---|
-| icc_idle_ma of the 01 record 1.5 mA high | 921 failures (model) |
-| gain_db of the 10 record 1 dB low | 1255 failures (model) |
+| icc_idle_ma of the 01 record 1.5 mA high | 843 failures (model) |
+| gain_db of the 10 record 1 dB low | 1258 failures (model) |
 | gain_db of the 10 record 15.9 dB, above that of 01 | 1 failure (gain does not fall) |
-| model reads the set of code 00 whatever bo is | 3432 failures (model) |
+| model reads the set of code 00 whatever bo is | 3360 failures (model) |
 | record of code 01 removed | fatal error in the model, no figure |
-| settle timer one cycle short | 158 failures (wait, reference) |
-| settle timer left out of the reset (the planted fault) | 4638 failures (code, converge, coverage) |
+| settle timer one cycle short | 188 failures (wait, reference) |
+| settle timer left out of the reset (the planted fault) | 4712 failures (code, converge, coverage) |
 | step that ignores burst | fatal error in the model on bo = 11, no figure |
 | target that takes the illegal code | fatal error in the model on bo = 11, no figure |
 | comparison made with the raw request | fatal error in the model on bo = 11, no figure |
@@ -133,32 +133,32 @@ The circuit around the amplifier is in bench/backoff_step.sp:
 | clk, rst_n, burst, level | Bench sources at vddl levels with 50 ps edges, through adc_bridges that switch at half of vddl |
 | bo1, bo0 | dac_bridges with 70 ps edges and 150 ps from the clock edge, then 1 kohm and 20 fF to each pin, as the bench supplies have it |
 
-Icarus runs only once in an ngspice process, so the script first runs an AC analysis with bo held at 00 in its own process, and takes that corner's S21 at 60 GHz for the drive. The transient then starts with the tone on, releases rst_n at 2 ns and requests level 2 at 14 ns. The first step comes at 18.7 ns, after more than 15 ns at full bias, which is the drive bench's settling time. The controller steps 00, 01, 10 with its wait of 12 cycles, holds 10 for 16 ns, steps back 10, 01, 00 on a request of level 0, and the run ends 16 ns after the last step, at 78 ns. The step is 0.25 ps on one ngspice thread.
+Icarus runs only once in an ngspice process, so the script first runs an AC analysis with bo held at 00 in its own process, and takes that corner's S21 at 60 GHz for the drive. The transient then starts with the tone on, releases rst_n at 2 ns and requests level 2 at 14 ns. The first step comes at 18.7 ns, after more than 15 ns at full bias, which is the drive bench's settling time. The controller steps 00, 01, 10 with its wait of 14 cycles, 10 is held for 20 ns, and a request of level 0 brings bo back through 01 to 00 with the same wait. The run ends 15 ns after the last step, at 82 ns. The step is 0.25 ps on one ngspice thread.
 
-The output-stage current is the current of the collector feed Lc2, read from the branch of its coil, which carries all of its DC. It is averaged over each 60 GHz period. Each step starts where the first bo pin crosses half of vddl. Its final value is the mean over the last nanosecond before the next step or the end of the run, and settle_ns is the longest time over the four steps until the current stays within 5% of the step of that value. vce_max_v is the peak of every HBT's VCE (driver, array groups, the four output reference units, the driver's reference unit and both detector diodes) from 15 ns on, and iref_max_v the peak of both reference pins over the same time. The driver's current (Lc1) is recorded as well and stays at 6.0 to 6.3 mA through every step. Note that the 01 level on the way down is held for the wait only, so its final value still carries a slow thermal tail (11.20 mA at tt, against 11.02 mA after the same wait on the way back). Against the later value the current is within 3.6% of the step when the next step comes.
+The output-stage current is the current of the collector feed Lc2, read from the branch of its coil, which carries all of its DC. It is averaged over each 60 GHz period. Each step starts where the first bo pin crosses half of vddl, and each hold of a code ends with the mean of the current over its last nanosecond. The final current of a code is that of its last hold. For 01 that is the way back, where the current comes from below and settles within about 3 ns, whereas the way down carries a slow thermal tail (at fast_cold the current reads 11.13 mA after 40 ns at 01, in a hand run of the bench that holds 01 that long, and 11.12 mA at the end of the way back). settle_ns is the longest time over the four steps from the bo edge until the current stays within 5% of the step of the final current of the new code. When the current of a step is still outside its band at the next step, the script prints the figures and exits with status 3, so the bench fails. vce_max_v is the peak of every HBT's VCE (driver, array groups, the four output reference units, the driver's reference unit and both detector diodes) from 15 ns on, and iref_max_v the peak of both reference pins over the same time. The driver's current (Lc1) is recorded as well.
 
-These figures come from `signoff sim signoff/comla.toml backoff_step --corner C` on the extracted layout, two corners at a time on two cores:
+These figures come from `signoff sim signoff/comla.toml backoff_step --corner C` on the extracted layout, three corners and then two at a time:
 
 | Corner | S21 | Available input | settle_ns | vce_max_v | iref_max_v | Output stage at 00, 01, 10 | Transient run time |
 |---|---|---|---|---|---|---|---|
-| tt | 16.12 dB | −18.12 dBm | 7.47 | 1.245 V | 1.459 V | 16.10, 11.02, 8.57 mA | 651 s |
-| slow_cold | 14.46 dB | −16.46 dBm | 6.23 | 1.196 V | 1.585 V | 15.91, 10.88, 8.44 mA | 647 s |
-| slow_hot | 13.11 dB | −15.11 dBm | 5.48 | 1.192 V | 1.474 V | 16.01, 10.97, 8.50 mA | 634 s |
-| fast_cold | 18.19 dB | −20.19 dBm | 9.43 | 1.299 V | 1.417 V | 16.27, 11.13, 8.69 mA | 631 s |
-| fast_hot | 17.05 dB | −19.05 dBm | 8.19 | 1.293 V | 1.277 V | 16.44, 11.24, 8.74 mA | 628 s |
+| tt | 16.12 dB | −18.12 dBm | 7.48 | 1.245 V | 1.459 V | 16.12, 11.02, 8.57 mA | 678 s |
+| slow_cold | 14.46 dB | −16.46 dBm | 5.84 | 1.196 V | 1.585 V | 15.95, 10.88, 8.43 mA | 682 s |
+| slow_hot | 13.11 dB | −15.11 dBm | 5.23 | 1.192 V | 1.474 V | 16.04, 10.97, 8.50 mA | 686 s |
+| fast_cold | 18.19 dB | −20.19 dBm | 11.54 | 1.299 V | 1.417 V | 16.27, 11.12, 8.68 mA | 655 s |
+| fast_hot | 17.05 dB | −19.05 dBm | 9.58 | 1.293 V | 1.277 V | 16.43, 11.23, 8.74 mA | 675 s |
 
 The settling of each step, in ns:
 
 | Corner | 00 to 01 | 01 to 10 | 10 to 01 | 01 to 00 |
 |---|---|---|---|---|
-| tt | 3.47 | 7.47 | 2.08 | 2.69 |
-| slow_cold | 3.74 | 6.23 | 2.57 | 3.34 |
-| slow_hot | 4.06 | 5.48 | 3.13 | 4.01 |
-| fast_cold | 3.53 | 9.43 | 1.58 | 2.02 |
-| fast_hot | 3.25 | 8.19 | 1.82 | 2.34 |
+| tt | 7.48 | 7.02 | 2.07 | 2.70 |
+| slow_cold | 5.55 | 5.84 | 2.56 | 3.34 |
+| slow_hot | 5.16 | 5.23 | 3.12 | 4.02 |
+| fast_cold | 11.54 | 9.02 | 1.58 | 2.02 |
+| fast_hot | 9.58 | 7.76 | 1.82 | 2.34 |
 
-The step from 01 to 10 is the slowest at every corner, and the slowest of all is 9.43 ns at fast_cold. The former wait of 8 cycles would fail there, and the wait of 12 cycles leaves 2.6 ns. Every step is exactly 12.0 ns after the one before it (wait_ns). The peak VCE stays 0.30 V under the 1.6 V limit, because the tone is small. The iref2 pin comes within 15 mV of the 1.6 V limit at slow_cold, where it already rests at 1.535 V.
+The steps down are the slow ones, and the slowest is 00 to 01 at fast_cold, 11.54 ns against the wait of 14 ns. When that step is left, the current is still 0.22 mA (4.3% of the step) above its final value, inside the band. With a wait of 12 cycles the same step was still outside its band when the next step came (the record of this bench at fast_cold with SETTLE_CYCLES = 12, read by the script as it is now, which exits with status 3), so SETTLE_CYCLES is now 14. Every step is exactly 14.0 ns after the one before it (wait_ns). The peak VCE stays 0.30 V under the 1.6 V limit, because the tone is small. The iref2 pin comes within 15 mV of the 1.6 V limit at slow_cold, where it already rests at 1.535 V.
 
-The waveforms of every corner were plotted and read (bo pins, both bias lines, the reference bases, both iref pins, the collectors, the stage currents and the vcc current). A step down connects a reference base to the bias line through its switch, and the base charge pulls the bias line down by 34 to 66 mV for about 0.2 ns. The output-stage current follows it down, by up to 3.7 mA below its new value (fast_cold, 00 to 01), rises once above its new value by 1.3 to 2.6 mA about 0.5 ns after the edge, and then settles with a time constant near 1 ns and a slower thermal tail. iref2 rises by 34 to 65 mV with it and decays in about 1 ns. A step up lifts the bias line by 12 to 23 mV for under 0.1 ns, with a current spike of at most 0.47 mA above the new value (fast_cold, 10 to 01), and the current then rises to its new value with about the same time constant. Nothing rings past the one undershoot and overshoot. After the first settling, the averaged vcc current never rises above its full-bias value (22.0 to 22.8 mA), and the collectors show no spike beyond the swing of the tone. The bo1 pin moves down by about 20 mV while bo0 switches, through the gate capacitance of the decoder. The controller changes bo only between bursts, so the current dip on a step down, which lowers the gain for a fraction of a nanosecond, falls outside a burst.
+The waveforms of every corner were plotted and read (bo pins, both bias lines, the reference bases, both iref pins, the collectors, the stage currents and the vcc current). A step down connects a reference base to the bias line through its switch, and the base charge pulls the bias line down by 34 to 66 mV for about 0.2 ns. The output-stage current follows it down, by up to 3.7 mA below its new value (fast_cold, 00 to 01), rises once above its new value by 1.3 to 2.6 mA about 0.5 ns after the edge, and then settles with a time constant near 1 ns, followed by the slow thermal tail. iref2 rises by 34 to 65 mV with it and decays in about 1 ns. A step up lifts the bias line by 12 to 23 mV for under 0.1 ns, with a current spike of at most 0.46 mA above the new value (fast_cold, 10 to 01), and the current then rises to its new value with about the same time constant. Nothing rings past the one undershoot and overshoot. After the first settling, the averaged vcc current never rises above its full-bias value (22.0 to 22.8 mA), the driver's current stays at 6.0 to 6.3 mA through every step, and the collectors show no spike beyond the swing of the tone. The bo1 pin moves down by about 20 mV while bo0 switches, through the gate capacitance of the decoder. The controller changes bo only between bursts, so the current dip on a step down, which lowers the gain for a fraction of a nanosecond, falls outside a burst.
 
-measure/backoff_step.py has its tests in tests/test_backoff_step.py. They build records with known exponential steps under a 6 GHz ripple and check the settling time, the worst step in either place, falling and rising currents, a current that lags the bo edge, the peak VCE and reference pin in either column, and that a truncated, missing or garbled record, a two-level jump of bo, a step that moves no current and a run with no step all fail.
+measure/backoff_step.py has its tests in tests/test_backoff_step.py. They build records with known exponential steps under a 6 GHz ripple and check the settling time, the worst step in either place, falling and rising currents, a current that lags the bo edge, the peak VCE and reference pin in either column, that the final current of a code is that of its last hold, and that a step left outside its band, a truncated, missing or garbled record, a two-level jump of bo, a step that moves no current and a run with no step all fail.

@@ -109,3 +109,7 @@ In the first co-simulation of the controller in ngspice, bo stepped every 4 ns w
 ## Mode-change transient ran without its controller
 
 The first mode-change bench was one deck that ran the AC analysis for the drive level and then the transient. The transient printed "mismatched XSPICE/co-simulator input counts: 5/0" and ran with the controller's outputs stuck. Icarus's simulation library runs only once in a process, and the operating point of the AC analysis had already used it. The fix makes backoff_step a command bench that runs the AC analysis in its own ngspice process with bo held at 00, and the transient in a second one. The script also treats that warning as an error.
+
+## Mode-change settling read against a current still drifting
+
+The first mode-change bench took the final current of each step from the last nanosecond before the next step. On the way down, 01 is held only for the controller's wait, and a slow thermal tail was still running there. At fast_cold the current read 11.38 mA after 12 ns, against 11.13 mA after 40 ns (a hand run of the bench with 01 held for 40 ns) and 11.13 mA at the end of the way back. Measured against its own end, the step read 3.5 ns, although the current was still about 5% of the step away from its final value, and outside the 5% band, when the next step came, so the wait of 12 cycles was too short. A longest-hold rule was tried next, with 01 held 20 ns at the end of the run, but that hold also comes from above and read 11.20 mA. The fix takes the final current of each code from its last hold, which for 01 is the way back, where the current comes from below and settles within about 3 ns, and makes the bench fail when the current of a step is still outside its band at the next step. The controller's wait is now 14 cycles.
