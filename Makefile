@@ -108,11 +108,19 @@ model-spectrum: setup
 clean:
 	rm -rf build
 
-# Draw the datasheet's curves from the extracted layout
+# Draw the datasheet's curves from the extracted layout and the model
+PLOTS := build/plots
 plots: setup layout
-	signoff sim signoff/comla.toml sparam --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j $(JOBS) --out build/plots/sparam
-	python3 scripts/plots.py sparam build/plots/sparam/spec/sparam doc/sparam_corners.png \
+	signoff sim signoff/comla.toml sparam --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j $(JOBS) --out $(PLOTS)/sparam
+	python3 scripts/plots.py sparam $(PLOTS)/sparam/spec/sparam doc/sparam_corners.png \
 		--label "extracted layout, signoff sim sparam"
+	signoff sim signoff/comla.toml sweep --corner tt,slow_hot,fast_cold -j $(JOBS) --out $(PLOTS)/sweep
+	python3 scripts/plots.py curves $(PLOTS)/sweep/spec/sweep doc/drive_curves.png \
+		--label "extracted layout, signoff sim sweep, and model/params"
+	signoff sim signoff/comla.toml loadpull --corner tt --out $(PLOTS)/loadpull
+	python3 scripts/plots.py loadpull $(PLOTS)/loadpull/spec/loadpull/tt doc/loadpull.png \
+		--label "extracted comla_out, signoff sim loadpull, tt"
+	klayout -zz -r layout/picture.py
 
 # Place and route the back-off controller on the stock flow and time it
 flow:

@@ -130,8 +130,10 @@ def plot_loadpull(args) -> None:
     axes.semilogx(loads, scaled, "s--", color="tab:blue", markersize=3, label=f"one emitter on {units:.1f} x R, times {units:.1f}")
     axes.axvline(ropt, color="k", linewidth=0.6)
     axes.axvline(rhand, color="tab:blue", linewidth=0.6)
-    axes.text(ropt, min(array_dbm), f" swept {ropt:.1f} ohm", fontsize=7, va="bottom")
-    axes.text(rhand, min(array_dbm) + 0.8, f" hand {rhand:.1f} ohm", fontsize=7, va="bottom", color="tab:blue")
+    # label the optima near the top, clear of the curves' ends
+    along = axes.get_xaxis_transform()
+    axes.text(ropt, 0.35, f"swept {ropt:.1f} ohm ", fontsize=7, ha="right", transform=along)
+    axes.text(rhand, 0.25, f" hand {rhand:.1f} ohm", fontsize=7, ha="left", color="tab:blue", transform=along)
     axes.set(xlabel="Load resistance (ohm)", ylabel="OP1dB (dBm)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower center", fontsize=7)
