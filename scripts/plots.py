@@ -140,6 +140,36 @@ def plot_loadpull(args) -> None:
     save(figure, args.output, args.label, "Output-stage load-pull")
 
 
+def plot_backoff(args) -> None:
+    """PAE against output power at each bo code, model lines and the backoff run's points."""
+    corner = args.corner
+    compression = measure_stem(str(args.run / "compression"), 60e9, 20, 50.0)
+    target = compression["pout"] - 6.0
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)
+    for code, colour in (("00", "k"), ("01", "tab:blue"), ("10", "tab:red")):
+        point = measure_stem(str(args.run / f"backoff{code}"), 60e9, 20, 50.0)
+
+        # The model carries the vcc current only, so its DC power takes the
+        # rest (vddl and the reference pins) from the transistor run.
+        grid = np.linspace(point["pin"] - 14, point["pin"] + 8, 67)
+        model_pout, model_icc = model_curve(corner, np.concatenate(([point["pin"]], grid)), bo=int(code, 2))
+        vdd = VDD[corner]
+        overhead_mw = point["pdc"] - vdd * model_icc[0] * 1e3
+        model_pout, model_icc = model_pout[1:], model_icc[1:]
+        model_pae = 100.0 * (10 ** (model_pout / 10) - 10 ** (grid / 10)) / (vdd * model_icc * 1e3 + overhead_mw)
+        axes.plot(model_pout, model_pae, "-", color=colour, linewidth=0.8)
+        axes.plot(point["pout"], point["pae"], "o", color=colour, markersize=5,
+                  label=f"bo {code}: {point['pae']:.2f}% at {point['pdc']:.1f} mW")
+    axes.axvline(target, color="0.5", linewidth=0.6)
+    axes.axvline(compression["pout"], color="0.5", linewidth=0.6, linestyle="--")
+    axes.text(target, 0.95, " 6 dB back-off", fontsize=7, va="top", transform=axes.get_xaxis_transform())
+    axes.text(compression["pout"], 0.95, " compression", fontsize=7, va="top", transform=axes.get_xaxis_transform())
+    axes.set(xlabel="Output power (dBm)", ylabel="PAE (%)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=7)
+    save(figure, args.output, args.label, f"Comla back-off, transistors (dots) and model (lines), {corner}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves from testbench run folders.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -162,6 +192,13 @@ def main():
     loadpull.add_argument("output", type=Path, help="PNG file to write")
     loadpull.add_argument("--label", required=True, help="run that made the data, printed in the title")
     loadpull.set_defaults(plot=plot_loadpull)
+
+    backoff = commands.add_parser("backoff", help="PAE against output power at each bo code")
+    backoff.add_argument("run", type=Path, help="run folder of the backoff testbench at one corner")
+    backoff.add_argument("output", type=Path, help="PNG file to write")
+    backoff.add_argument("--corner", choices=CORNERS, default="tt")
+    backoff.add_argument("--label", required=True, help="run that made the data, printed in the title")
+    backoff.set_defaults(plot=plot_backoff)
 
     args = parser.parse_args()
     args.plot(args)
