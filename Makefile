@@ -122,6 +122,9 @@ plots: setup layout
 	signoff sim signoff/comla.toml loadpull --corner tt --out $(PLOTS)/loadpull
 	python3 scripts/plots.py loadpull $(PLOTS)/loadpull/spec/loadpull/tt doc/loadpull.png \
 		--label "extracted comla_out, signoff sim loadpull, tt"
+	signoff sim signoff/comla.toml backoff --corner tt --out $(PLOTS)/backoff
+	python3 scripts/plots.py backoff $(PLOTS)/backoff/spec/backoff/tt doc/backoff_pae.png --corner tt \
+		--label "extracted layout, signoff sim backoff, and model/params"
 	klayout -zz -r layout/picture.py
 
 # Place and route the back-off controller on the stock flow and time it
