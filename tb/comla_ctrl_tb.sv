@@ -165,7 +165,7 @@ module comla_ctrl_tb;
     // model/params/tt_bo00.txt, tt_bo01.txt and tt_bo10.txt
     function automatic real expected_gain_db(input logic [1:0] value);
         case (value)
-            2'b00:   return 16.168;
+            2'b00:   return 16.118;
             2'b01:   return 15.776;
             default: return 15.433;
         endcase

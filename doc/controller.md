@@ -95,7 +95,7 @@ The model figures are checked once bo has held its code for SETTLE_CYCLES cycles
 
 | Code | Gain | Supply current |
 |---|---|---|
-| 00 | 16.168 dB | 21.967 mA |
+| 00 | 16.118 dB | 21.967 mA |
 | 01 | 15.776 dB | 16.711 mA |
 | 10 | 15.433 dB | 14.054 mA |
 
