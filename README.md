@@ -102,7 +102,7 @@ CI runs .ci/run, which installs what it uses, builds from source, runs the tests
 | model/ | Real-number model comla_pa, its file bench, the fit bench, the carrier and long-record scripts, and the fitted sets in model/params |
 | scripts/ | Results table, finger merge, crossing, mismatch and plot runs |
 | rtl/ | Back-off controller comla_ctrl |
-| tb/ | Reset test and logic bench of the controller, the logic bench around the real-number model |
+| tb/ | Reset test of the controller and its logic bench around the real-number model |
 | flow/ | Stock-flow design files, the flow and timing script and its figure reader |
 | tests/ | Tests of the measurement and flow scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
