@@ -19,45 +19,23 @@ The coils are lumped models with a Q of 15 (netlist/comla_coil.spice) outside th
 
 ## Results
 
-The figures below come from the extracted layout of both stage cells (Magic, with each MOS's parallel fingers merged into one device), simulated with the coils and bus of netlist/comla.spice, from one run of `signoff run signoff/comla.toml` and of `signoff run signoff/comla_core.toml` over the five corners of the specification. Margin is the worst figure against its limit. The last two columns name the netlist and the bench.
+The datasheet, doc/datasheet.md, is the user guide to the amplifier. It holds the ports, the operating conditions and the absolute maximum ratings, every row of the specification and of the project with its limit, its worst figure and corner and the run that made it, and the main curves. Every figure there comes from the extracted layout of both stage cells (Magic, with each MOS's parallel fingers merged into one device) with the coils and bus of netlist/comla.spice, unless it is marked as the model's.
 
-| Row | Limit | tt | Worst over the corners | Margin | Source | Bench |
-|---|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 16.17 dB | 13.15 dB (slow_hot) | 3.15 dB | extracted layout | sparam |
-| Pout at the drive for 4 dBm linear | at least 3 dBm | 3.70 dBm | 3.44 dBm (slow_hot) | 0.44 dB | extracted layout | drive |
-| Peak VCE of any HBT at that drive | at most 1.6 V | 1.47 V | 1.52 V (fast_cold) | 76 mV | extracted layout | drive |
-| Worst S11, 57 to 64 GHz | at most −8 dB | −15.8 dB | −11.5 dB (fast_cold) | 3.5 dB | extracted layout | sparam |
-| Least Rollett K, 1 to 150 GHz | above 1 | 2.97 | 2.63 (fast_cold) | 1.63 | extracted layout | sparam |
-| Largest \|Δ\|, 1 to 150 GHz | below 1 | 0.986 | 0.986 (every corner) | 0.014 | extracted layout | sparam |
-| PAE at that drive | at least 6% | 8.35% | 7.98% (slow_hot) | 1.98 points | extracted layout | drive |
-| DC power without drive | at most 45 mW | 26.5 mW | tt only | 18.5 mW | extracted layout | idle |
-| Tone gain after power-up | at least 10 dB | 16.09 dB | 13.07 dB (slow_hot) | 3.07 dB | extracted layout | func |
-| Bias loop overshoot after a 10% step, both stages | at most 20% | 4.5% | 7.8% (fast_cold) | 12.2 points | extracted layout | bias_step |
-| Driver bias loop overshoot, driver cell alone | at most 20% | 4.5% | 7.8% (fast_cold) | 12.2 points | extracted layout | driver_bias_step (core) |
-| Load-pull optimum against the hand value | within 25% | 5.2% (27.6 against 29.2 ohm) | tt only | 19.8 points | extracted layout | loadpull |
-| S21 at 60 GHz, stretch | at least 13 dB | 16.17 dB | tt only | 3.17 dB | extracted layout | sparam |
-| Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.54 dBm | tt only | 0.54 dB | extracted layout | drive |
-| Output-stage current under mismatch, sigma/mean | reported | 6.1% (16 samples) | tt only | | extracted layout | idle |
+| Document or plot | Contents |
+|---|---|
+| [doc/datasheet.md](doc/datasheet.md) | Ports, operating conditions, maximum ratings, the results table, the curves and what changed from the 90 nm CMOS design |
+| [doc/sparam_corners.png](doc/sparam_corners.png) | S21, S11 and Rollett K at the five corners (sparam) |
+| [doc/drive_curves.png](doc/drive_curves.png) | Pout, gain and PAE against input power at tt, slow_hot and fast_cold, with the model (sweep) |
+| [doc/loadpull.png](doc/loadpull.png) | OP1dB of the output stage against its load at tt (loadpull) |
+| [doc/backoff_pae.png](doc/backoff_pae.png) | PAE against output power in each back-off code at tt, with the model (backoff) |
+| [doc/layout_comla_drv.png](doc/layout_comla_drv.png), [doc/layout_comla_out.png](doc/layout_comla_out.png) | The drawn stage cells |
+| [doc/design.md](doc/design.md) | Sizing, bias loop, back-off mode, layout and the runs behind each figure |
+| [doc/model.md](doc/model.md) | The real-number model comla_pa, its fit and its agreement with the transistors |
+| [doc/controller.md](doc/controller.md) | The back-off controller comla_ctrl, its flow, reset test, logic bench and the mode change on transistors |
+| [doc/crossings.md](doc/crossings.md) | The short benches at the crossings of the specification's ranges |
+| [doc/failures.md](doc/failures.md) | Design failures met on the way, with their causes and fixes |
 
-The project's own rows, on the same runs:
-
-| Row | Limit | Worst over the corners | Bench |
-|---|---|---|---|
-| Least Rollett K and largest \|Δ\| with the coil loss in series | above 1, below 1 | 2.56 and 0.784 (fast_cold) | sparam_series |
-| Least real part of a group-difference pattern, inputs and collectors | at least 0 | 0.082 ohm and 0.063 ohm | group_modes |
-| Group spread 350 ps after a kick, inputs and collectors | at most 0.01 | 3.3e-6 and 8.5e-6 | group_modes |
-| OP1dB of the driver times G2 over OP1dB of the output stage | at least 2 | 2.39 (slow_hot only) | interstage |
-| Electro-thermal loop gain, driver emitter and output unit | at most 0.5 | 0.144 and 0.144 (fast_hot only) | thermal |
-| Peak vcc current during power-up over settled | at most 2 | 1.006 (slow_cold) | func |
-| Reference current delivered into each iref pin | at least 99% | 100.02% (slow_cold) | func |
-| Highest iref pin | at most 1.6 V | 1.535 V (slow_cold) | idle |
-| Settling of the output-stage current after a bo step, controller in the run | at most 14 ns | 11.54 ns (fast_cold) | backoff_step |
-| Peak VCE while the controller steps bo under a tone | at most 1.6 V | 1.299 V (fast_cold) | backoff_step |
-| Peak iref pin while the controller steps bo | at most 1.6 V | 1.585 V (slow_cold) | backoff_step |
-
-![S-parameters and Rollett K at the five corners](doc/sparam_corners.png)
-
-The plot is made by `make plots` from the sparam bench at the five corners on the extracted layout. Every binding row of the amplifier is met at every corner. The real-number model comla_pa (doc/model.md) is fitted at each corner from the extracted layout, and at the compression drive, which its fit never sees, it agrees with the transistors within 0.13 dB (slow_cold) against the 0.5 dB of the model_agreement row (`make model-params`, one `signoff sim` of the model bench a corner). The back-off controller meets its reset, timing and routing rows on the stock flow (doc/controller.md). In back-off mode (bo = 01 and 10) the output stage runs at 10.7 and 8.0 mA instead of 16.0 mA (idle, tt), and at 6 dB below the compression output power PAE rises from 2.15% to 3.00% at tt (backoff bench, extracted), with at least 97 degrees of margin in the output bias loop (backoff_loop at fast_cold and slow_hot). What is still open stands in signoff/pending. The drawn core's own configuration, signoff/comla_core.toml, reads SIGNOFF PASS. The crossings of the specification's ranges are in doc/crossings.md, and the overdrive and mismatch runs in doc/design.md.
+`make plots` draws the plots from fresh runs.
 
 ## Set-up
 
@@ -85,6 +63,7 @@ Other targets:
 | `make device` | The one-emitter sizing bench at tt and slow_cold |
 | `make flow` | Place and route the back-off controller on the stock flow and time it at the slow and fast corners (build/flow) |
 | `make model-params` | Fit the real-number model at every corner into model/params (MODEL_JOBS corners at once, three ngspice runs each, MODEL_CODES="01 10" for the back-off sets, MODEL_CORNERS to pick corners) |
+| `make plots` | The datasheet's plots in doc/ from fresh runs: S-parameters at five corners, the drive sweep at three with the model, load-pull and back-off PAE at tt, and the layouts (about 25 minutes on 8 cores) |
 | `make model-sweep` | AM-AM, AM-PM and supply current of the model from 30 dB below to 10 dB above the compression drive (doc/model_amam.png) |
 | `make model-spectrum` | EVM, ACLR and spectrum of a long pi/2-16QAM record through the model (doc/model_spectrum.png) |
 
