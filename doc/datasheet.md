@@ -53,7 +53,7 @@ The controller comla_ctrl has its own ports, listed in doc/controller.md: clk (1
 | Compliance of the reference sources | 1.6 V | | |
 | Source and load impedance | | 50 ohm | |
 
-The iref pins settle between 1.3 V and 1.54 V (1.535 V at slow_cold, idle bench), so a reference source must keep its current up to 1.6 V. The five sign-off corners are tt (1.0 V, 27 C), slow_cold and slow_hot (ss transistors, worst-case passives and HBTs, 0.95 V, vddl 1.08 V, 0 C and 85 C) and fast_cold and fast_hot (ff, best-case, 1.05 V, vddl 1.32 V).
+The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle bench), and iref2 rises for about 1 ns to at most 1.585 V when the back-off code steps down (backoff_step bench), so a reference source must keep its current up to 1.6 V. The five sign-off corners are tt (1.0 V, 27 C), slow_cold and slow_hot (ss transistors, worst-case passives and HBTs, 0.95 V, vddl 1.08 V, 0 C and 85 C) and fast_cold and fast_hot (ff, best-case, 1.05 V, vddl 1.32 V).
 
 ## Absolute maximum ratings
 
@@ -82,7 +82,74 @@ The currents are from the idle bench at tt on the extracted cells, one run a cod
 
 ## Performance
 
-RESULTS
+Every figure below comes from one clean-clone run of .ci/run on 2026-12-22, which runs `signoff run signoff/comla.toml` for the amplifier and `signoff run signoff/comla_core.toml` for each drawn stage alone, over the five corners. Both end in SIGNOFF PASS, and signoff/pending is empty. Source names the netlist: the extracted layout of both stage cells with the coils of netlist/comla.spice, the model comla_pa, or the controller's RTL and its routed layout. Worst is the worst figure over the corners that the row names, and Bench names the bench that prints it.
+
+### Specification rows
+
+| Row | Limit | Worst (corner) | Source | Bench |
+|---|---|---|---|---|
+| S21 at 60 GHz | at least 10 dB | 13.11 dB (slow_hot) | extracted layout | sparam |
+| Pout at the drive for 4 dBm linear | at least 3 dBm | 3.44 dBm (slow_hot) | extracted layout | drive |
+| Peak VCE of any HBT at that drive | at most 1.6 V | 1.525 V (fast_cold) | extracted layout | drive |
+| Worst S11, 57 to 64 GHz | at most −8 dB | −11.56 dB (fast_cold) | extracted layout | sparam |
+| Least Rollett K, 1 to 150 GHz | above 1 | 2.65 (fast_cold) | extracted layout | sparam |
+| Largest \|Δ\|, 1 to 150 GHz | below 1 | 0.986 (every corner) | extracted layout | sparam |
+| PAE at that drive | at least 6% | 7.97% (slow_hot) | extracted layout | drive |
+| DC power without drive | at most 45 mW | 26.49 mW (tt only) | extracted layout | idle |
+| Tone gain after power-up, typical corner | at least 10 dB | 16.04 dB (tt) | extracted layout | func |
+| Tone gain after power-up | at least 10 dB | 13.03 dB (slow_hot) | extracted layout | func |
+| Stage current overshoot after a 10% reference step, both stages | at most 20% | 7.78% (fast_cold) | extracted layout | bias_step |
+| Swept-load optimum against the hand value | within 25% | 5.5% (tt only, 27.6 against 29.3 ohm) | extracted layout | loadpull |
+| Model Pout at the compression drive against the transistors | at most 0.5 dB | 0.125 dB (slow_cold) | model and extracted layout | model |
+| Failures of the controller bench around the model | 0 | 0 | RTL and model | logic |
+| Unknown outputs after reset | 0 | 0 | RTL | reset |
+| Routing violations of the controller | 0 | 0 | routed layout | flow |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.029 ns | routed layout | flow |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.040 ns | routed layout | flow |
+| Driver bias overshoot, comla_drv alone (comla_core) | at most 20% | 7.77% (fast_cold) | extracted comla_drv | driver_bias_step |
+| Swept-load optimum, comla_out alone (comla_core) | within 25% | 5.5% (tt only) | extracted comla_out | loadpull |
+
+### Stretch and reported rows
+
+These are printed and gate nothing.
+
+| Row | Aim | Figure | Source | Bench |
+|---|---|---|---|---|
+| S21 at 60 GHz, stretch | at least 13 dB | 16.12 dB (tt) | extracted layout | sparam |
+| Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.54 dBm (tt) | extracted layout | drive |
+| Output-stage current under mismatch, sigma over mean | reported | 7.6% (tt, 16 fixed-seed samples) | extracted layout | idle |
+| EVM of a pi/2-16QAM carrier, 6 dB below the compression drive | reported | 0.33% to 0.88% (worst slow_hot) | model | model |
+| Adjacent-channel power of that carrier | reported | −54.5 to −46.2 dBc (worst slow_hot) | model | model |
+| PAE 6 dB below the compression output, back-off mode | twice the full-bias PAE | 2.87% to 3.00% (lowest slow_hot), 1.40 times full bias | extracted layout | backoff |
+
+### The project's own rows
+
+| Row | Limit | Worst (corner) | Source | Bench |
+|---|---|---|---|---|
+| Least Rollett K and largest \|Δ\|, coil loss in series | above 1, below 1 | 2.59 and 0.784 (fast_cold) | extracted layout | sparam_series |
+| Least real part of a group-difference pattern, inputs and collectors | at least 0 | 0.082 ohm and 0.063 ohm | extracted layout | group_modes |
+| Group spread 350 ps after a kick, inputs and collectors | at most 0.01 | 3.3e-6 and 9.0e-6 | extracted layout | group_modes |
+| OP1dB of the driver times G2 over OP1dB of the output stage | at least 2 | 2.37 (slow_hot only) | extracted layout | interstage |
+| Electro-thermal loop gain, driver emitter and output unit | at most 0.5 | 0.144 and 0.144 (fast_hot only) | extracted layout | thermal |
+| Peak vcc current during power-up over its settled value | at most 2 | 1.006 (slow_cold) | extracted layout | func |
+| Reference current delivered into each iref pin | at least 99% | 100.02% (slow_cold) | extracted layout | func |
+| Highest settled iref pin | at most 1.6 V | 1.535 V (slow_cold) | extracted layout | idle |
+| Least phase margin of the output bias loop over the codes 00, 01, 10 | at least 45° | 97.5° (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
+| Worst overshoot after a 10% iref2 step over the codes | at most 20% | 6.1% (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
+| Settling of the output-stage current after a bo step, to 5% of the step | at most 14 ns (the controller's wait) | 11.54 ns (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
+| Peak VCE of any HBT while the controller steps bo | at most 1.6 V | 1.299 V (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
+| Peak iref pin while the controller steps bo | at most 1.6 V | 1.585 V (slow_cold) | extracted layout with the controller in Icarus | backoff_step |
+
+### Planted faults
+
+Each fault is a patch that the sign-off applies to a copy. The same CI run caught all four.
+
+| Fault | Caught by | Figure on the patched copy |
+|---|---|---|
+| Dropped digit in the output stage's iref capacitors | bias_stability | 43.4% overshoot at fast_cold |
+| Slipped decimal point in the output collector feed Lc2 | s21 | 3.33 dB at slow_hot, every corner under 10 dB |
+| Reference emitters of comla_out left open in the layout | LVS of comla_out | emit2 and emit3 each lack one emitter |
+| Settle timer of the controller left out of the reset | logic_reset | 543 unknown outputs |
 
 ## Curves
 

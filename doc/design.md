@@ -267,7 +267,7 @@ Each run is `signoff sim signoff/comla.toml BENCH --corner C --samples 0`. The l
 | PAE at that drive, slow_hot | 7.98% | 7.41% | 7.41 to 8.23% | at least 6% |
 | Worst overshoot after a 10% reference step, fast_cold | 7.78% | 8.06% | 7.50 to 8.06% | at most 20% |
 
-The output power hardly moves, because the output array sets the compression and its current is mirrored from two reference units. PAE moves more, mostly with the driver's current, which follows its single reference unit. The output-stage current varies by 6.1% (sigma over mean, the iout_mismatch row of the idle bench at tt, 16 samples).
+The output power hardly moves, because the output array sets the compression and its current is mirrored from two reference units. PAE moves more, mostly with the driver's current, which follows its single reference unit. The output-stage current varies by 7.6% (sigma over mean, the iout_mismatch row of the idle bench at tt, 16 samples, in the CI run of the layout with the switched reference units). Before those units were added the same row read 6.1%. A sigma from 16 samples has a standard error of about 18% of itself, so the two readings do not differ by more than their spread.
 
 ## Budgets on the measured figures
 
@@ -288,7 +288,9 @@ The DC power is lower than planned because the array runs 16 mA instead of 23 mA
 The items below are known and not yet mended.
 
 - The vddl-good detector has 20 to 40 mV of overdrive at slow_cold with vddl at the bottom of its range, so the bias there comes up about 15 ns after vddl. A detector whose trip follows the follower's own headroom, rather than one VBE, would widen both ends of its window.
-- Under mismatch the output-stage current varies by 6.1% (sigma over mean, 16 samples at tt, idle, extracted). The driver, with one reference unit, varies more (see Mismatch).
+- Under mismatch the output-stage current varies by 7.6% (sigma over mean, 16 samples at tt, idle, extracted). The driver, with one reference unit, varies more (see Mismatch).
+- In back-off the PAE at 6 dB below the compression output is 1.40 times its full-bias value (backoff, tt, fast_cold and slow_hot, extracted), against an aim of twice. The driver, the reference pins and vddl draw about 10.4 mW that back-off leaves alone. Switching a second reference unit onto iref1 at bo = 10 would halve the driver's 6 mW, and by hand a deeper output step (six units at 10) with it would bring the ratio near 2.
+- The iref2 pin rises by up to 65 mV for about 1 ns on a step down of the back-off code and peaks at 1.585 V at slow_cold, 15 mV under the thin-oxide limit (backoff_step, slow_cold, extracted). Slowing the switches' turn-on, so that the switched base draws its charge from the bias line over a longer time, is the first thing to try. It was not simulated.
 
 ## Layout
 
