@@ -18,7 +18,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.drive import positive, read_params  # noqa: E402
-from measure.waveform import MeasureError, column, emit_all, fail, read_table  # noqa: E402
+from measure.waveform import MeasureError, column, emit_all, fail, read_table, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 60e9
@@ -244,32 +244,8 @@ def measure(stem, frequency=FREQUENCY, band=BAND, settled_from=SETTLED_FROM_S, f
 # simulation
 
 def run_spice(folder: Path, name: str, text: str, expected: list[str]) -> None:
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    for output in expected:
-        (folder / output).unlink(missing_ok=True)
-    started = time.monotonic()
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S
-        )
-    except FileNotFoundError:
-        raise MeasureError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{deck}: ngspice ran longer than {TIMEOUT_S} s") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise MeasureError(f"{deck}: ngspice exited with {result.returncode}; see {log}")
-    error = _SPICE_ERROR.search(output)
-    if error:
-        line = output[error.start():].strip().splitlines()[0]
-        raise MeasureError(f"{deck}: ngspice reported {line!r}; see {log}")
-    for output_name in expected:
-        if not (folder / output_name).is_file():
-            raise MeasureError(f"{deck}: ngspice wrote no {output_name}; see {log}")
-    progress(f"{deck.name}: done in {time.monotonic() - started:.0f} s")
+    seconds = run_ngspice(folder, name, text, expected, TIMEOUT_S, _SPICE_ERROR)
+    progress(f"{name}.sp: done in {seconds:.0f} s")
 
 
 def deck_head(title: str, header: Path, netlist: Path, controller: int) -> str:

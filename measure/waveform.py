@@ -5,7 +5,9 @@ from __future__ import annotations
 import argparse
 import math
 import re
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -329,3 +331,38 @@ These figures are printed on stdout:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def run_ngspice(folder: Path, name: str, text: str, expected: list[str], timeout_s: float,
+                errors: re.Pattern, failure: type[Exception] = MeasureError) -> float:
+    """Run NAME.sp in folder, check its log and outputs, and return its wall time in seconds.
+
+    Every fault is raised as failure: a missing ngspice, a time-out, a nonzero
+    exit, a log line that errors matches, or an expected output not written.
+    """
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    for output in expected:
+        (folder / output).unlink(missing_ok=True)
+    started = time.monotonic()
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout_s
+        )
+    except FileNotFoundError:
+        raise failure("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise failure(f"{deck}: ngspice ran longer than {timeout_s} s") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise failure(f"{deck}: ngspice exited with {result.returncode}; see {log}")
+    error = errors.search(output)
+    if error:
+        line = output[error.start():].strip().splitlines()[0]
+        raise failure(f"{deck}: ngspice reported {line!r}; see {log}")
+    for output_name in expected:
+        if not (folder / output_name).is_file():
+            raise failure(f"{deck}: ngspice wrote no {output_name}; see {log}")
+    return time.monotonic() - started

@@ -6,9 +6,7 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,7 +16,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.drive import SETTLE_LIMIT_DB, measure_stem, read_params  # noqa: E402
-from measure.waveform import MeasureError, column, emit_all, harmonic, period_mean, read_table  # noqa: E402
+from measure.waveform import MeasureError, column, emit_all, harmonic, period_mean, read_table, run_ngspice  # noqa: E402
 from model import carrier  # noqa: E402
 from model.icarus import run_model  # noqa: E402
 from model.rapp import (  # noqa: E402
@@ -175,32 +173,8 @@ wrdata {stem}.txt v(rfout) icc p_vcc p_vddl p_iref1 p_iref2 vce_drv vce_out1 vce
 def run_spice(folder: Path, name: str, text: str, expected: list[str]) -> None:
     """Run one deck in its own folder and check its log and outputs."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    for output in expected:
-        (folder / output).unlink(missing_ok=True)
-    started = time.monotonic()
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S
-        )
-    except FileNotFoundError:
-        raise FitError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise FitError(f"{deck}: ngspice ran longer than {TIMEOUT_S} s") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise FitError(f"{deck}: ngspice exited with {result.returncode}; see {log}")
-    error = _SPICE_ERROR.search(output)
-    if error:
-        line = output[error.start():].strip().splitlines()[0]
-        raise FitError(f"{deck}: ngspice reported {line!r}; see {log}")
-    for name_out in expected:
-        if not (folder / name_out).is_file():
-            raise FitError(f"{deck}: ngspice wrote no {name_out}; see {log}")
-    progress(f"{deck.relative_to(folder.parent)}: done in {time.monotonic() - started:.0f} s")
+    seconds = run_ngspice(folder, name, text, expected, TIMEOUT_S, _SPICE_ERROR, FitError)
+    progress(f"{(folder / name).relative_to(folder.parent)}.sp: done in {seconds:.0f} s")
 
 
 # records
