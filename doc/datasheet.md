@@ -187,7 +187,7 @@ Comla moves the two-stage 90 nm CMOS amplifier of "Power Amplifier Design Method
 |---|---|---|
 | The cascode driver became a degenerated common-emitter stage | The npn13G2 breaks down near 1.6 V with its base open, so two stacked HBTs do not fit under a supply whose collector swings to twice its value. Le1 restores the stability and the input match that the cascode gave. | Peak VCE of the driver at the compression drive 1.26 V (tt) to 1.32 V (fast_cold), `make overdrive`, extracted; least Rollett K 2.63 (fast_cold), sparam |
 | The supply is 1.0 V, set by the 1.6 V breakdown | The collector swings between the knee and vcc + V1. With a 0.44 V knee, 1.0 V gives V1 = 0.51 V at slow_cold and keeps the peak at 1.52 V at fast_cold. | Peak VCE of any HBT at the compression drive, 1.52 V at fast_cold (drive, vce_peak row) |
-| Bias density 1.0 mA per emitter instead of the peak-fT density | The peak-fT current is 2.6 mA per emitter. Biasing there would put the swing's peak near 5 mA and raise the knee to about 0.75 V through 132 ohm of emitter and collector resistance. At 1.0 mA fT is still 87% of its peak. | fT 303 GHz at 1.0 mA against 347 GHz at 2.60 mA, tt (device bench, one emitter) |
+| Bias density 1.0 mA per emitter instead of the peak-fT density | The peak-fT current is 2.6 mA per emitter. Biasing there would put the swing's peak near 5 mA and raise the knee to about 0.75 V through 132 ohm of emitter and collector resistance. At 1.0 mA fT is still 87% of its peak. | fT 303 GHz at 1.0 mA against 347 GHz at 2.60 mA, tt (device bench, one npn13G2 emitter on the kit's model, no layout) |
 | Each HBT has its own base ballast | An HBT's current rises with its temperature, so a bare array can run away thermally, which a MOS array does not. The 3.12 kohm rppd in each base feed holds the electro-thermal loop gain below 0.5. | Loop gain 0.144 for an output unit and a driver emitter at fast_hot (thermal bench, thermal_loop rows) |
 | An NMOS follower on vddl drives each bias line | A MOS gate draws no current, but a bipolar mirror loses its base currents. A bipolar helper would put the reference collector at two VBE, over 1.6 V at slow_cold. The thin-oxide follower has no beta error and keeps the pin at 1.535 V. | Delivered reference current 100.02%, highest iref pin 1.535 V at slow_cold (func and idle) |
 | A back-off mode steps the output-stage bias | A class-A stage draws its full current at any output power, so its efficiency falls with the back-off. Switching reference units lowers the current where less swing is needed. | PAE 6 dB below the compression output 3.00% at bo 10 against 2.15% at full bias, tt (backoff bench) |
