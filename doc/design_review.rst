@@ -222,7 +222,7 @@ Review of the changed plan
      - With the split moved back, the driver also nears 1.6 V in overdrive.
      - minor
      - The overdrive run prints both stages' peak collector-emitter voltage, and the rating takes the lower.
-     - ``make overdrive`` at fast_cold: the driver peaks at 1.58 V at 6 dB above compression and the output array reaches 1.6 V first, 1.3 dB above it, so the rating is −13.2 dBm available (doc/design.md)
+     - ``make overdrive`` at fast_cold: the driver peaks at 1.58 V at 6 dB above compression and the output array reaches 1.6 V first, 1.3 dB above it, so the datasheet rates the input at the 1 dB step (doc/design.md)
 
 Output array bus
 ----------------
@@ -359,3 +359,21 @@ These findings come from reading doc/design.md, the schematics, netlist/comla.sp
      - minor
      - Zero starts at tt, 0 C typical, slow_cold and fast_cold, and the records were brought up to date.
      - ``make crossings``: zero starts met at tt, 0 C, slow_cold and fast_cold (doc/crossings.md)
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DS1
+     - A fixed input rating sat below four corners' compression drive. Settling was read against a drifting current, and no power-down order was given.
+     - serious
+     - The rating, the settling row and the order were rewritten.
+     - ``make overdrive``, backoff_step

@@ -16,7 +16,7 @@ comla_ctrl (rtl/comla_ctrl.sv) drives the back-off code bo[1:0] of the output st
 |---|---|---|
 | SETTLE_CYCLES | 14 | Least number of clock cycles between two steps of bo, at least 3 |
 
-SETTLE_CYCLES must exceed the settling time of the output-stage current after one step, which the mode-change bench measures on transistors (see Mode change on transistors below). At 1 GHz the default gives 14 ns. A value below 3 stops the elaboration with an error.
+SETTLE_CYCLES must be long enough that the output-stage current has come within 5% of one step before the next step comes. The mode-change bench checks this on transistors (see Mode change on transistors below). At 1 GHz the default gives 14 ns. A value below 3 stops the elaboration with an error.
 
 ## Behaviour
 
@@ -133,7 +133,7 @@ The circuit around the amplifier is in bench/backoff_step.sp:
 | clk, rst_n, burst, level | Bench sources at vddl levels with 50 ps edges, through adc_bridges that switch at half of vddl |
 | bo1, bo0 | dac_bridges with 70 ps edges and 150 ps from the clock edge, then 1 kohm and 20 fF to each pin, as the bench supplies have it |
 
-Icarus runs only once in an ngspice process, so the script first runs an AC analysis with bo held at 00 in its own process, and takes that corner's S21 at 60 GHz for the drive. The transient then starts with the tone on, releases rst_n at 2 ns and requests level 2 at 14 ns. The first step comes at 18.7 ns, after more than 15 ns at full bias, which is the drive bench's settling time. The controller steps 00, 01, 10 with its wait of 14 cycles, 10 is held for 20 ns, and a request of level 0 brings bo back through 01 to 00 with the same wait. The run ends 15 ns after the last step, at 82 ns. The step is 0.25 ps on one ngspice thread.
+Icarus runs only once in an ngspice process, so the script first runs an AC analysis with bo held at 00 in its own process, and takes that corner's S21 at 60 GHz for the drive. The transient then starts with the tone on, releases rst_n at 2 ns and requests level 2 at 14 ns. The first step comes at 18.7 ns, after more than 15 ns at full bias, which is the drive bench's settling time, while the array is still warming. The controller steps 00, 01, 10 with its wait of 14 cycles, 10 is held for 20 ns, and a request of level 0 brings bo back through 01 to 00 with the same wait. The run ends 15 ns after the last step, at 82 ns. The step is 0.25 ps on one ngspice thread.
 
 The output-stage current is the current of the collector feed Lc2, read from the branch of its coil, which carries all of its DC. It is averaged over each 60 GHz period. Each step starts where the first bo pin crosses half of vddl, and each hold of a code ends with the mean of the current over its last nanosecond. The final current of a code is that of its last hold. For 01 that is the way back, where the current comes from below and settles within about 3 ns, whereas the way down carries a slow thermal tail (at fast_cold the current reads 11.13 mA after 40 ns at 01, in a hand run of the bench that holds 01 that long, and 11.12 mA at the end of the way back). settle_ns is the longest time over the four steps from the bo edge until the current stays within 5% of the step of the final current of the new code. When the current of a step is still outside its band at the next step, the script prints the figures and exits with status 3, so the bench fails. vce_max_v is the peak of every HBT's VCE (driver, array groups, the four output reference units, the driver's reference unit and both detector diodes) from 15 ns on, and iref_max_v the peak of both reference pins over the same time. The driver's current (Lc1) is recorded as well.
 
@@ -156,6 +156,8 @@ The settling of each step, in ns:
 | slow_hot | 5.16 | 5.23 | 3.12 | 4.02 |
 | fast_cold | 11.54 | 9.02 | 1.58 | 2.02 |
 | fast_hot | 9.58 | 7.76 | 1.82 | 2.34 |
+
+The settling figures in both tables are measured against the current at the end of the new code's last hold. For code 10 that is the mean from 19 to 20 ns after the step down, while the thermal tail still moves the current. Against the settled current of each code, the second step of a two-level move (01 to 10) takes longer than the 14 ns wait at fast_cold, fast_hot and tt, and a step from a settled full bias to 01 at fast_cold takes longer than 11.54 ns. The specification sets no limit on this settling, and the backoff_settle row with its 14 ns is the project's own.
 
 The steps down are the slow ones, and the slowest is 00 to 01 at fast_cold, 11.54 ns against the wait of 14 ns. When that step is left, the current is still 0.22 mA (4.3% of the step) above its final value, inside the band. With a wait of 12 cycles the same step was still outside its band when the next step came (the record of this bench at fast_cold with SETTLE_CYCLES = 12, read by the script as it is now, which exits with status 3), so SETTLE_CYCLES is now 14. Every step is exactly 14.0 ns after the one before it (wait_ns). The peak VCE stays 0.30 V under the 1.6 V limit, because the tone is small. The iref2 pin comes within 15 mV of the 1.6 V limit at slow_cold, where it already rests at 1.535 V.
 

@@ -59,15 +59,15 @@ The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle ben
 
 | Rating | Limit | Basis |
 |---|---|---|
-| Available input power at rfin | −13.2 dBm | The largest step of `make overdrive` that kept every HBT at or under 1.6 V VCE, at fast_cold, extracted |
+| Available input power at rfin | 1.0 dB above the drive for 4 dBm linear (4 dBm − S21 at 60 GHz) at the sign-off corners | The largest step of `make overdrive` that kept every HBT at or under 1.6 V VCE at fast_cold (−13.2 dBm), extracted. With fast HBTs and slow passives at 0 C and 1.05 V, this step takes the output array above 1.6 V. |
 | VCE of any HBT | 1.6 V | BVCEO target of the npn13G2 ("SG13G2 Process Specification", section 3.1) |
 | Voltage of an iref pin | 1.6 V | Gate-bulk and drain-bulk limit of the thin-oxide follower and clamp switches on the pin |
 
-At tt the output array first reaches 1.6 V about 2.2 dB above the compression drive (−9.9 dBm available), and at fast_cold 1.3 dB above it (−12.9 dBm). The driver stays under 1.6 V up to 6 dB above the compression drive at both corners. fast_hot, with the same supply and slightly less gain, was not run.
+The rating follows each corner's compression drive, the drive for 4 dBm linear that the Pout, VCE and PAE rows use, because that drive moves with the corner's gain. `make overdrive` steps up from it in 1 dB steps at tt and fast_cold on the extracted cells. The output array first reaches 1.6 V 1.3 dB above the drive at fast_cold (−12.9 dBm available, interpolated) and 2.2 dB above it at tt (−9.9 dBm), and the driver stays under 1.6 V up to 6 dB above it at both corners. slow_cold, slow_hot and fast_hot were not stepped. At the drive itself their peak VCE is 1.42 V, 1.41 V and 1.52 V, against 1.52 V at fast_cold (drive bench, extracted, doc/design.md, Drive), and fast_hot has the same supply as fast_cold and slightly less gain. At the crossing of fast HBTs with slow passives (fast_cold_slow_passives in doc/crossings.md, vddl 1.32 V) the drive itself gives 1.54 V.
 
 ## Normal operation
 
-Power up vcc, vddl and the references in any order. While vddl is too low to carry the followers, the clamps sink the reference currents to ground and the stages stay off. Once the vddl-good detector trips, the pins charge into the bias loops from below, and the vcc current rises once to its settled value with no overshoot (func bench, both orders and a vddl paused at 0.7 V). At slow_cold with vddl at 1.08 V the stages reach their current about 15 ns after vddl, because the detector has little overdrive there.
+Power up vcc, vddl and the references in any order. Turn the references off before vddl falls. With vcc and the references on, a fall of vddl takes the iref pins above their 1.6 V rating. While vddl is too low to carry the followers, the clamps sink the reference currents to ground and the stages stay off. Once the vddl-good detector trips, the pins charge into the bias loops from below, and the vcc current rises once to its settled value with no overshoot (func bench, both orders and a vddl paused at 0.7 V). At slow_cold with vddl at 1.08 V the stages reach their current about 15 ns after vddl, because the detector has little overdrive there.
 
 Hold bo at 00 (full bias) for the highest output power. To save power at reduced output, request level 1 or 2 from comla_ctrl between bursts. The controller moves bo one step at a time and waits SETTLE_CYCLES clock cycles after each step, so the output-stage current settles before the next one, and it holds bo while burst is high. Raise burst at least one clock cycle before the burst starts. Its timing is in doc/controller.md.
 
@@ -136,9 +136,11 @@ These are printed and gate nothing.
 | Highest settled iref pin | at most 1.6 V | 1.535 V (slow_cold) | extracted layout | idle |
 | Least phase margin of the output bias loop over the codes 00, 01, 10 | at least 45° | 97.5° (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
 | Worst overshoot after a 10% iref2 step over the codes | at most 20% | 6.1% (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
-| Settling of the output-stage current after a bo step, to 5% of the step | at most 14 ns (the controller's wait) | 11.54 ns (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
+| Settling of the output-stage current after a bo step, to 5% of the step, against the current at the end of the code's last hold | at most 14 ns (the controller's wait) | 11.54 ns (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
 | Peak VCE of any HBT while the controller steps bo | at most 1.6 V | 1.299 V (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
 | Peak iref pin while the controller steps bo | at most 1.6 V | 1.585 V (slow_cold) | extracted layout with the controller in Icarus | backoff_step |
+
+The last hold of code 10 in the mode-change run ends 20 ns after the step down, while the array's thermal tail still moves the current. Against the settled current of the code, the second step of a two-level move (01 to 10) takes longer than 14 ns at fast_cold, fast_hot and tt, and a step from a settled full bias to 01 at fast_cold takes longer than 11.54 ns. The specification sets no limit on this settling. Each step is in doc/controller.md (Mode change on transistors).
 
 ### Planted faults
 
@@ -159,7 +161,7 @@ S21, S11 and Rollett K at the five corners, from the sparam bench on the extract
 
 ![Pout, gain and PAE against input power](drive_curves.png)
 
-Pout, gain and PAE against the available input power at tt, slow_hot and fast_cold, from the sweep bench on the extracted layout (seven drive levels from 12 dB below to 4 dB above each corner's compression drive, one 15 ns transient each), with the model's curves over them. The model takes its vcc current from model/params and the rest of the DC power (vddl and the reference pins) from the lowest drive level. At the compression drive Pout is 3.70 dBm at tt, 3.44 dBm at slow_hot and 3.80 dBm at fast_cold, with 8.34%, 7.97% and 8.23% PAE. The levels more than 2.2 dB above the compression drive at tt and 1.3 dB above it at fast_cold take the output collectors over 1.6 V (1.71 V and 1.78 V at the top level), beyond the absolute maximum input power, so they show only where the stage saturates.
+Pout, gain and PAE against the available input power at tt, slow_hot and fast_cold, from the sweep bench on the extracted layout (seven drive levels from 12 dB below to 4 dB above each corner's compression drive, one 15 ns transient each), with the model's curves over them. The model takes its vcc current from model/params and the rest of the DC power (vddl and the reference pins) from the lowest drive level. At the compression drive Pout is 3.70 dBm at tt, 3.44 dBm at slow_hot and 3.80 dBm at fast_cold, with 8.34%, 7.97% and 8.23% PAE. The levels 2 and 4 dB above the compression drive lie beyond the absolute maximum input power, 1.0 dB above that drive, so they show only where the stage saturates. At the top level the output collectors reach 1.71 V at tt and 1.78 V at fast_cold (`make overdrive`).
 
 ![Output-stage load-pull](loadpull.png)
 

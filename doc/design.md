@@ -142,7 +142,7 @@ At slow_hot the output falls 0.56 dB short of the linear 4 dBm and stays 0.44 dB
 | fast_cold, peak VCE of the output array | 1.52 V | 1.58 V | 1.64 V | 1.71 V | 1.78 V | 1.84 V | 1.90 V |
 | fast_cold, peak VCE of the driver | 1.32 V | 1.36 V | 1.39 V | 1.43 V | 1.48 V | 1.53 V | 1.58 V |
 
-The table is from `make overdrive` on the extracted cells. The reference units stay between 1.04 V and 1.11 V. The output array reaches 1.6 V first, at about 2.2 dB above the compression drive at tt (−9.9 dBm available) and 1.3 dB above it at fast_cold (−12.9 dBm), interpolated between steps. The driver stays under 1.6 V at every step. The largest step that kept every HBT at or under 1.6 V was −10.2 dBm at tt and −13.2 dBm at fast_cold. The absolute maximum input power of the datasheet is therefore −13.2 dBm available from 50 ohm, the fast_cold figure. The records at 6 dB above compression at fast_cold are steady from the first nanosecond, with no ringing on the collectors or the reference units. The rating was measured at tt and fast_cold only, and fast_hot, with the same supply and slightly less gain, was not run. On the schematic the rating was −13.8 dBm; the output load rose when the coils were tuned again on the extracted cells, and with it the collector swing.
+The table is from `make overdrive` on the extracted cells. The reference units stay between 1.04 V and 1.11 V. The output array reaches 1.6 V first, at about 2.2 dB above the compression drive at tt (−9.9 dBm available) and 1.3 dB above it at fast_cold (−12.9 dBm), interpolated between steps. The driver stays under 1.6 V at every step. The largest step that kept every HBT at or under 1.6 V was −10.2 dBm at tt and −13.2 dBm at fast_cold. The datasheet therefore rates the available input power at 1.0 dB above each corner's 4 dBm-linear drive, the fast_cold step. The records at 6 dB above compression at fast_cold are steady from the first nanosecond, with no ringing on the collectors or the reference units. The rating was measured at tt and fast_cold only, and fast_hot, with the same supply and slightly less gain, was not run. On the schematic the largest such step at fast_cold was −13.8 dBm. The output load rose when the coils were tuned again on the extracted cells, and with it the collector swing.
 
 ## Bias loop
 
