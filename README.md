@@ -52,7 +52,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make signoff` | The whole sign-off of both configurations at every corner (about 28 minutes on 8 cores) |
+| `make signoff` | The whole sign-off of both configurations at every corner (28 to 60 minutes on 8 cores) |
 | `make layout` | Draw both cells (build/layout), extract them with Magic and merge their MOS fingers (build/fingers) |
 | `make layout-check` | DRC, LVS and extraction of the drawn cells |
 | `make layout-png` | The layout pictures in doc/ |
@@ -67,7 +67,7 @@ Other targets:
 | `make model-sweep` | AM-AM, AM-PM and supply current of the model from 30 dB below to 10 dB above the compression drive (doc/model_amam.png) |
 | `make model-spectrum` | EVM, ACLR and spectrum of a long pi/2-16QAM record through the model (doc/model_spectrum.png) |
 
-CI runs .ci/run, which installs what it uses, builds from source, runs the tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending. Its last clean-clone run took 31 minutes on 8 cores, of which 28 were the amplifier's sign-off. That is above the 25 minutes aimed at. The longest jobs are the mode-change bench (about 12 minutes a corner, one transient of 82 ns with the controller in Icarus), the back-off bench (8 minutes a corner), the func bench (7 to 9 minutes a corner) and the load-pull bench, which both configurations run at tt (13 minutes each). A coarser time step does not shorten the mode-change run, because ngspice's own step control sets the step there (a hand run at fast_cold with a 0.5 ps limit took 12.9 minutes, as the 0.25 ps run does).
+CI runs .ci/run, which installs what it uses, builds from source, runs the tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending. A clean-clone run took 31 minutes on 8 cores on 2026-12-22, of which 28 were the amplifier's sign-off, and 66 minutes on 2026-12-23 on an 8-core host where every bench ran about twice as long, of which 60 were the amplifier's sign-off. Both are above the 25 minutes aimed at. On the slower host the mode-change bench took 23 to 25 minutes a corner, against the 30-minute time-out that signoff/comla.toml gives it. On the faster host the longest jobs are the mode-change bench (about 12 minutes a corner, one transient of 82 ns with the controller in Icarus), the back-off bench (8 minutes a corner), the func bench (7 to 9 minutes a corner) and the load-pull bench, which both configurations run at tt (13 minutes each). A coarser time step does not shorten the mode-change run, because ngspice's own step control sets the step there (a hand run at fast_cold with a 0.5 ps limit took 12.9 minutes, as the 0.25 ps run does).
 
 ## Files
 
