@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 # Figures of the table, by bench: figure name, row label, unit
 TABLE = {
@@ -25,16 +26,43 @@ TABLE = {
 }
 
 
+# "name = number" as the decks and scripts print their figures
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+LOGS = ("run.log", "post.log", "command.log")
+RUNS = Path("build/results")
+
+
+def read_figures(folder):
+    """Figures printed into the logs of one run folder; the last value of a name counts."""
+    folder = Path(folder)
+    logs = [folder / name for name in LOGS if (folder / name).is_file()]
+    if not logs:
+        raise SystemExit(f"results: no log in {folder}")
+    figures = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match[1]] = float(match[2])
+    return figures
+
+
 def run(bench, corner):
-    """Run one bench through signoff sim and return its figures."""
+    """Run one bench through signoff sim into its own folder and return its figures."""
     print(f"results: {bench} at {corner}", file=sys.stderr, flush=True)
-    done = subprocess.run(["signoff", "sim", "signoff/comla.toml", bench, "--corner", corner],
+    out = RUNS / bench
+    done = subprocess.run(["signoff", "sim", "signoff/comla.toml", bench, "--corner", corner, "--out", str(out)],
                           capture_output=True, text=True)
-    first = done.stdout.split("\n", 1)[0]
-    figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", first))
-    if done.returncode != 0 or not figures:
-        raise SystemExit(f"results: {bench} gave no figures: {first or done.stderr.strip()}")
-    return {name: float(value) for name, value in figures.items()}
+    if done.returncode != 0:
+        last = (done.stdout.strip() or done.stderr.strip()).splitlines()[-1:]
+        raise SystemExit(f"results: {bench} failed: {' '.join(last)}")
+    folder = out / "spec" / bench / corner
+    if not folder.is_dir():
+        raise SystemExit(f"results: {bench} left no run folder {folder}")
+    figures = read_figures(folder)
+    if not figures:
+        raise SystemExit(f"results: {bench} printed no figures in {folder}")
+    return figures
 
 
 def main():
