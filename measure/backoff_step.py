@@ -25,7 +25,6 @@ FREQUENCY = 60e9
 BAND = 0.05
 SETTLED_FROM_S = 15e-9
 FINAL_S = 1e-9
-TIMEOUT_S = 1500
 EXIT_UNSETTLED = 3
 
 # bo pin crossings closer than this are one step (both bits of 01 to 10)
@@ -244,7 +243,7 @@ def measure(stem, frequency=FREQUENCY, band=BAND, settled_from=SETTLED_FROM_S, f
 # simulation
 
 def run_spice(folder: Path, name: str, text: str, expected: list[str]) -> None:
-    seconds = run_ngspice(folder, name, text, expected, TIMEOUT_S, _SPICE_ERROR)
+    seconds = run_ngspice(folder, name, text, expected, _SPICE_ERROR)
     progress(f"{name}.sp: done in {seconds:.0f} s")
 
 

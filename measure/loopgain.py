@@ -29,7 +29,6 @@ BREAK_NODE = "loop_gate"
 START_HZ = 10.0
 STOP_HZ = 100e9
 POINTS_PER_DECADE = 40
-TIMEOUT_S = 600
 
 _SPICE_ERROR = re.compile(
     r"^\s*error\b|simulation interrupted|aborted|unable to find definition",
@@ -172,12 +171,10 @@ def run_spice(folder: Path, text: str, name: str = "loop") -> Path:
     table_path.unlink(missing_ok=True)
     try:
         result = subprocess.run(
-            ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S
+            ["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True
         )
     except FileNotFoundError:
         raise MeasureError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{deck_path}: ngspice ran longer than {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:

@@ -333,12 +333,14 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
-def run_ngspice(folder: Path, name: str, text: str, expected: list[str], timeout_s: float,
+def run_ngspice(folder: Path, name: str, text: str, expected: list[str],
                 errors: re.Pattern, failure: type[Exception] = MeasureError) -> float:
     """Run NAME.sp in folder, check its log and outputs, and return its wall time in seconds.
 
-    Every fault is raised as failure: a missing ngspice, a time-out, a nonzero
-    exit, a log line that errors matches, or an expected output not written.
+    Every fault is raised as failure: a missing ngspice, a nonzero exit, a log
+    line that errors matches, or an expected output not written. The run has
+    no wall-clock limit of its own, since the bench's minutes in the sign-off
+    configuration bound it.
     """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -348,12 +350,10 @@ def run_ngspice(folder: Path, name: str, text: str, expected: list[str], timeout
     started = time.monotonic()
     try:
         result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout_s
+            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True
         )
     except FileNotFoundError:
         raise failure("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise failure(f"{deck}: ngspice ran longer than {timeout_s} s") from None
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode != 0:

@@ -40,7 +40,6 @@ PERIODS = 60
 LOAD = 50.0
 TARGET_DBM = 4.0
 STEP_DB = 4.0
-TIMEOUT_S = 900
 
 # the only place that instantiates comla; {pins} takes bo1 bo0 once comla has them
 INSTANCE = "xdut rfin rfout iref1 iref2 vcc vddl 0{pins} comla"
@@ -173,7 +172,7 @@ wrdata {stem}.txt v(rfout) icc p_vcc p_vddl p_iref1 p_iref2 vce_drv vce_out1 vce
 def run_spice(folder: Path, name: str, text: str, expected: list[str]) -> None:
     """Run one deck in its own folder and check its log and outputs."""
     folder.mkdir(parents=True, exist_ok=True)
-    seconds = run_ngspice(folder, name, text, expected, TIMEOUT_S, _SPICE_ERROR, FitError)
+    seconds = run_ngspice(folder, name, text, expected, _SPICE_ERROR, FitError)
     progress(f"{(folder / name).relative_to(folder.parent)}.sp: done in {seconds:.0f} s")
 
 

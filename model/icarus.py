@@ -14,17 +14,14 @@ from model.rapp import FitError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "comla_pa.sv", ROOT / "model" / "comla_pa_tb.sv"]
-TIMEOUT_S = 300
 _FAILURE = re.compile(r"(?im)^(vvp )?error\b|: error:|\bfatal\b|^sorry:|: sorry:")
 
 
 def _call(argv, folder: Path, what: str) -> str:
     try:
-        result = subprocess.run(argv, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+        result = subprocess.run(argv, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise FitError(f"{argv[0]} not found; the model runs in Icarus") from None
-    except subprocess.TimeoutExpired:
-        raise FitError(f"{what} ran longer than {TIMEOUT_S} s") from None
     text = result.stdout + result.stderr
     if result.returncode != 0 or _FAILURE.search(text):
         raise FitError(f"{what} failed (exit {result.returncode}): {text.strip()[-400:]}")
