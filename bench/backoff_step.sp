@@ -9,9 +9,10 @@
 .param tstop={request_up + 4n + settle_cycles*1n + hold}
 .csparam tstop={tstop}
 
-* supplies and references
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies through their bond wires and pads, and references
+.include supply_path.spice
+vcc vcc_supply 0 {vdd}
+vddl vddl_supply 0 {vddl}
 vrail reference_rail 0 {reference_rail}
 iprogram1 0 program1 {iref_drv}
 xreference1 iref1_source program1 reference_rail comla_reference

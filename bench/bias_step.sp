@@ -3,9 +3,10 @@ Comla bias loops after a 10 percent reference step
 .include reference.spice
 .param edge=50p step1=2n step2=12n
 
-* each reference steps up by 10 percent in turn
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies through their bond wires and pads
+.include supply_path.spice
+vcc vcc_supply 0 {vdd}
+vddl vddl_supply 0 {vddl}
 vrail reference_rail 0 {reference_rail}
 
 * back-off code from a logic driver of about 1 kohm over its wire, at full bias (dc 0) unless a run sets the bits
@@ -16,6 +17,8 @@ cbo1 bo1 0 20f
 vbo0 bo0_driver 0 dc {bit0*vddl}
 rbo0 bo0_driver bo0 1k
 cbo0 bo0 0 20f
+
+* each reference steps up by 10 percent in turn
 iprogram1 0 program1 pwl(0 {iref_drv} {step1} {iref_drv} {step1+edge} {1.1*iref_drv})
 xreference1 iref1_source program1 reference_rail comla_reference
 vmeter1 iref1_source iref1 0

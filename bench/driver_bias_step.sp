@@ -7,8 +7,10 @@ Comla driver bias loop after a 10 percent reference step
 * 60 GHz (comla_back, tt) and open at DC, so a series R and C stand in for it.
 .param rnext=8.2 cnext=325f
 
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies through their bond wires and pads
+.include supply_path.spice
+vcc vcc_supply 0 {vdd}
+vddl vddl_supply 0 {vddl}
 vrail reference_rail 0 {reference_rail}
 iprogram1 0 program1 pwl(0 {iref_drv} {step} {iref_drv} {step+edge} {1.1*iref_drv})
 xreference1 iref1_source program1 reference_rail comla_reference

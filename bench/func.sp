@@ -1,6 +1,7 @@
 Comla power-up in both orders and a small 60 GHz tone
 .include ../netlist/comla.spice
 .include reference.spice
+.include supply_path.spice
 .param standing=0.05 first=0.5n second=8.5n ramp=1n tone_start=24.5n
 .param vddl_at={first} references_at={second}
 .param plateau={vddl} hold=10n
@@ -8,9 +9,10 @@ Comla power-up in both orders and a small 60 GHz tone
 * Supplies and references ramp up from a standing bias of a few percent, since
 * npn13G2 self-heating stalls at zero current. vcc comes up first, and vddl
 * and the references at separate times, in the order the run sets. vddl can
-* stop at a plateau on its way up.
-vcc vcc 0 pwl(0 {standing*vdd} {first} {standing*vdd} {first+ramp} {vdd})
-vddl vddl 0 pwl(0 {standing*vddl} {vddl_at} {standing*vddl} {vddl_at+ramp} {plateau} {vddl_at+ramp+hold} {plateau} {vddl_at+2*ramp+hold} {vddl})
+* stop at a plateau on its way up. Each reaches its pin through its bond wire
+* and pad.
+vcc vcc_supply 0 pwl(0 {standing*vdd} {first} {standing*vdd} {first+ramp} {vdd})
+vddl vddl_supply 0 pwl(0 {standing*vddl} {vddl_at} {standing*vddl} {vddl_at+ramp} {plateau} {vddl_at+ramp+hold} {plateau} {vddl_at+2*ramp+hold} {vddl})
 vrail reference_rail 0 {reference_rail}
 
 * back-off code from a logic driver of about 1 kohm over its wire, at full bias (dc 0) unless a run sets the bits

@@ -2,9 +2,10 @@ Comla output stage load-pull
 .include ../netlist/comla.spice
 .include reference.spice
 
-* supplies and the output-stage reference
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies through their bond wires and pads, and the output-stage reference
+.include supply_path.spice
+vcc vcc_supply 0 {vdd}
+vddl vddl_supply 0 {vddl}
 vmeter vcc feed 0
 vrail reference_rail 0 {reference_rail}
 

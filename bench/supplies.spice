@@ -1,9 +1,10 @@
 * Comla supplies and bench references
 .include reference.spice
 
-* supplies
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies, each through its bond wire and pad
+.include supply_path.spice
+vcc vcc_supply 0 {vdd}
+vddl vddl_supply 0 {vddl}
 vrail reference_rail 0 {reference_rail}
 
 * back-off code from a logic driver of about 1 kohm over its wire, at full bias (dc 0) unless a run sets the bits

@@ -77,9 +77,10 @@ Comla output bias loop after a 10 percent reference step in back-off
 {netlist_text}
 .include "{DESIGN_NETLIST}"
 .include "{Path(SUPPLIES).with_name('reference.spice')}"
+.include "{Path(SUPPLIES).with_name('supply_path.spice')}"
 
-vcc vcc 0 {{vdd}}
-vddl vddl 0 {{vddl}}
+vcc vcc_supply 0 {{vdd}}
+vddl vddl_supply 0 {{vddl}}
 vrail reference_rail 0 {{reference_rail}}
 vbo1 bo1_driver 0 dc 0
 rbo1 bo1_driver bo1 1k
