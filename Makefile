@@ -57,9 +57,10 @@ $(FINGERS) &: $(LAYOUTS) $(NETLISTS) scripts/fingers.py signoff/comla_core.toml
 layout-png: layout
 	klayout -zz -r layout/picture.py
 
-# DRC, LVS and extraction of the drawn core
+# DRC, LVS and extraction of the drawn core, and the metal ground of every substrate tie
 layout-check: layout
 	signoff run signoff/comla_core.toml --only drc,lvs,pex
+	klayout -zz -r layout/ground_check.py
 
 test: setup
 	python3 -m pytest -q tests

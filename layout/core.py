@@ -11,6 +11,8 @@ RF = {
         "cin": (5.5, 12.15),
         "rb": (0.5, 5.8),
         "cd": (40.0, 40.0),
+        "csn": (70.0, 48.0),
+        "rsn": (8.5, 0.5),
     },
     "comla_out": {
         "groups": 4,
@@ -22,6 +24,8 @@ RF = {
         "rg": (4.0, 0.5),
         "co": (10.74, 10.74),
         "cd": (40.0, 40.0),
+        "csn": (70.0, 48.0),
+        "rsn": (8.5, 0.5),
     },
 }
 
@@ -67,6 +71,7 @@ BIAS = {
 UNIT_PITCH = 7.0
 STRAP = 4.0  # port stubs on TopMetal1 and TopMetal2
 CHANNEL = (1.0, 1.8)  # band between the emitter and collector stacks of a row, free on Metal3 and Metal4
+GROUND_STRAP = 6.0  # width of the strap under the ground rail, out to CD and RSN
 
 GRID = 0.005
 OUTPUT = os.environ.get("LAYOUT_DIR", "build/layout")
@@ -925,7 +930,7 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
 
     # Lay the ground rail with substrate ties under everything
     keepout = [(ground_x - 1.0, ground_x + 1.0)]
-    sheet.rect("Metal1", rail_left, rail_y - 0.3, joint - 1.0, rail_y + 0.3)
+    rail = sheet.rect("Metal1", rail_left, rail_y - 0.3, joint - 1.0, rail_y + 0.3)
     x = rail_left + 4.0
     while x < joint - 5.0:
         if all(x + 3.5 < a or x - 3.5 > b for a, b in keepout):
@@ -934,7 +939,7 @@ def bias_section(sheet, sizes, x_first, bias_y, top):
         else:
             x += 1.0
     sheet.label("Metal1", "gnd", rail_left + 4.0, rail_y)
-    return {"references": references, "bias_left": joint - 0.3}
+    return {"references": references, "bias_left": joint - 0.3, "rail": rail}
 
 
 def backoff_switches(channel, sizes, right, line):
@@ -1036,9 +1041,9 @@ def draw_out():
         channel_tap(sheet, target, "Metal5")
         sheet.rect("Metal5", min(ref["unit"]["emitter"].left for ref in switched), CHANNEL[0], target["emitter"].right, CHANNEL[1])
 
-    # Close the row with CD at the right end, its bottom plate tied to the substrate
+    # Close the row with CD and the vcc snubber at the right end
     right = max(last["right"], last["collector"].right) + 2.0
-    decoupling(sheet, RF["comla_out"], right, top)
+    decoupling(sheet, RF["comla_out"], right, top, bias["rail"])
     sheet.save()
     return sheet
 
@@ -1075,23 +1080,53 @@ def draw_drv():
         channel_tap(sheet, first, metal)
         sheet.rect(metal, ref["unit"]["emitter"].left, CHANNEL[0], first["emitter"].right, CHANNEL[1])
 
-    # Close the row with CD at the right end
+    # Close the row with CD and the vcc snubber at the right end
     right = max(last["right"], collector.right) + 2.0
-    decoupling(sheet, sizes, right, top)
+    decoupling(sheet, sizes, right, top, bias["rail"])
     sheet.save()
     return sheet
 
 
-def decoupling(sheet, sizes, left, top):
-    """CD from left, top-aligned: vcc on its top plate, bottom plate tied to the substrate beside it."""
+def decoupling(sheet, sizes, left, top, rail):
+    """CD from left and the snubber CSN right of it, top-aligned on vcc, with RSN from CSN's foot to gnd.
+
+    CD's bottom plate and RSN's free end reach the gnd port by a strap under the ground rail, Metal1 to Metal5.
+    """
     cw, cl = sizes["cd"]
     cd = sheet.capacitor(sizes["cd"], left + 0.6, top - 0.6 - cl)
     plate, metal5 = cd.boxes("TopMetal1")[0], cd.extent("Metal5")
     sheet.label("TopMetal1", "vcc", plate.x, plate.y)
-    post = sheet.stack(Box(metal5.left + 1.0, metal5.bottom - 1.0, metal5.left + 7.0, metal5.bottom + 1.0), "Metal1", "Metal5")
+
+    # Drop CD's bottom plate along its lower edge to the strap, over a substrate tie
+    post = sheet.stack(Box(metal5.left + 1.0, metal5.bottom - 1.0, metal5.right - 1.0, metal5.bottom + 1.0), "Metal1", "Metal5")
     tie(sheet, post.x, post.bottom - 0.8, 6.0)
-    sheet.rect("Metal1", post.left, post.bottom - 1.0, post.right, post.top)
-    return metal5
+    sheet.rect("Metal1", post.left, rail.top - GROUND_STRAP, post.right, post.top)
+
+    # Place CSN right of CD and join the top plates over the gap
+    _, sl = sizes["csn"]
+    csn = sheet.capacitor(sizes["csn"], metal5.right + 2.0 + 0.6, top - 0.6 - sl)
+    snubber, foot = csn.boxes("TopMetal1")[0], csn.extent("Metal5")
+    sheet.rect("TopMetal1", plate.left, plate.bottom, snubber.left + 0.1, plate.top)
+
+    # Hang RSN under CSN's foot, its upper head in a post to the plate and its lower head on the strap
+    w, l = sizes["rsn"]
+    params = {"w": um(w), "l": um(l), "b": "0"}
+    mount = Box(foot.left + 1.0, foot.bottom - 1.0, foot.left + 1.0 + w, foot.bottom + 1.0)
+    rsn = sheet.resistor(sizes["rsn"], mount.left, mount.bottom + 0.3 - sheet.measure("rppd", params, "Metal1").top)
+    low, high = sorted(rsn.boxes("Metal1"), key=lambda box: box.y)
+    if low.bottom < rail.top + 0.5:
+        raise RuntimeError(f"{sheet.name}: CSN of {sl:g} um leaves RSN no room above the ground strap")
+    sheet.stack(Box(mount.left, high.bottom, mount.right, mount.top), "Metal1", "Metal5")
+    sheet.label("Metal1", "snub", mount.x, mount.y, port=False)
+    sheet.rect("Metal1", low.left, rail.top - GROUND_STRAP, low.right, low.top)
+
+    # Run the strap under the whole rail, past the gnd label, out to RSN
+    strap = sheet.rect("Metal1", rail.left, rail.top - GROUND_STRAP, mount.right + 1.0, rail.top)
+
+    # Stack Metal2 to Metal5 on the strap for a lower resistance. The upper metals stop short of the rail, since
+    # the ground column's cuts on the rail do not sit on the strap's via grid.
+    sheet.stack(Box(strap.left, strap.bottom, strap.right, rail.bottom - 0.4), "Metal1", "Metal5")
+    return strap
 
 
 def main():

@@ -45,6 +45,16 @@ C {lab_pin.sym} 1920 -510 0 1 {name=l13 sig_type=std_logic lab=vddl}
 N 1920 -430 1920 -410 {lab=gnd}
 C {lab_pin.sym} 1920 -410 0 1 {name=l14 sig_type=std_logic lab=gnd}
 T {vddl decoupling} 1860 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2120 -460 0 0 {name=CSN model=cap_cmim w=70e-6 l=48e-6 m=1 spiceprefix=X}
+N 2120 -490 2120 -510 {lab=vcc}
+C {lab_pin.sym} 2120 -510 0 1 {name=l15 sig_type=std_logic lab=vcc}
+N 2120 -430 2120 -390 {lab=snub}
+C {lab_wire.sym} 2120 -410 0 0 {name=l16 sig_type=std_logic lab=snub}
+C {sg13g2_pr/rppd.sym} 2120 -360 0 0 {name=RSN w=8.5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=23.5}
+N 2120 -330 2120 -310 {lab=gnd}
+C {lab_pin.sym} 2120 -310 0 1 {name=l17 sig_type=std_logic lab=gnd}
+T {5.0 pF vcc snubber: damps the bond wire and CD near 2.2 GHz} 2160 -490 0 0 0.25 0.25 {}
+T {23.5 ohm at tt, 8.5 um wide: near the 20 ohm of the bond wire and CD} 2160 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -20 0 0 {name=MH l=0.13e-6 w=40e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 -50 320 -70 {lab=vddl}
 C {lab_pin.sym} 320 -70 0 1 {name=lb1 sig_type=std_logic lab=vddl}

@@ -155,6 +155,16 @@ C {lab_pin.sym} 5040 -510 0 1 {name=lb12 sig_type=std_logic lab=vddl}
 N 5040 -430 5040 -410 {lab=gnd}
 C {lab_pin.sym} 5040 -410 0 1 {name=lb13 sig_type=std_logic lab=gnd}
 T {vddl decoupling} 4980 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 5400 -460 0 0 {name=CSN model=cap_cmim w=70e-6 l=48e-6 m=1 spiceprefix=X}
+N 5400 -490 5400 -510 {lab=vcc}
+C {lab_pin.sym} 5400 -510 0 1 {name=ls1 sig_type=std_logic lab=vcc}
+N 5400 -430 5400 -390 {lab=snub}
+C {lab_wire.sym} 5400 -410 0 0 {name=ls2 sig_type=std_logic lab=snub}
+C {sg13g2_pr/rppd.sym} 5400 -360 0 0 {name=RSN w=8.5e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1 value=23.5}
+N 5400 -330 5400 -310 {lab=gnd}
+C {lab_pin.sym} 5400 -310 0 1 {name=ls3 sig_type=std_logic lab=gnd}
+T {5.0 pF vcc snubber: damps the bond wire and CD near 2.2 GHz} 5440 -490 0 0 0.25 0.25 {}
+T {23.5 ohm at tt, 8.5 um wide: near the 20 ohm of the bond wire and CD} 5440 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MH l=0.13e-6 w=40e-6 ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 70 320 50 {lab=vddl}
 C {lab_pin.sym} 320 50 0 1 {name=lb1 sig_type=std_logic lab=vddl}
