@@ -165,17 +165,17 @@ module comla_ctrl_tb;
     // model/params/tt_bo00.txt, tt_bo01.txt and tt_bo10.txt
     function automatic real expected_gain_db(input logic [1:0] value);
         case (value)
-            2'b00:   return 16.118;
-            2'b01:   return 15.776;
-            default: return 15.433;
+            2'b00:   return 15.653;
+            2'b01:   return 15.319;
+            default: return 14.983;
         endcase
     endfunction
 
     function automatic real expected_icc(input logic [1:0] value);
         case (value)
-            2'b00:   return 21.967e-3;
-            2'b01:   return 16.711e-3;
-            default: return 14.054e-3;
+            2'b00:   return 21.960e-3;
+            2'b01:   return 16.708e-3;
+            default: return 14.052e-3;
         endcase
     endfunction
 

@@ -95,9 +95,9 @@ The model figures are checked once bo has held its code for SETTLE_CYCLES cycles
 
 | Code | Gain | Supply current |
 |---|---|---|
-| 00 | 16.118 dB | 21.967 mA |
-| 01 | 15.776 dB | 16.711 mA |
-| 10 | 15.433 dB | 14.054 mA |
+| 00 | 15.653 dB | 21.960 mA |
+| 01 | 15.319 dB | 16.708 mA |
+| 10 | 14.983 dB | 14.052 mA |
 
 The drive adds at most about 0.3 mA to the idle current (code 10 at −20 dBm), well inside the 5%. A separate model instance is also driven with the codes 00, 01 and 10, and the gain must fall with the code. When the records are fitted again, copy the new values into the bench. The model stops the run with a fatal error on bo = 11 or on a code without a record, so a controller that drives 11 fails the bench with no figure printed.
 

@@ -59,19 +59,19 @@ Note that the transient itself reads below the AC analysis. At tt, with a drive 
 
 ## Fitted sets at bo 00
 
-From one `make model-params MODEL_JOBS=1` run and one `make model-params MODEL_JOBS=1 MODEL_CODES="01 10"` run on the extracted layout with the switched reference units, so every set below comes from the same layout.
+From one `make model-params MODEL_JOBS=2 MODEL_CODES="00 01 10"` run on 2026-12-23 on the extracted layout with the vcc snubbers, with vcc and vddl fed through the supply model of netlist/comla_supply.spice, so every set below comes from the same layout.
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain_db | 16.118 | 14.458 | 13.106 | 18.194 | 17.045 |
-| asat_v (V) | 1.804 | 1.308 | 1.173 | 2.606 | 1.972 |
-| smoothness_p | 0.953 | 1.049 | 1.047 | 0.911 | 0.996 |
-| ampm_deg | 0.09 | −0.63 | −2.64 | 10.29 | −0.57 |
-| icc_idle_ma | 21.967 | 21.745 | 21.863 | 22.196 | 22.374 |
-| icc_rise_ma | 17.54 | 6.16 | 4.94 | 48.55 | 27.11 |
-| icc_exponent | 2.272 | 2.151 | 2.027 | 2.342 | 2.242 |
+| gain_db | 15.653 | 14.150 | 12.795 | 17.508 | 16.354 |
+| asat_v (V) | 1.678 | 1.269 | 1.142 | 2.193 | 1.757 |
+| smoothness_p | 0.999 | 1.074 | 1.068 | 0.998 | 1.069 |
+| ampm_deg | 2.42 | 0.75 | −1.59 | 13.14 | 2.20 |
+| icc_idle_ma | 21.960 | 21.740 | 21.859 | 22.186 | 22.366 |
+| icc_rise_ma | 16.27 | 6.39 | 5.26 | 35.60 | 23.02 |
+| icc_exponent | 2.291 | 2.193 | 2.084 | 2.350 | 2.253 |
 
-Asat, ampm_deg and icc_rise_ma describe where the curves go at saturation, far beyond the fitted drives, so they are extrapolations and vary a lot between corners. Inside the fitted span the model's phase moves by at most about 1° at bo 00.
+Asat, ampm_deg and icc_rise_ma describe where the curves go at saturation, far beyond the fitted drives, so they are extrapolations and vary a lot between corners. Inside the fitted span the model's phase moves by at most 1.3° (fast_cold) at bo 00 (`make model-sweep`).
 
 ## Fitted sets in back-off
 
@@ -81,51 +81,51 @@ bo 01:
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain_db | 15.776 | 14.167 | 12.758 | 17.821 | 16.580 |
-| asat_v (V) | 1.786 | 1.327 | 1.148 | 2.272 | 1.857 |
-| smoothness_p | 0.923 | 1.005 | 1.036 | 0.914 | 0.983 |
-| ampm_deg | 3.67 | 1.98 | −2.01 | 14.16 | 1.34 |
-| icc_idle_ma | 16.711 | 16.551 | 16.656 | 16.857 | 16.987 |
-| icc_rise_ma | 35.12 | 18.66 | 13.62 | 61.13 | 38.33 |
-| icc_exponent | 2.302 | 2.427 | 2.352 | 2.271 | 2.176 |
+| gain_db | 15.319 | 13.871 | 12.461 | 17.137 | 15.888 |
+| asat_v (V) | 1.662 | 1.288 | 1.116 | 1.966 | 1.665 |
+| smoothness_p | 0.968 | 1.030 | 1.060 | 0.991 | 1.052 |
+| ampm_deg | 5.97 | 3.51 | −0.91 | 16.37 | 3.79 |
+| icc_idle_ma | 16.708 | 16.548 | 16.653 | 16.852 | 16.983 |
+| icc_rise_ma | 31.03 | 17.89 | 13.22 | 46.48 | 32.18 |
+| icc_exponent | 2.314 | 2.440 | 2.371 | 2.282 | 2.190 |
 
 bo 10:
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain_db | 15.433 | 13.873 | 12.404 | 17.450 | 16.117 |
-| asat_v (V) | 1.845 | 1.365 | 1.147 | 2.361 | 1.903 |
-| smoothness_p | 0.874 | 0.947 | 1.000 | 0.857 | 0.939 |
-| ampm_deg | 3.41 | 2.37 | −2.75 | 13.63 | −1.61 |
-| icc_idle_ma | 14.054 | 13.927 | 14.016 | 14.166 | 14.269 |
-| icc_rise_ma | 46.27 | 26.78 | 18.48 | 76.37 | 47.72 |
-| icc_exponent | 2.175 | 2.320 | 2.268 | 2.125 | 2.056 |
+| gain_db | 14.983 | 13.589 | 12.119 | 16.766 | 15.422 |
+| asat_v (V) | 1.697 | 1.315 | 1.104 | 2.013 | 1.685 |
+| smoothness_p | 0.920 | 0.975 | 1.030 | 0.930 | 1.007 |
+| ampm_deg | 5.89 | 4.05 | −1.56 | 16.16 | 1.41 |
+| icc_idle_ma | 14.052 | 13.925 | 14.014 | 14.163 | 14.266 |
+| icc_rise_ma | 40.23 | 25.18 | 17.41 | 57.88 | 39.63 |
+| icc_exponent | 2.195 | 2.339 | 2.290 | 2.149 | 2.080 |
 
 ## Agreement with the transistors
 
-The same runs, at the compression drive of each setting (held out of the fit). The bench takes about 90 to 115 s at one corner, with its three transients in parallel.
+The same runs, at the compression drive of each setting (held out of the fit). The bench took 180 to 230 s at one corner in that run, with its three transients in parallel on a loaded 8-core host.
 
 | Corner | bo | Available input | Pout, transistors | Pout, model | pout_error_db | Phase error | vcc current error |
 |---|---|---|---|---|---|---|---|
-| tt | 00 | −12.12 dBm | 3.697 dBm | 3.620 dBm | 0.077 | 0.07° | 0.01% |
-| slow_cold | 00 | −10.46 dBm | 3.606 dBm | 3.481 dBm | 0.125 | 0.05° | 0.32% |
-| slow_hot | 00 | −9.11 dBm | 3.443 dBm | 3.354 dBm | 0.089 | 0.10° | 0.52% |
-| fast_cold | 00 | −14.19 dBm | 3.804 dBm | 3.769 dBm | 0.035 | 0.02° | 0.18% |
-| fast_hot | 00 | −13.04 dBm | 3.762 dBm | 3.724 dBm | 0.038 | 0.12° | 0.09% |
-| tt | 01 | −11.78 dBm | 3.631 dBm | 3.570 dBm | 0.061 | 0.09° | 0.18% |
-| slow_cold | 01 | −10.17 dBm | 3.531 dBm | 3.429 dBm | 0.102 | 0.03° | 0.17% |
-| slow_hot | 01 | −8.76 dBm | 3.386 dBm | 3.308 dBm | 0.078 | 0.01° | 0.07% |
-| fast_cold | 01 | −13.82 dBm | 3.733 dBm | 3.709 dBm | 0.023 | 0.04° | 0.25% |
-| fast_hot | 01 | −12.58 dBm | 3.706 dBm | 3.675 dBm | 0.031 | 0.20° | 0.13% |
-| tt | 10 | −11.43 dBm | 3.559 dBm | 3.514 dBm | 0.045 | 0.18° | 0.13% |
-| slow_cold | 10 | −9.87 dBm | 3.437 dBm | 3.359 dBm | 0.079 | 0.11° | 0.05% |
-| slow_hot | 10 | −8.40 dBm | 3.308 dBm | 3.241 dBm | 0.067 | 0.08° | 0.01% |
-| fast_cold | 10 | −13.45 dBm | 3.664 dBm | 3.656 dBm | 0.008 | 0.12° | 0.13% |
-| fast_hot | 10 | −12.12 dBm | 3.659 dBm | 3.637 dBm | 0.022 | 0.29° | 0.16% |
+| tt | 00 | −11.65 dBm | 3.699 dBm | 3.628 dBm | 0.071 | 0.05° | 0.02% |
+| slow_cold | 00 | −10.15 dBm | 3.603 dBm | 3.484 dBm | 0.119 | 0.02° | 0.29% |
+| slow_hot | 00 | −8.80 dBm | 3.436 dBm | 3.354 dBm | 0.082 | 0.12° | 0.48% |
+| fast_cold | 00 | −13.51 dBm | 3.806 dBm | 3.777 dBm | 0.029 | 0.02° | 0.21% |
+| fast_hot | 00 | −12.35 dBm | 3.762 dBm | 3.731 dBm | 0.031 | 0.12° | 0.13% |
+| tt | 01 | −11.32 dBm | 3.635 dBm | 3.579 dBm | 0.056 | 0.07° | 0.23% |
+| slow_cold | 01 | −9.87 dBm | 3.533 dBm | 3.436 dBm | 0.097 | 0.01° | 0.22% |
+| slow_hot | 01 | −8.46 dBm | 3.383 dBm | 3.310 dBm | 0.072 | 0.03° | 0.11% |
+| fast_cold | 01 | −13.14 dBm | 3.735 dBm | 3.717 dBm | 0.018 | 0.04° | 0.31% |
+| fast_hot | 01 | −11.89 dBm | 3.706 dBm | 3.682 dBm | 0.024 | 0.20° | 0.19% |
+| tt | 10 | −10.98 dBm | 3.565 dBm | 3.524 dBm | 0.041 | 0.16° | 0.02% |
+| slow_cold | 10 | −9.59 dBm | 3.444 dBm | 3.368 dBm | 0.076 | 0.09° | 0.04% |
+| slow_hot | 10 | −8.12 dBm | 3.307 dBm | 3.243 dBm | 0.064 | 0.07° | 0.07% |
+| fast_cold | 10 | −12.77 dBm | 3.665 dBm | 3.661 dBm | 0.004 | 0.11° | 0.00% |
+| fast_hot | 10 | −11.42 dBm | 3.656 dBm | 3.640 dBm | 0.016 | 0.28° | 0.05% |
 
-The model_agreement row is met at every corner and code, with 0.37 dB to spare at slow_cold, bo 00. The model reads low at the held-out drive at every corner, which is what its soft bend gives between the two fit drives.
+The model_agreement row is met at every corner and code, with 0.38 dB to spare at slow_cold, bo 00. The model reads low at the held-out drive at every corner, which is what its soft bend gives between the two fit drives.
 
-The overdrive table in the design notes (`make overdrive`, extracted layout) gives the transistors at 1 dB steps up to 6 dB above the compression drive. Against it the model stays within 0.12 dB up to 4 dB above the compression drive at tt and within 0.05 dB at fast_cold. Beyond the fitted span it reads high, by 0.21 and 0.52 dB at 5 and 6 dB above at tt and by 0.17 and 0.46 dB at fast_cold, because the transistors saturate harder than the fitted p. Note that the upper fit drive already takes the output collectors to 1.71 V at tt, above the absolute maximum input power of the datasheet, so use the model above the compression drive only for link margins, never for ratings.
+The overdrive table in the design notes (`make overdrive`, extracted layout) gives the transistors at 1 dB steps up to 6 dB above the compression drive. Against the run of 2026-12-23 the model stays within 0.11 dB up to 4 dB above the compression drive at tt and within 0.04 dB at fast_cold. Beyond the fitted span it reads high, by 0.20 and 0.49 dB at 5 and 6 dB above at tt and by 0.15 and 0.43 dB at fast_cold, because the transistors saturate harder than the fitted p. Note that the upper fit drive already takes the output collectors to 1.70 V at tt, above the absolute maximum input power of the datasheet, so use the model above the compression drive only for link margins, never for ratings.
 
 ## Modulated carrier
 
@@ -143,15 +143,15 @@ EVM is the RMS error vector over the RMS symbol after the matched filter, at the
 
 | Corner | Average input | EVM, bench | ACLR, bench | EVM, long record | ACLR, long record |
 |---|---|---|---|---|---|
-| tt | −18.12 dBm | 0.52% | −50.8 dBc | 0.54% | −50.6 dBc |
-| slow_cold | −16.46 dBm | 0.71% | −48.1 dBc | 0.73% | −47.9 dBc |
-| slow_hot | −15.11 dBm | 0.88% | −46.2 dBc | 0.92% | −46.0 dBc |
-| fast_cold | −20.19 dBm | 0.33% | −54.5 dBc | 0.34% | −54.4 dBc |
-| fast_hot | −19.04 dBm | 0.38% | −53.5 dBc | 0.39% | −53.3 dBc |
+| tt | −17.65 dBm | 0.51% | −50.9 dBc | 0.53% | −50.8 dBc |
+| slow_cold | −16.15 dBm | 0.70% | −48.2 dBc | 0.73% | −48.0 dBc |
+| slow_hot | −14.80 dBm | 0.88% | −46.2 dBc | 0.92% | −46.0 dBc |
+| fast_cold | −19.51 dBm | 0.33% | −54.5 dBc | 0.34% | −54.3 dBc |
+| fast_hot | −18.35 dBm | 0.37% | −53.7 dBc | 0.38% | −53.5 dBc |
 
-The table is for bo 00. The bench at bo 01 and 10 reads 0.43% to 0.95% and 0.49% to 1.04% EVM, and −45.6 to −52.3 dBc and −44.7 to −51.1 dBc ACLR, worst at slow_hot.
+The table is for bo 00. The bench at bo 01 and 10 reads 0.44% to 0.94% and 0.49% to 1.04% EVM, and −45.6 to −52.2 dBc and −44.8 to −51.2 dBc ACLR, worst at slow_hot.
 
-The bench figures come from the same `make model-params` run (the evm and regrowth rows, which are reported and gate nothing), and the long records from `make model-spectrum`. Both are the model. Since the model is memoryless and its bend is soft, these figures hold only for a carrier whose bandwidth the amplifier passes flat, and they read the distortion of a soft curve at 6 dB back-off. At 4 dB below the compression drive the transistors read 0.10 to 0.26 dB below S21, of which about 0.08 dB at tt is the integration offset.
+The bench figures come from the same `make model-params` run (the evm and regrowth rows, which are reported and gate nothing), and the long records from `make model-spectrum`. Both are the model. Since the model is memoryless and its bend is soft, these figures hold only for a carrier whose bandwidth the amplifier passes flat, and they read the distortion of a soft curve at 6 dB back-off. At 4 dB below the compression drive the transistors read 0.09 to 0.25 dB below S21, of which about 0.08 dB at tt is the integration offset.
 
 ![Spectrum at tt](model_spectrum.png)
 
@@ -163,13 +163,13 @@ The plot shows the output of the long record at tt against the input scaled by G
 
 | Corner | Pout at the compression drive | OP1dB | At 1 dB compression, available input | Pout 10 dB above | vcc current 10 dB above |
 |---|---|---|---|---|---|
-| tt | 3.62 dBm | 7.73 dBm | −7.39 dBm | 11.37 dBm | 28.5 mA |
-| slow_cold | 3.48 dBm | 5.96 dBm | −7.50 dBm | 10.21 dBm | 25.4 mA |
-| slow_hot | 3.35 dBm | 5.00 dBm | −7.11 dBm | 9.62 dBm | 25.1 mA |
-| fast_cold | 3.77 dBm | 10.39 dBm | −6.81 dBm | 12.38 dBm | 32.0 mA |
-| fast_hot | 3.72 dBm | 8.98 dBm | −7.06 dBm | 11.82 dBm | 31.8 mA |
+| tt | 3.63 dBm | 7.62 dBm | −7.04 dBm | 11.23 dBm | 28.8 mA |
+| slow_cold | 3.48 dBm | 5.93 dBm | −7.22 dBm | 10.12 dBm | 25.6 mA |
+| slow_hot | 3.35 dBm | 4.96 dBm | −6.84 dBm | 9.51 dBm | 25.4 mA |
+| fast_cold | 3.78 dBm | 9.93 dBm | −6.58 dBm | 12.17 dBm | 32.3 mA |
+| fast_hot | 3.73 dBm | 8.71 dBm | −6.64 dBm | 11.61 dBm | 32.2 mA |
 
-The 1 dB points lie 2.0 dB (slow_hot) to 7.4 dB (fast_cold) above the compression drive. At tt and the fast corners they lie outside the fitted span, so they are extrapolations of the soft curve and read high (see the overdrive comparison above). The specification's compression row is judged on the transistors (drive bench), never on these figures.
+The 1 dB points lie 2.0 dB (slow_hot) to 6.9 dB (fast_cold) above the compression drive. At tt and the fast corners they lie outside the fitted span, so they are extrapolations of the soft curve and read high (see the overdrive comparison above). The specification's compression row is judged on the transistors (drive bench), never on these figures.
 
 ![AM-AM, AM-PM and supply current](model_amam.png)
 
