@@ -15,7 +15,7 @@ rfin --+--Lb1--[in comla_drv col]---+--Ls1--[in1..4 comla_out col1..4]   out--+-
                                        gnd
 ```
 
-The coils are lumped models with a Q of 15 (netlist/comla_coil.spice) outside the two stage cells, and netlist/comla.spice also holds the output array's base, collector and emitter bus as coils whose values come from the drawn strap lengths. Each driver emitter takes the RF through its own cap_cmim, and the output units' 8 fF coupling capacitors form the series arm of a high-pass interstage with Lc1. Each stage mirrors its bench reference current (iref1, iref2) from reference units placed among its emitters, and an NMOS source follower on the 1.2 V core supply vddl drives the bias line. A clamp holds each iref pin low until a vddl-good detector sees vddl high enough to carry the follower.
+The coils are lumped models with a Q of 15 (netlist/comla_coil.spice) outside the two stage cells, and netlist/comla.spice also holds the output array's base, collector and emitter bus as coils whose values come from the drawn strap lengths. Each driver emitter takes the RF through its own cap_cmim, and the output units' 8 fF coupling capacitors form the series arm of a high-pass interstage with Lc1. Each stage mirrors its bench reference current (iref1, iref2) from reference units placed among its emitters, and an NMOS source follower on the 1.2 V core supply vddl drives the bias line. A clamp holds each iref pin low until a vddl-good detector sees vddl high enough to carry the follower. Every bench feeds vcc and vddl through a model of bond wire and pad (netlist/comla_supply.spice), and each cell damps the resonance of that wire with its vcc decoupling by an RC snubber, grounded by metal as the decoupling is.
 
 ## Results
 
@@ -54,7 +54,7 @@ Other targets:
 |---|---|
 | `make signoff` | The whole sign-off of both configurations at every corner (28 to 60 minutes on 8 cores) |
 | `make layout` | Draw both cells (build/layout), extract them with Magic and merge their MOS fingers (build/fingers) |
-| `make layout-check` | DRC, LVS and extraction of the drawn cells |
+| `make layout-check` | DRC, LVS and extraction of the drawn cells, and the check that every substrate tie's metal reaches gnd by metal (layout/ground_check.py) |
 | `make layout-png` | The layout pictures in doc/ |
 | `make CORNER=slow_hot results` | The results table at another corner |
 | `make crossings` | The short benches at the crossings of the ranges, outside CI (doc/crossings.md) |
@@ -67,7 +67,7 @@ Other targets:
 | `make model-sweep` | AM-AM, AM-PM and supply current of the model from 30 dB below to 10 dB above the compression drive (doc/model_amam.png) |
 | `make model-spectrum` | EVM, ACLR and spectrum of a long pi/2-16QAM record through the model (doc/model_spectrum.png) |
 
-CI runs .ci/run, which installs what it uses, builds from source, runs the tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending. A clean-clone run took 31 minutes on 8 cores on 2026-12-22, of which 28 were the amplifier's sign-off, and 66 minutes on 2026-12-23 on an 8-core host where every bench ran about twice as long, of which 60 were the amplifier's sign-off. Both are above the 25 minutes aimed at. On the slower host the mode-change bench took 23 to 25 minutes a corner, against the 30-minute time-out that signoff/comla.toml gives it. On the faster host the longest jobs are the mode-change bench (about 12 minutes a corner, one transient of 82 ns with the controller in Icarus), the back-off bench (8 minutes a corner), the func bench (7 to 9 minutes a corner) and the load-pull bench, which both configurations run at tt (13 minutes each). A coarser time step does not shorten the mode-change run, because ngspice's own step control sets the step there (a hand run at fast_cold with a 0.5 ps limit took 12.9 minutes, as the 0.25 ps run does).
+CI runs .ci/run, which installs what it uses, builds from source, runs the tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending. A clean-clone run took 31 minutes on 8 cores on 2026-12-22, of which 28 were the amplifier's sign-off, and 66 minutes on 2026-12-23 on an 8-core host where every bench ran about twice as long, of which 60 were the amplifier's sign-off. Both are above the 25 minutes aimed at. On the slower host the mode-change bench took 23 to 25 minutes a corner and the load-pull bench 27, so both configurations double every bench's time-out (patience = 2). On the faster host the longest jobs are the mode-change bench (about 12 minutes a corner, one transient of 82 ns with the controller in Icarus), the back-off bench (8 minutes a corner), the func bench (7 to 9 minutes a corner) and the load-pull bench, which both configurations run at tt (13 minutes each). A coarser time step does not shorten the mode-change run, because ngspice's own step control sets the step there (a hand run at fast_cold with a 0.5 ps limit took 12.9 minutes, as the 0.25 ps run does).
 
 ## Files
 
@@ -75,7 +75,7 @@ CI runs .ci/run, which installs what it uses, builds from source, runs the tests
 |---|---|
 | xschem/ | Leaf cells comla_drv and comla_out |
 | layout/ | The layout script of both cells (KLayout PCells) and the picture script |
-| netlist/ | Coil model and the two-stage netlist with the drawn bus |
+| netlist/ | Coil model, supply model and the two-stage netlist with the drawn bus |
 | bench/ | ngspice testbenches, one deck each |
 | measure/ | Measurement scripts (S-parameters, drive, device, load-pull, compression, loop gain, back-off) |
 | model/ | Real-number model comla_pa, its file bench, the fit bench, the carrier and long-record scripts, and the fitted sets in model/params |

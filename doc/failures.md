@@ -113,3 +113,19 @@ The first mode-change bench was one deck that ran the AC analysis for the drive 
 ## Mode-change settling read against a current still drifting
 
 The first mode-change bench took the final current of each step from the last nanosecond before the next step. On the way down, 01 is held only for the controller's wait, and a slow thermal tail was still running there. At fast_cold the current read 11.38 mA after 12 ns, against 11.13 mA after 40 ns (a hand run of the bench with 01 held for 40 ns) and 11.13 mA at the end of the way back. Measured against its own end, the step read 3.5 ns, although the current was still about 5% of the step away from its final value, and outside the 5% band, when the next step came, so the wait of 12 cycles was too short. A longest-hold rule was tried next, with 01 held 20 ns at the end of the run, but that hold also comes from above and read 11.20 mA. The fix takes the final current of each code from its last hold, which for 01 is the way back, where the current comes from below and settles within about 3 ns, and makes the bench fail when the current of a step is still outside its band at the next step. The controller's wait is now 14 cycles.
+
+## vcc rang against its bond wire at power-up
+
+Once every bench fed vcc and vddl through the supply model of netlist/comla_supply.spice (a 1 nH bond wire, 0.1 ohm and a 60 fF pad), a power-up transient at tt showed vcc ringing by about ±70 mV near 2.2 GHz for 10 ns after its 1 ns ramp, while the stages were still off. The bond wire resonates with the two CD decoupling capacitors (about 2.4 pF each), and with the stages off nothing damps the resonance. An AC run of the whole amplifier with the references off put the peak impedance at the vcc pin at 1.09 kohm, a Q near 80. With the stages biased it was 13.6 ohm. The fix is an RC snubber in each cell, CSN in series with RSN from vcc to gnd, which brings the peak to about 20 ohm with the stages off. vcc then overshoots once and settles within about 3 ns (a hand run of the power-up at tt, the snubber as ideal elements, before it was drawn).
+
+## vcc decoupling grounded only through the substrate
+
+CD's bottom plate in both cells was tied to a substrate tie beside it and to no ground metal. Extraction and LVS join the substrate to gnd, so the cells matched and simulated as decoupled, although at 60 GHz the plate would float on the substrate's resistance. The fix grounds CD and the new snubber by metal to each cell's gnd rail, and layout/ground_check.py, run by `make layout-check` and by tests/test_ground_check.py, fails on any metal net that reaches a substrate tie without reaching gnd by metal.
+
+## make results stopped on a fresh clone
+
+`make results` on a fresh clone with an empty HOME stopped after the benches had run with "results: func did not print gain_db". scripts/results.py read the figures from the summary line that `signoff sim` prints, which stops after a bench's first figures. The fix runs each bench into its own folder under build/results and reads every figure from the run's logs.
+
+## Script time-outs near the bench's run time
+
+On an 8-core host where CI took 66 minutes, the mode-change transient ran 1355 to 1488 s against the 1500 s after which measure/backoff_step.py stopped ngspice, and the load-pull bench took 27 of its 30 minutes. The scripts' own wall-clock limits were removed, so the bench's minutes in the sign-off configuration bound each run, and both configurations double those minutes.
