@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -30,7 +31,8 @@ STYLES = {
 
 
 def save(figure, output: Path, label: str, title: str) -> None:
-    figure.suptitle(f"{title}, {label}", fontsize=10)
+    # about 14 characters of a 10 pt title fit in an inch, so a long one wraps
+    figure.suptitle(textwrap.fill(f"{title}, {label}", width=int(14 * figure.get_figwidth())), fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
