@@ -71,7 +71,7 @@ Plan review
 Corner runs of DR1 to DR10
 --------------------------
 
-The runs below are from one ``signoff run signoff/comla.toml`` on the extracted core, unless the row names another.
+The runs below are from one ``signoff run signoff/comla.toml`` on the extracted core when the repairs were made, before the snubbers and the supply model, unless the row names another. The design notes hold the figures of the present design.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +377,68 @@ Review of the datasheet
      - serious
      - The rating, the settling row and the order were rewritten.
      - ``make overdrive``, backoff_step
+
+Review of the drawn amplifier
+-----------------------------
+
+After every row was met on the extracted core, the built design was read once more. T1, T9 and T10 were mended, and the items still open stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - CD's bottom plate was grounded only through the substrate, and every bench fed both stages from an ideal vcc at the pin.
+     - serious
+     - Every bench feeds vcc and vddl through a 1 nH bond wire and pad. A snubber in each cell damps the wire's resonance with CD, and CD and the snubber reach gnd by metal. The ground return and the rail between the stages are not built.
+     - layout/ground_check.py in ``make layout-check``; sparam at every corner with the bond wire (rows rollett_k and rollett_k_series); doc/design.md, Supply and decoupling
+   * - T2
+     - No load-mismatch rating, and 6 dB of overdrive takes the output array to 1.89 V at fast_cold.
+     - serious
+     - Open (load_mismatch_rating, overdrive_rating).
+     - ``make overdrive``
+   * - T3
+     - The vddl-good detector trips 20 to 40 mV under the lowest vddl at slow_cold, with no hysteresis.
+     - serious
+     - Open (vddl_good_hysteresis).
+     - DC sweep of vddl (doc/design.md, Bias loop)
+   * - T4
+     - The wires that carry a reference unit's current alone have no resistance in the netlist.
+     - moderate
+     - Open (mirror_wire_resistance).
+     - idle mirror errors
+   * - T5
+     - The ground return is ideal.
+     - part of T1
+     - Open (ground_return).
+     - sparam at every corner
+   * - T6
+     - func never raises vcc last, and the bench reference keeps its current to about 1.9 V.
+     - moderate
+     - Open (vcc_last_power_up).
+     - func at every corner
+   * - T7
+     - A bo step one cycle before burst settles inside the burst.
+     - moderate
+     - Open (burst_step_timing).
+     - logic bench
+   * - T8
+     - Figures that disagreed between documents.
+     - minor
+     - The datasheet, the design notes, the controller notes and the model notes were filled again from the CI run and the hand runs of 2026-12-23, each table naming its run.
+     - reading
+   * - T9
+     - The scripts stopped ngspice and Icarus after a fixed number of seconds, 1500 s for the mode-change transient, which ran 1488 s on a slow host.
+     - minor
+     - The scripts carry no time-out of their own. The bench's minutes bound each run, doubled by patience.
+     - tests of the measurement scripts; .ci/run
+   * - T10
+     - ``make results`` stopped on a fresh clone with "func did not print gain_db".
+     - serious for users
+     - The table reads every figure from the run's logs.
+     - tests/test_results.py; ``make results`` on a fresh clone

@@ -67,7 +67,7 @@ Other targets:
 | `make model-sweep` | AM-AM, AM-PM and supply current of the model from 30 dB below to 10 dB above the compression drive (doc/model_amam.png) |
 | `make model-spectrum` | EVM, ACLR and spectrum of a long pi/2-16QAM record through the model (doc/model_spectrum.png) |
 
-CI runs .ci/run, which installs what it uses, builds from source, runs the tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending. A clean-clone run took 31 minutes on 8 cores on 2026-12-22, of which 28 were the amplifier's sign-off, and 66 minutes on 2026-12-23 on an 8-core host where every bench ran about twice as long, of which 60 were the amplifier's sign-off. Both are above the 25 minutes aimed at. On the slower host the mode-change bench took 23 to 25 minutes a corner and the load-pull bench 27, so both configurations double every bench's time-out (patience = 2). On the faster host the longest jobs are the mode-change bench (about 12 minutes a corner, one transient of 82 ns with the controller in Icarus), the back-off bench (8 minutes a corner), the func bench (7 to 9 minutes a corner) and the load-pull bench, which both configurations run at tt (13 minutes each). A coarser time step does not shorten the mode-change run, because ngspice's own step control sets the step there (a hand run at fast_cold with a 0.5 ps limit took 12.9 minutes, as the 0.25 ps run does).
+CI runs .ci/run, which installs what it uses, builds from source, runs the tests, runs `signoff run` on each configuration in signoff/ side by side, and prints signoff/pending. A clean-clone run took 37 minutes on 8 cores on 2026-12-23, of which 34 were the amplifier's sign-off. An earlier run the same day, on an 8-core host where every bench ran about twice as long, took 66 minutes, of which 60 were the amplifier's sign-off, and the CI service's run of the same design took 75 minutes. All are above the 25 minutes aimed at. On the slower host the mode-change bench took 23 to 25 minutes a corner and the load-pull bench 27, so both configurations double every bench's time-out (patience = 2). On the faster host the longest jobs are the mode-change bench (about 13 minutes a corner, one transient of 82 ns with the controller in Icarus), the back-off bench (8 minutes a corner), the func bench (7 to 9 minutes a corner) and the load-pull bench, which both configurations run at tt (13 minutes each). A coarser time step does not shorten the mode-change run, because ngspice's own step control sets the step there (a hand run at fast_cold with a 0.5 ps limit took 12.9 minutes, as the 0.25 ps run does).
 
 ## Files
 

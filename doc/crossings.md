@@ -2,6 +2,8 @@
 
 The specification's ranges allow corners that the five sign-off corners do not hold: the supply at the other end of its range at the slow and fast extremes, passives that come out of the other end of their spread from the transistors, and a power-up from exactly zero. `make crossings` runs the short benches there once, outside CI (scripts/crossings.py, which writes its corners into build/crossings/crossings.toml). Every figure below comes from the extracted layout of both stages, the netlist that signoff/comla.toml simulates. vddl stays at the low end of its range with the slow transistors and at the high end with the fast ones.
 
+These runs predate the supply model of netlist/comla_supply.spice and the vcc snubbers, so they fed vcc and vddl from ideal sources at the pins and were not repeated since. At the five sign-off corners the change moved S21 by 0.3 to 0.7 dB and Pout at the compression drive by under 0.01 dB (doc/design.md, Supply and decoupling).
+
 | Crossing | Process, supply, temperature, passives |
 |---|---|
 | slow_cold_1v05 | ss, 1.05 V, 0 C, res, cap and hbt wcs |

@@ -23,7 +23,7 @@ Every emitter is biased at 1.0 mA. Each stage mirrors its reference current from
 
 In back-off mode the code bo[1:0] switches two more reference units of the output stage onto the same iref2. With three or four units sharing 2.0 mA, each array emitter carries 2/3 or 1/2 of its full-bias current.
 
-The coils, the bus straps of the output array and the ports' straps are lumped models with a Q of 15 in netlist/comla.spice. Both stage cells are drawn from the kit's PCells, and every figure in this datasheet comes from the extracted cells with those coils unless it says otherwise.
+Each stage decouples vcc with a 2.4 pF cap_cmim and damps the supply's bond wire with an RC snubber (about 5 pF in series with 23.5 ohm) beside it, both grounded by metal. The coils, the bus straps of the output array and the ports' straps are lumped models with a Q of 15 in netlist/comla.spice. Both stage cells are drawn from the kit's PCells, and every figure in this datasheet comes from the extracted cells with those coils unless it says otherwise. Every bench feeds vcc and vddl through a 1 nH bond wire with 0.1 ohm and a 60 fF pad (netlist/comla_supply.spice), and the ground is ideal.
 
 ## Ports
 
@@ -31,8 +31,8 @@ The coils, the bus straps of the output array and the ports' straps are lumped m
 |---|---|---|
 | rfin | input | RF input, 50 ohm, DC-grounded through Lp1 |
 | rfout | output | RF output into a 50 ohm load, DC-grounded through Lo |
-| vcc | supply | 1.0 V supply of both stages' collectors |
-| vddl | supply | 1.2 V core supply of the bias followers, the clamps, the back-off decoder and the controller |
+| vcc | supply | 1.0 V supply of both stages' collectors, through a bond wire of up to 1 nH |
+| vddl | supply | 1.2 V core supply of the bias followers, the clamps, the back-off decoder and the controller, through a bond wire of up to 1 nH |
 | iref1 | input | Driver reference current, 1.0 mA into the pin |
 | iref2 | input | Output-stage reference current, 2.0 mA into the pin |
 | bo1, bo0 | input | Back-off code at vddl logic levels, from comla_ctrl |
@@ -59,11 +59,11 @@ The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle ben
 
 | Rating | Limit | Basis |
 |---|---|---|
-| Available input power at rfin | 1.0 dB above the drive for 4 dBm linear (4 dBm − S21 at 60 GHz) at the sign-off corners | The largest step of `make overdrive` that kept every HBT at or under 1.6 V VCE at fast_cold (−13.2 dBm), extracted. With fast HBTs and slow passives at 0 C and 1.05 V, this step takes the output array above 1.6 V. |
+| Available input power at rfin | 1.0 dB above the drive for 4 dBm linear (4 dBm − S21 at 60 GHz) at the sign-off corners | The largest step of `make overdrive` that kept every HBT at or under 1.6 V VCE at fast_cold (−12.51 dBm), extracted. With fast HBTs and slow passives at 0 C and 1.05 V, this step takes the output array above 1.6 V. |
 | VCE of any HBT | 1.6 V | BVCEO target of the npn13G2 ("SG13G2 Process Specification", section 3.1) |
 | Voltage of an iref pin | 1.6 V | Gate-bulk and drain-bulk limit of the thin-oxide follower and clamp switches on the pin |
 
-The rating follows each corner's compression drive, the drive for 4 dBm linear that the Pout, VCE and PAE rows use, because that drive moves with the corner's gain. `make overdrive` steps up from it in 1 dB steps at tt and fast_cold on the extracted cells. The output array first reaches 1.6 V 1.3 dB above the drive at fast_cold (−12.9 dBm available, interpolated) and 2.2 dB above it at tt (−9.9 dBm), and the driver stays under 1.6 V up to 6 dB above it at both corners. slow_cold, slow_hot and fast_hot were not stepped. At the drive itself their peak VCE is 1.42 V, 1.41 V and 1.52 V, against 1.52 V at fast_cold (drive bench, extracted, doc/design.md, Drive), and fast_hot has the same supply as fast_cold and slightly less gain. At the crossing of fast HBTs with slow passives (fast_cold_slow_passives in doc/crossings.md, vddl 1.32 V) the drive itself gives 1.54 V.
+The rating follows each corner's compression drive, the drive for 4 dBm linear that the Pout, VCE and PAE rows use, because that drive moves with the corner's gain. `make overdrive` steps up from it in 1 dB steps at tt and fast_cold on the extracted cells. In the run of 2026-12-23 the output array first reaches 1.6 V 1.4 dB above the drive at fast_cold (−12.1 dBm available, interpolated) and 2.3 dB above it at tt (−9.4 dBm), and the driver stays under 1.6 V up to 6 dB above it at both corners. slow_cold, slow_hot and fast_hot were not stepped. At the drive itself their peak VCE is 1.42 V, 1.41 V and 1.52 V, against 1.52 V at fast_cold (drive bench, extracted, doc/design.md, Drive), and fast_hot has the same supply as fast_cold and slightly less gain. At the crossing of fast HBTs with slow passives (fast_cold_slow_passives in doc/crossings.md, vddl 1.32 V) the drive itself gave 1.54 V, in a run before the supply model and the snubbers.
 
 ## Normal operation
 
@@ -74,40 +74,40 @@ Hold bo at 00 (full bias) for the highest output power. To save power at reduced
 | bo | Reference units | Output-stage current | Use |
 |---|---|---|---|
 | 00 | 2 | 15.96 mA | Full output power, every row of the results table |
-| 01 | 3 | 10.71 mA | First back-off step |
+| 01 | 3 | 10.70 mA | First back-off step |
 | 10 | 4 | 8.05 mA | Second back-off step, for about 6 dB of back-off |
 | 11 | 4 | as 10 | Never driven by the controller, and not simulated |
 
-The currents are from the idle bench at tt on the extracted cells, one run a code (`signoff sim signoff/comla.toml idle --corner tt --samples 0`, with `--at bit0=1` for 01 and `--at bit1=1` for 10). The driver keeps its 6.00 mA in every code.
+The currents are from the idle bench at tt on the extracted cells on 2026-12-23, 00 from the CI run and 01 and 10 from one run a code (`signoff sim signoff/comla.toml idle --corner tt --samples 0 --at bit0=1` for 01, `--at bit1=1` for 10). The driver keeps its 6.00 mA in every code.
 
 ## Performance
 
-Every figure below comes from one clean-clone run of .ci/run on 2026-12-22, which runs `signoff run signoff/comla.toml` for the amplifier and `signoff run signoff/comla_core.toml` for each drawn stage alone, over the five corners. Both end in SIGNOFF PASS, and signoff/pending is empty. Source names the netlist: the extracted layout of both stage cells with the coils of netlist/comla.spice, the model comla_pa, or the controller's RTL and its routed layout. Worst is the worst figure over the corners that the row names, and Bench names the bench that prints it.
+Every figure below comes from one clean-clone run of .ci/run on 2026-12-23, which runs `signoff run signoff/comla.toml` for the amplifier and `signoff run signoff/comla_core.toml` for each drawn stage alone, over the five corners. Both end in SIGNOFF PASS. signoff/pending holds only parts that are not built yet (the ground return, the vcc rail, the detector's hysteresis, the mirror wires' resistance, the load-mismatch and overdrive ratings, a power-up with vcc last and the timing of a bo step against a burst), and no row fails. Source names the netlist: the extracted layout of both stage cells with the coils of netlist/comla.spice, the model comla_pa, or the controller's RTL and its routed layout. Worst is the worst figure over the corners that the row names, and Bench names the bench that prints it.
 
 ### Specification rows
 
 | Row | Limit | Worst (corner) | Source | Bench |
 |---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 13.11 dB (slow_hot) | extracted layout | sparam |
+| S21 at 60 GHz | at least 10 dB | 12.80 dB (slow_hot) | extracted layout | sparam |
 | Pout at the drive for 4 dBm linear | at least 3 dBm | 3.44 dBm (slow_hot) | extracted layout | drive |
-| Peak VCE of any HBT at that drive | at most 1.6 V | 1.525 V (fast_cold) | extracted layout | drive |
-| Worst S11, 57 to 64 GHz | at most −8 dB | −11.56 dB (fast_cold) | extracted layout | sparam |
-| Least Rollett K, 1 to 150 GHz | above 1 | 2.65 (fast_cold) | extracted layout | sparam |
+| Peak VCE of any HBT at that drive | at most 1.6 V | 1.522 V (fast_cold) | extracted layout | drive |
+| Worst S11, 57 to 64 GHz | at most −8 dB | −11.68 dB (fast_cold) | extracted layout | sparam |
+| Least Rollett K, 1 to 150 GHz | above 1 | 2.57 (fast_cold) | extracted layout | sparam |
 | Largest \|Δ\|, 1 to 150 GHz | below 1 | 0.986 (every corner) | extracted layout | sparam |
-| PAE at that drive | at least 6% | 7.97% (slow_hot) | extracted layout | drive |
-| DC power without drive | at most 45 mW | 26.49 mW (tt only) | extracted layout | idle |
-| Tone gain after power-up, typical corner | at least 10 dB | 16.04 dB (tt) | extracted layout | func |
-| Tone gain after power-up | at least 10 dB | 13.03 dB (slow_hot) | extracted layout | func |
-| Stage current overshoot after a 10% reference step, both stages | at most 20% | 7.78% (fast_cold) | extracted layout | bias_step |
-| Swept-load optimum against the hand value | within 25% | 5.5% (tt only, 27.6 against 29.3 ohm) | extracted layout | loadpull |
-| Model Pout at the compression drive against the transistors | at most 0.5 dB | 0.125 dB (slow_cold) | model and extracted layout | model |
+| PAE at that drive | at least 6% | 7.92% (slow_hot) | extracted layout | drive |
+| DC power without drive | at most 45 mW | 26.43 mW (tt only) | extracted layout | idle |
+| Tone gain after power-up, typical corner | at least 10 dB | 15.59 dB (tt) | extracted layout | func |
+| Tone gain after power-up | at least 10 dB | 12.73 dB (slow_hot) | extracted layout | func |
+| Stage current overshoot after a 10% reference step, both stages | at most 20% | 7.77% (fast_cold) | extracted layout | bias_step |
+| Swept-load optimum against the hand value | within 25% | 5.4% (tt only, 27.7 against 29.2 ohm) | extracted layout | loadpull |
+| Model Pout at the compression drive against the transistors | at most 0.5 dB | 0.119 dB (slow_cold) | model and extracted layout | model |
 | Failures of the controller bench around the model | 0 | 0 | RTL and model | logic |
 | Unknown outputs after reset | 0 | 0 | RTL | reset |
 | Routing violations of the controller | 0 | 0 | routed layout | flow |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.029 ns | routed layout | flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.040 ns | routed layout | flow |
-| Driver bias overshoot, comla_drv alone (comla_core) | at most 20% | 7.77% (fast_cold) | extracted comla_drv | driver_bias_step |
-| Swept-load optimum, comla_out alone (comla_core) | within 25% | 5.5% (tt only) | extracted comla_out | loadpull |
+| Driver bias overshoot, comla_drv alone (comla_core) | at most 20% | 7.87% (fast_cold) | extracted comla_drv | driver_bias_step |
+| Swept-load optimum, comla_out alone (comla_core) | within 25% | 5.4% (tt only) | extracted comla_out | loadpull |
 
 ### Stretch and reported rows
 
@@ -115,32 +115,32 @@ These are printed and gate nothing.
 
 | Row | Aim | Figure | Source | Bench |
 |---|---|---|---|---|
-| S21 at 60 GHz, stretch | at least 13 dB | 16.12 dB (tt) | extracted layout | sparam |
-| Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.54 dBm (tt) | extracted layout | drive |
-| Output-stage current under mismatch, sigma over mean | reported | 7.6% (tt, 16 fixed-seed samples) | extracted layout | idle |
+| S21 at 60 GHz, stretch | at least 13 dB | 15.65 dB (tt) | extracted layout | sparam |
+| Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.53 dBm (tt) | extracted layout | drive |
+| Output-stage current under mismatch, sigma over mean | reported | 6.0% (tt, 16 fixed-seed samples) | extracted layout | idle |
 | EVM of a pi/2-16QAM carrier, 6 dB below the compression drive | reported | 0.33% to 0.88% (worst slow_hot) | model | model |
 | Adjacent-channel power of that carrier | reported | −54.5 to −46.2 dBc (worst slow_hot) | model | model |
-| PAE 6 dB below the compression output, back-off mode | twice the full-bias PAE | 2.87% to 3.00% (lowest slow_hot), 1.40 times full bias | extracted layout | backoff |
+| PAE 6 dB below the compression output, back-off mode | twice the full-bias PAE | 2.85% to 3.00% (lowest slow_hot), 1.38 to 1.41 times full bias | extracted layout | backoff |
 
 ### The project's own rows
 
 | Row | Limit | Worst (corner) | Source | Bench |
 |---|---|---|---|---|
-| Least Rollett K and largest \|Δ\|, coil loss in series | above 1, below 1 | 2.59 and 0.784 (fast_cold) | extracted layout | sparam_series |
+| Least Rollett K and largest \|Δ\|, coil loss in series | above 1, below 1 | 2.49 and 0.784 (fast_cold) | extracted layout | sparam_series |
 | Least real part of a group-difference pattern, inputs and collectors | at least 0 | 0.082 ohm and 0.063 ohm | extracted layout | group_modes |
 | Group spread 350 ps after a kick, inputs and collectors | at most 0.01 | 3.3e-6 and 9.0e-6 | extracted layout | group_modes |
-| OP1dB of the driver times G2 over OP1dB of the output stage | at least 2 | 2.37 (slow_hot only) | extracted layout | interstage |
+| OP1dB of the driver times G2 over OP1dB of the output stage | at least 2 | 2.31 (slow_hot only) | extracted layout | interstage |
 | Electro-thermal loop gain, driver emitter and output unit | at most 0.5 | 0.144 and 0.144 (fast_hot only) | extracted layout | thermal |
 | Peak vcc current during power-up over its settled value | at most 2 | 1.006 (slow_cold) | extracted layout | func |
 | Reference current delivered into each iref pin | at least 99% | 100.02% (slow_cold) | extracted layout | func |
 | Highest settled iref pin | at most 1.6 V | 1.535 V (slow_cold) | extracted layout | idle |
-| Least phase margin of the output bias loop over the codes 00, 01, 10 | at least 45° | 97.5° (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
-| Worst overshoot after a 10% iref2 step over the codes | at most 20% | 6.1% (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
-| Settling of the output-stage current after a bo step, to 5% of the step, against the current at the end of the code's last hold | at most 14 ns (the controller's wait) | 11.54 ns (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
-| Peak VCE of any HBT while the controller steps bo | at most 1.6 V | 1.299 V (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
+| Least phase margin of the output bias loop over the codes 00, 01, 10 | at least 45° | 86.6° (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
+| Worst overshoot after a 10% iref2 step over the codes | at most 20% | 6.0% (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
+| Settling of the output-stage current after a bo step, to 5% of the step, against the current at the end of the code's last hold | at most 14 ns (the controller's wait) | 11.52 ns (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
+| Peak VCE of any HBT while the controller steps bo | at most 1.6 V | 1.321 V (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
 | Peak iref pin while the controller steps bo | at most 1.6 V | 1.585 V (slow_cold) | extracted layout with the controller in Icarus | backoff_step |
 
-The last hold of code 10 in the mode-change run ends 20 ns after the step down, while the array's thermal tail still moves the current. Against the settled current of the code, the second step of a two-level move (01 to 10) takes longer than 14 ns at fast_cold, fast_hot and tt, and a step from a settled full bias to 01 at fast_cold takes longer than 11.54 ns. The specification sets no limit on this settling. Each step is in doc/controller.md (Mode change on transistors).
+The last hold of code 10 in the mode-change run ends 20 ns after the step down, while the array's thermal tail still moves the current. Against the settled current of the code, the second step of a two-level move (01 to 10) takes longer than 14 ns at fast_cold, fast_hot and tt, and a step from a settled full bias to 01 at fast_cold takes longer than 11.52 ns. The specification sets no limit on this settling. Each step is in doc/controller.md (Mode change on transistors).
 
 ### Planted faults
 
@@ -148,8 +148,8 @@ Each fault is a patch that the sign-off applies to a copy. The same CI run caugh
 
 | Fault | Caught by | Figure on the patched copy |
 |---|---|---|
-| Dropped digit in the output stage's iref capacitors | bias_stability | 43.4% overshoot at fast_cold |
-| Slipped decimal point in the output collector feed Lc2 | s21 | 3.33 dB at slow_hot, every corner under 10 dB |
+| Dropped digit in the output stage's iref capacitors | bias_stability | 35.1% overshoot at fast_cold |
+| Slipped decimal point in the output collector feed Lc2 | s21 | 3.51 dB at slow_hot, every corner under 10 dB |
 | Reference emitters of comla_out left open in the layout | LVS of comla_out | emit2 and emit3 each lack one emitter |
 | Settle timer of the controller left out of the reset | logic_reset | 543 unknown outputs |
 
@@ -157,19 +157,19 @@ Each fault is a patch that the sign-off applies to a copy. The same CI run caugh
 
 ![S-parameters and Rollett K at the five corners](sparam_corners.png)
 
-S21, S11 and Rollett K at the five corners, from the sparam bench on the extracted layout (`make plots`). K stays above 2.6 from 1 to 150 GHz at every corner.
+S21, S11 and Rollett K at the five corners, from the sparam bench on the extracted layout (`make plots`, 2026-12-23). K stays above 2.5 from 1 to 150 GHz at every corner.
 
 ![Pout, gain and PAE against input power](drive_curves.png)
 
-Pout, gain and PAE against the available input power at tt, slow_hot and fast_cold, from the sweep bench on the extracted layout (seven drive levels from 12 dB below to 4 dB above each corner's compression drive, one 15 ns transient each), with the model's curves over them. The model takes its vcc current from model/params and the rest of the DC power (vddl and the reference pins) from the lowest drive level. At the compression drive Pout is 3.70 dBm at tt, 3.44 dBm at slow_hot and 3.80 dBm at fast_cold, with 8.34%, 7.97% and 8.23% PAE. The levels 2 and 4 dB above the compression drive lie beyond the absolute maximum input power, 1.0 dB above that drive, so they show only where the stage saturates. At the top level the output collectors reach 1.71 V at tt and 1.78 V at fast_cold (`make overdrive`).
+Pout, gain and PAE against the available input power at tt, slow_hot and fast_cold, from the sweep bench on the extracted layout (`make plots`, 2026-12-23; seven drive levels from 12 dB below to 4 dB above each corner's compression drive, one 15 ns transient each), with the model's curves over them. The model takes its vcc current from model/params and the rest of the DC power (vddl and the reference pins) from the lowest drive level. At the compression drive Pout is 3.70 dBm at tt, 3.44 dBm at slow_hot and 3.81 dBm at fast_cold, with 8.32%, 7.92% and 8.20% PAE. The levels 2 and 4 dB above the compression drive lie beyond the absolute maximum input power, 1.0 dB above that drive, so they show only where the stage saturates. At the top level the output collectors reach 1.70 V at tt and 1.77 V at fast_cold (the same sweep, and `make overdrive`).
 
 ![Output-stage load-pull](loadpull.png)
 
-OP1dB of the output stage alone against a swept resistive load at its collectors, at tt, from the loadpull bench on the extracted comla_out (`signoff sim signoff/comla.toml loadpull --corner tt`). The dashed curve is one emitter on 16 times each load, scaled up by 16, which is how the array was sized by hand. The swept optimum, 27.6 ohm, lies 5.5% from the hand value of 29.3 ohm (loadpull row, at most 25%), and the stage gives 8.39 dBm there. The output match presents 37.7 ohm at slow_hot (interstage bench), on the high side of the optimum, where the curve is flat and the gain is higher.
+OP1dB of the output stage alone against a swept resistive load at its collectors, at tt, from the loadpull bench on the extracted comla_out (`signoff sim signoff/comla.toml loadpull --corner tt`). The dashed curve is one emitter on 16 times each load, scaled up by 16, which is how the array was sized by hand. The swept optimum, 27.7 ohm, lies 5.4% from the hand value of 29.2 ohm (loadpull row, at most 25%), and the stage gives 8.35 dBm there. The output match presents 37.5 ohm at slow_hot (interstage bench), on the high side of the optimum, where the curve is flat and the gain is higher.
 
 ![PAE in back-off mode](backoff_pae.png)
 
-PAE against output power at tt in each code, from the backoff bench on the extracted layout (dots, `signoff sim signoff/comla.toml backoff --corner tt`) and from the model (lines). The bench drives each code to 6 dB below the full-bias output power at the compression drive, −2.30 dBm, within 0.002 dB. There the PAE rises from 2.15% at full bias to 2.66% at 01 and 3.00% at 10, and the DC power falls from 26.7 mW to 21.5 mW and 19.0 mW. At slow_hot and fast_cold the back-off PAE is 2.87% and 2.97% against 2.06% and 2.12% at full bias. That is 1.40 times the full-bias figure, short of the aim of twice. The driver (6 mW), the two reference pins (about 4.1 mW) and vddl stay as they are in back-off, about 10.4 mW in all, so even an output stage that drew nothing would give only about 2.6 times. Backing off the driver's bias as well is the next step that would move this figure.
+PAE against output power at tt in each code, from the backoff bench on the extracted layout (dots, `signoff sim signoff/comla.toml backoff --corner tt`) and from the model (lines). The bench drives each code to 6 dB below the full-bias output power at the compression drive, −2.30 dBm, within 0.002 dB. There the PAE rises from 2.15% at full bias to 2.66% at 01 and 3.00% at 10, and the DC power falls from 26.6 mW to 21.5 mW and 19.0 mW. At slow_hot and fast_cold the back-off PAE is 2.85% and 2.97% against 2.06% and 2.12% at full bias. That is 1.39 to 1.40 times the full-bias figure, short of the aim of twice. The driver (6 mW), the two reference pins (about 4.1 mW) and vddl stay as they are in back-off, about 10.4 mW in all, so even an output stage that drew nothing would give only about 2.6 times. Backing off the driver's bias as well is the next step that would move this figure.
 
 The drawn cells, from `make layout-png`:
 
@@ -179,7 +179,7 @@ The drawn cells, from `make layout-png`:
 
 ## Real-number model
 
-comla_pa (model/comla_pa.sv, doc/model.md) stands in for the amplifier in link simulations. It maps the complex envelope at rfin to the envelope at rfout with a small-signal gain, Rapp AM-AM compression, an AM-PM term and the vcc current, with one parameter set for each corner and bo code in model/params. Each set is fitted by the model bench from an AC run and two transient drives of the extracted amplifier, 4 dB below and 4 dB above the compression drive, and then compared with a third transient at the compression drive, which the fit never sees. At that drive the model agrees with the transistors within 0.125 dB (slow_cold, bo 00) at every corner and code, against the 0.5 dB of the model_agreement row (`make model-params`, extracted layout). A single-carrier pi/2-16QAM signal at 1.76 Gsym/s (IEEE 802.11ad single-carrier PHY), 6 dB below the compression drive, comes out of the model with 0.33% to 0.88% EVM and −46.2 to −54.5 dBc adjacent-channel power at bo 00, and up to 1.04% and −44.7 dBc at bo 10 (slow_hot). These are model figures, reported and not held to a limit.
+comla_pa (model/comla_pa.sv, doc/model.md) stands in for the amplifier in link simulations. It maps the complex envelope at rfin to the envelope at rfout with a small-signal gain, Rapp AM-AM compression, an AM-PM term and the vcc current, with one parameter set for each corner and bo code in model/params. Each set is fitted by the model bench from an AC run and two transient drives of the extracted amplifier, 4 dB below and 4 dB above the compression drive, and then compared with a third transient at the compression drive, which the fit never sees. At that drive the model agrees with the transistors within 0.119 dB (slow_cold, bo 00) at every corner and code, against the 0.5 dB of the model_agreement row (`make model-params` on 2026-12-23, extracted layout). A single-carrier pi/2-16QAM signal at 1.76 Gsym/s (IEEE 802.11ad single-carrier PHY), 6 dB below the compression drive, comes out of the model with 0.33% to 0.88% EVM and −46.2 to −54.5 dBc adjacent-channel power at bo 00, and up to 1.04% and −44.8 dBc at bo 10 (slow_hot). These are model figures, reported and not held to a limit.
 
 ## Changes from the 90 nm CMOS design
 
@@ -187,7 +187,7 @@ Comla moves the two-stage 90 nm CMOS amplifier of "Power Amplifier Design Method
 
 | Change | Why | Figure that shows it |
 |---|---|---|
-| The cascode driver became a degenerated common-emitter stage | The npn13G2 breaks down near 1.6 V with its base open, so two stacked HBTs do not fit under a supply whose collector swings to twice its value. Le1 restores the stability and the input match that the cascode gave. | Peak VCE of the driver at the compression drive 1.26 V (tt) to 1.32 V (fast_cold), `make overdrive`, extracted; least Rollett K 2.63 (fast_cold), sparam |
+| The cascode driver became a degenerated common-emitter stage | The npn13G2 breaks down near 1.6 V with its base open, so two stacked HBTs do not fit under a supply whose collector swings to twice its value. Le1 restores the stability and the input match that the cascode gave. | Peak VCE of the driver at the compression drive 1.26 V (tt) to 1.32 V (fast_cold), `make overdrive`, extracted; least Rollett K 2.57 (fast_cold), sparam |
 | The supply is 1.0 V, set by the 1.6 V breakdown | The collector swings between the knee and vcc + V1. With a 0.44 V knee, 1.0 V gives V1 = 0.51 V at slow_cold and keeps the peak at 1.52 V at fast_cold. | Peak VCE of any HBT at the compression drive, 1.52 V at fast_cold (drive, vce_peak row) |
 | Bias density 1.0 mA per emitter instead of the peak-fT density | The peak-fT current is 2.6 mA per emitter. Biasing there would put the swing's peak near 5 mA and raise the knee to about 0.75 V through 132 ohm of emitter and collector resistance. At 1.0 mA fT is still 87% of its peak. | fT 303 GHz at 1.0 mA against 347 GHz at 2.60 mA, tt (device bench, one npn13G2 emitter on the kit's model, no layout) |
 | Each HBT has its own base ballast | An HBT's current rises with its temperature, so a bare array can run away thermally, which a MOS array does not. The 3.12 kohm rppd in each base feed holds the electro-thermal loop gain below 0.5. | Loop gain 0.144 for an output unit and a driver emitter at fast_hot (thermal bench, thermal_loop rows) |
