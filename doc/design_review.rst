@@ -442,3 +442,8 @@ After every row was met on the extracted core, the built design was read once mo
      - serious for users
      - The table reads every figure from the run's logs.
      - tests/test_results.py; ``make results`` on a fresh clone
+   * - T11
+     - With mismatch, a part with slow transistors and fast passives at 0 C and vddl 1.08 V keeps its detector untripped and its output stage off.
+     - serious
+     - Open (vddl_good_hysteresis).
+     - none: ``make mismatch`` samples slow_hot and fast_cold

@@ -67,7 +67,7 @@ The rating follows each corner's compression drive, the drive for 4 dBm linear t
 
 ## Normal operation
 
-Power up vcc, vddl and the references in any order. Turn the references off before vddl falls. With vcc and the references on, a fall of vddl takes the iref pins above their 1.6 V rating. While vddl is too low to carry the followers, the clamps sink the reference currents to ground and the stages stay off. Once the vddl-good detector trips, the pins charge into the bias loops from below, and the vcc current rises once to its settled value with no overshoot (func bench, both orders and a vddl paused at 0.7 V). At slow_cold with vddl at 1.08 V the stages reach their current about 15 ns after vddl, because the detector has little overdrive there.
+Power up vcc, vddl and the references in any order. Turn the references off before vddl falls. With vcc and the references on, a fall of vddl takes the iref pins above their 1.6 V rating. While vddl is too low to carry the followers, the clamps sink the reference currents to ground and the stages stay off. Once the vddl-good detector trips, the pins charge into the bias loops from below, and the vcc current rises once to its settled value with no overshoot (func bench, both orders and a vddl paused at 0.7 V). At slow_cold with vddl at 1.08 V the stages reach their current about 15 ns after vddl, because the detector has little overdrive there. With mismatch, the detector of a part with slow transistors and fast passives can stay below its trip at 0 C and vddl 1.08 V, and that part's output stage then stays off.
 
 Hold bo at 00 (full bias) for the highest output power. To save power at reduced output, request level 1 or 2 from comla_ctrl between bursts. The controller moves bo one step at a time and waits SETTLE_CYCLES clock cycles after each step, so the output-stage current settles before the next one, and it holds bo while burst is high. Raise burst at least one clock cycle before the burst starts. Its timing is in doc/controller.md.
 

@@ -306,7 +306,7 @@ The DC power is lower than planned because the array runs 16 mA instead of 23 mA
 
 The items below are known and not yet mended.
 
-- The vddl-good detector has 20 to 40 mV of overdrive at slow_cold with vddl at the bottom of its range, so the bias there comes up about 15 ns after vddl. A detector whose trip follows the follower's own headroom, rather than one VBE, would widen both ends of its window.
+- The vddl-good detector has 20 to 40 mV of overdrive at slow_cold with vddl at the bottom of its range, so the bias there comes up about 15 ns after vddl. A detector whose trip follows the follower's own headroom, rather than one VBE, would widen both ends of its window. With mismatch, a part with slow transistors and fast passives at 0 C and vddl 1.08 V can stay below the trip, and its output stage then stays off.
 - Under mismatch the output-stage current varies by 6.0% (sigma over mean, 16 samples at tt, idle, extracted, CI run of 2026-12-23). The driver, with one reference unit, varies more (see Mismatch).
 - In back-off the PAE at 6 dB below the compression output is 1.38 to 1.41 times its full-bias value (backoff, every corner, extracted, CI run of 2026-12-23), against an aim of twice. The driver, the reference pins and vddl draw about 10.4 mW that back-off leaves alone. Switching a second reference unit onto iref1 at bo = 10 would halve the driver's 6 mW, and by hand a deeper output step (six units at 10) with it would bring the ratio near 2.
 - The iref2 pin rises by up to 67 mV for about 1 ns on a step down of the back-off code and peaks at 1.585 V at slow_cold, 15 mV under the thin-oxide limit (backoff_step, slow_cold, extracted). On the same step the output-stage current overshoots its new value by up to 3.2 mA, 64% of the step, at fast_cold (doc/controller.md, Mode change on transistors). Slowing the switches' turn-on, so that the switched base draws its charge from the bias line over a longer time, is the first thing to try for both. It was not simulated.
