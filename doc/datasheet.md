@@ -59,7 +59,7 @@ The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle ben
 
 | Rating | Limit | Basis |
 |---|---|---|
-| Available input power at rfin | 1.0 dB above the drive for 4 dBm linear (4 dBm − S21 at 60 GHz) at the sign-off corners | The largest step of `make overdrive` that kept every HBT at or under 1.6 V VCE at fast_cold (−12.51 dBm), extracted. With fast HBTs and slow passives at 0 C and 1.05 V, this step takes the output array above 1.6 V. |
+| Available input power at rfin | 1.0 dB above the drive for 4 dBm linear (4 dBm − S21 at 60 GHz) at the sign-off corners | The largest step of `make overdrive` that kept every HBT at or under 1.6 V VCE at fast_cold (−12.51 dBm), extracted. With fast HBTs and slow passives at 0 C and 1.05 V, this step took the output array above 1.6 V in a run before the supply model and the snubbers. |
 | VCE of any HBT | 1.6 V | BVCEO target of the npn13G2 ("SG13G2 Process Specification", section 3.1) |
 | Voltage of an iref pin | 1.6 V | Gate-bulk and drain-bulk limit of the thin-oxide follower and clamp switches on the pin |
 
