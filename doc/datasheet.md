@@ -53,7 +53,7 @@ The controller comla_ctrl has its own ports, listed in doc/controller.md: clk (1
 | Compliance of the reference sources | 1.6 V | | |
 | Source and load impedance | | 50 ohm | |
 
-The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle bench), and iref2 rises for about 1 ns to at most 1.585 V when the back-off code steps down (backoff_step bench), so a reference source must keep its current up to 1.6 V. The five sign-off corners are tt (1.0 V, 27 C), slow_cold and slow_hot (ss transistors, worst-case passives and HBTs, 0.95 V, vddl 1.08 V, 0 C and 85 C) and fast_cold and fast_hot (ff, best-case, 1.05 V, vddl 1.32 V).
+The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle bench, CI run of 2026-12-23, extracted), and iref2 rises for about 1 ns to at most 1.585 V when the back-off code steps down (backoff_step bench, same run), so a reference source must keep its current up to 1.6 V. The five sign-off corners are tt (1.0 V, 27 C), slow_cold and slow_hot (ss transistors, worst-case passives and HBTs, 0.95 V, vddl 1.08 V, 0 C and 85 C) and fast_cold and fast_hot (ff, best-case, 1.05 V, vddl 1.32 V).
 
 ## Absolute maximum ratings
 
@@ -67,7 +67,7 @@ The rating follows each corner's compression drive, the drive for 4 dBm linear t
 
 ## Normal operation
 
-Power up vcc, vddl and the references in any order. Turn the references off before vddl falls. With vcc and the references on, a fall of vddl takes the iref pins above their 1.6 V rating. While vddl is too low to carry the followers, the clamps sink the reference currents to ground and the stages stay off. Once the vddl-good detector trips, the pins charge into the bias loops from below, and the vcc current rises once to its settled value with no overshoot (func bench, both orders and a vddl paused at 0.7 V). At slow_cold with vddl at 1.08 V the stages reach their current about 15 ns after vddl, because the detector has little overdrive there. With mismatch, the detector of a part with slow transistors and fast passives can stay below its trip at 0 C and vddl 1.08 V, and that part's output stage then stays off.
+Power up vcc, vddl and the references in any order. With a 1 nH bond wire and a 1 ns ramp, vddl rings at about 7 GHz to 2% above its value for about 2.5 ns, since nothing on the die damps it yet (a hand run of the func deck at tt on 2026-12-23, extracted). Turn the references off before vddl falls. With vcc and the references on, a fall of vddl takes the iref pins above their 1.6 V rating. While vddl is too low to carry the followers, the clamps sink the reference currents to ground and the stages stay off. Once the vddl-good detector trips, the pins charge into the bias loops from below, and the vcc current rises once to its settled value with no overshoot (func bench, both orders and a vddl paused at 0.7 V, CI run of 2026-12-23, extracted). At slow_cold with vddl at 1.08 V the stages reach their current about 15 ns after vddl, because the detector has little overdrive there (a hand run on the extracted cells before the supply model). With mismatch, the detector of a part with slow transistors and fast passives can stay below its trip at 0 C and vddl 1.08 V, and that part's output stage then stays off.
 
 Hold bo at 00 (full bias) for the highest output power. To save power at reduced output, request level 1 or 2 from comla_ctrl between bursts. The controller moves bo one step at a time and waits SETTLE_CYCLES clock cycles after each step, so the output-stage current settles before the next one, and it holds bo while burst is high. Raise burst at least one clock cycle before the burst starts. Its timing is in doc/controller.md.
 
@@ -82,7 +82,7 @@ The currents are from the idle bench at tt on the extracted cells on 2026-12-23,
 
 ## Performance
 
-Every figure below comes from one clean-clone run of .ci/run on 2026-12-23, which runs `signoff run signoff/comla.toml` for the amplifier and `signoff run signoff/comla_core.toml` for each drawn stage alone, over the five corners. Both end in SIGNOFF PASS. signoff/pending holds only parts that are not built yet (the ground return, the vcc rail, the detector's hysteresis, the mirror wires' resistance, the load-mismatch and overdrive ratings, a power-up with vcc last and the timing of a bo step against a burst), and no row fails. Source names the netlist: the extracted layout of both stage cells with the coils of netlist/comla.spice, the model comla_pa, or the controller's RTL and its routed layout. Worst is the worst figure over the corners that the row names, and Bench names the bench that prints it.
+Every figure below comes from one clean-clone run of .ci/run on 2026-12-23, which runs `signoff run signoff/comla.toml` for the amplifier and `signoff run signoff/comla_core.toml` for each drawn stage alone, over the five corners. Both end in SIGNOFF PASS. signoff/pending holds only parts that are not built yet (the ground return, the vcc rail, the detector's hysteresis, a damped vddl decoupling, the mirror wires' resistance, the load-mismatch and overdrive ratings, a power-up with vcc last and the timing of a bo step against a burst), and no row fails. Source names the netlist: the extracted layout of both stage cells with the coils of netlist/comla.spice, the model comla_pa, or the controller's RTL and its routed layout. Worst is the worst figure over the corners that the row names, and Bench names the bench that prints it.
 
 ### Specification rows
 

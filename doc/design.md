@@ -128,7 +128,7 @@ Each cell decouples vcc with CD (cap_cmim 40 x 40 um, about 2.4 pF) at the right
 | Stages biased | 13.6 ohm at 1.45 GHz | 10.9 ohm |
 | References off, stages unbiased | 1087 ohm at 2.19 GHz | 19.9 ohm at 1.51 GHz |
 
-The figures come from AC hand runs of the whole amplifier on the extracted cells with a 1 A AC current into the vcc pin, the references at their full value or at 1 nA. With the snubbers, a power-up at tt (vddl with vcc, the references 8 ns later, 1 ns ramps) takes the vcc pin once to 1.088 V, and it settles within about 2 ns (a hand run of the power-up on the extracted cells). A 10% step of either reference at fast_cold moves the vcc pin by at most 4 mV, with one damped swing (bias_step deck with the supplies saved, hand run).
+The figures come from AC hand runs of the whole amplifier on the extracted cells with a 1 A AC current into the vcc pin, the references at their full value or at 1 nA. With the snubbers, a power-up at tt (vddl with vcc, the references 8 ns later, 1 ns ramps) takes the vcc pin once to 1.088 V, and it settles within about 2 ns (a hand run of the power-up on the extracted cells). A 10% step of either reference at fast_cold moves the vcc pin by at most 4 mV, with one damped swing (bias_step deck with the supplies saved, hand run). The same decks were run by hand again on 2026-12-23 from the CI run folders with the supply pins, the reference pins, the bias lines and the collectors saved, and read by eye. In the power-up at tt (func) vcc peaks at 1.088 V and settles within about 2 ns, the reference pins and the bias lines rise once to their settled values, and the vcc power rises once after the references without overshoot. vddl, though, rings at about 7 GHz after its ramp, to 1.225 V, and settles within about 2.5 ns, since nothing damps its bond wire (doc/failures.md, signoff/pending). In the bias step at fast_cold each pin and bias line rises once, and vcc and the collectors dip by at most 4 mV with one damped swing. At the compression drive at tt (drive), the vcc power overshoots its settled 23.0 mW by 0.6 mW about 0.5 ns after the tone starts and settles within about 2.5 ns, through the bond wire, and the output collectors swing steadily between 0.52 V and 1.47 V from the first nanosecond.
 
 CD's bottom plate and RSN's lower head reach the gnd rail of the bias section by metal: a 6 um Metal1 strap runs under the whole rail to the right end of the row, with Metal2 to Metal5 stacked on it. Before, CD's plate reached ground only through a substrate tie beside it, which LVS and the extraction read as gnd. layout/ground_check.py traces every metal net that touches a substrate tie over the contacts, vias and metals alone, and fails unless that net also holds the gnd label (`make layout-check`, and tests/test_ground_check.py with a planted copy of the old plate).
 

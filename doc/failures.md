@@ -129,3 +129,7 @@ CD's bottom plate in both cells was tied to a substrate tie beside it and to no 
 ## Script time-outs near the bench's run time
 
 On an 8-core host where CI took 66 minutes, the mode-change transient ran 1355 to 1488 s against the 1500 s after which measure/backoff_step.py stopped ngspice, and the load-pull bench took 27 of its 30 minutes. The scripts' own wall-clock limits were removed, so the bench's minutes in the sign-off configuration bound each run, and both configurations double those minutes.
+
+## vddl rings against its bond wire at power-up
+
+Not mended. Hand runs of the CI decks on 2026-12-23 with the supply pins saved (func at tt, extracted) showed vddl at its pin ringing at about 7 GHz after its 1 ns power-up ramp: it peaked at 1.225 V, 25 mV over its 1.2 V, and settled to within 2 mV about 2.5 ns after the ramp. The 1 nH bond wire of the supply model resonates with the capacitance on vddl in the two cells, mostly the two 10 x 10 um CDL (about 0.15 pF each, near 8 GHz with the 60 fF pad by hand), and nothing resistive damps it. No row measures it. A damped decoupling on vddl, as the snubber does on vcc, is the fix. It stands in signoff/pending as vddl_damping.
