@@ -70,7 +70,10 @@ BIAS = {
 # Floor plan (um)
 UNIT_PITCH = 7.0
 STRAP = 4.0  # port stubs on TopMetal1 and TopMetal2
-CHANNEL = (1.0, 1.8)  # band between the emitter and collector stacks of a row, free on Metal3 and Metal4
+# Band between the emitter and collector stacks of a row, free on Metal3 to Metal5. Its foot keeps 0.24 um
+# (Mn.e, beside a line wider than 0.39 um over a run of more than 1 um) above the emitter stacks, which end at
+# y = 0.77, since a channel wire runs past the stacks of the units that it crosses.
+CHANNEL = (1.01, 1.8)
 GROUND_STRAP = 6.0  # width of the strap under the ground rail, out to CD and RSN
 
 GRID = 0.005
@@ -259,20 +262,25 @@ def merge_implant(sheet, units):
 
 # Emitter unit
 
-def emitter_unit(sheet, x, collector=True):
-    """npn13G2 at (x, 0) with its emitter raised to TopMetal2 and, where asked, its collector to TopMetal1."""
+def emitter_unit(sheet, x, collector=True, bar=True):
+    """npn13G2 at (x, 0) with its emitter raised to TopMetal1 and, where asked, its collector to TopMetal1.
+
+    bar: the row's TopMetal2 emitter bar lies over the unit, and a TopVia2 joins the emitter to it. A reference
+    unit has no bar over it and takes no TopVia2 (TV2.d: every TopVia2 lies 0.5 um inside TopMetal2).
+    """
     q = sheet.npn(x, 0)
     metal1 = q.boxes("Metal1")
     top_pad = max(metal1, key=lambda box: box.y)
     base = min(metal1, key=lambda box: box.y)
     emitter = q.boxes("Metal2")[0]
 
-    # Raise the emitter with two TopVia1 and one TopVia2
+    # Raise the emitter with two TopVia1, and with one TopVia2 into the emitter bar
     sheet.stack(emitter, "Metal2", "Metal5")
     for side in (-1, 1):
         sheet.rect("TopVia1", x + side * 0.21, -0.21, x + side * 0.63, 0.21)
     pad = sheet.rect("TopMetal1", x - 1.05, -0.95, x + 1.05, 0.95)
-    sheet.rect("TopVia2", x - 0.45, -0.45, x + 0.45, 0.45)
+    if bar:
+        sheet.rect("TopVia2", x - 0.45, -0.45, x + 0.45, 0.45)
     bar_bottom = pad.top + 1.64  # TM1.b
 
     # Raise the collector into the TopMetal1 bar above the emitter pad
@@ -776,7 +784,7 @@ def reference_units(channel, sizes, x_first, bias_y):
     references = []
     for k in range(fixed + sizes["switched"]):
         x = x_first - (k + 1) * UNIT_PITCH
-        unit = emitter_unit(sheet, x, collector=False)
+        unit = emitter_unit(sheet, x, collector=False, bar=False)
         base, collector = unit["base"], unit["collector"]
         implant = unit["q"].extent("pSD")
         suffix = str(k + 1)
