@@ -165,9 +165,9 @@ module comla_ctrl_tb;
     // model/params/tt_bo00.txt, tt_bo01.txt and tt_bo10.txt
     function automatic real expected_gain_db(input logic [1:0] value);
         case (value)
-            2'b00:   return 15.653;
-            2'b01:   return 15.319;
-            default: return 14.983;
+            2'b00:   return 15.658;
+            2'b01:   return 15.323;
+            default: return 14.987;
         endcase
     endfunction
 

@@ -59,11 +59,11 @@ Other targets:
 | `make CORNER=slow_hot results` | The results table at another corner |
 | `make crossings` | The short benches at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make mismatch` | 16 fixed-seed mismatch samples of drive at slow_hot and bias_step at fast_cold, outside CI |
-| `make overdrive` | Drive from compression to 6 dB above it at tt and fast_cold, for the maximum ratings |
+| `make overdrive` | Drive from compression to 6 dB above it at tt and fast_cold, for the maximum ratings (it fails at tt at present: doc/design.md, Overdrive and maximum ratings) |
 | `make device` | The one-emitter sizing bench at tt and slow_cold |
 | `make flow` | Place and route the back-off controller on the stock flow and time it at the slow and fast corners (build/flow) |
 | `make model-params` | Fit the real-number model at every corner into model/params (MODEL_JOBS corners at once, three ngspice runs each, MODEL_CODES="01 10" for the back-off sets, MODEL_CORNERS to pick corners) |
-| `make plots` | The datasheet's plots in doc/ from fresh runs: S-parameters at five corners, the drive sweep at three with the model, load-pull and back-off PAE at tt, and the layouts (32 minutes on 8 cores on 2026-12-23, beside other runs) |
+| `make plots` | The datasheet's plots in doc/ from fresh runs: S-parameters at five corners, the drive sweep at three with the model, load-pull and back-off PAE at tt, and the layouts (25 minutes on 8 cores on 2026-12-24, beside other runs) |
 | `make model-sweep` | AM-AM, AM-PM and supply current of the model from 30 dB below to 10 dB above the compression drive (doc/model_amam.png) |
 | `make model-spectrum` | EVM, ACLR and spectrum of a long pi/2-16QAM record through the model (doc/model_spectrum.png) |
 

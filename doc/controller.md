@@ -95,9 +95,9 @@ The model figures are checked once bo has held its code for SETTLE_CYCLES cycles
 
 | Code | Gain | Supply current |
 |---|---|---|
-| 00 | 15.653 dB | 21.960 mA |
-| 01 | 15.319 dB | 16.708 mA |
-| 10 | 14.983 dB | 14.052 mA |
+| 00 | 15.658 dB | 21.960 mA |
+| 01 | 15.323 dB | 16.708 mA |
+| 10 | 14.987 dB | 14.052 mA |
 
 The drive adds at most about 0.3 mA to the idle current (code 10 at −20 dBm), well inside the 5%. A separate model instance is also driven with the codes 00, 01 and 10, and the gain must fall with the code. When the records are fitted again, copy the new values into the bench. The model stops the run with a fatal error on bo = 11 or on a code without a record, so a controller that drives 11 fails the bench with no figure printed.
 
@@ -135,32 +135,32 @@ The circuit around the amplifier is in bench/backoff_step.sp:
 
 Icarus runs only once in an ngspice process, so the script first runs an AC analysis with bo held at 00 in its own process, and takes that corner's S21 at 60 GHz for the drive. The transient then starts with the tone on, releases rst_n at 2 ns and requests level 2 at 14 ns. The first step comes at 18.7 ns, after more than 15 ns at full bias, which is the drive bench's settling time, while the array is still warming. The controller steps 00, 01, 10 with its wait of 14 cycles, 10 is held for 20 ns, and a request of level 0 brings bo back through 01 to 00 with the same wait. The run ends 15 ns after the last step, at 82 ns. The step is 0.25 ps on one ngspice thread.
 
-The output-stage current is the current of the collector feed Lc2, read from the branch of its coil, which carries all of its DC. It is averaged over each 60 GHz period. Each step starts where the first bo pin crosses half of vddl, and each hold of a code ends with the mean of the current over its last nanosecond. The final current of a code is that of its last hold. For 01 that is the way back, where the current comes from below and settles within about 3 ns, whereas the way down carries a slow thermal tail (at fast_cold the current read 11.13 mA after 40 ns at 01 in a hand run of the bench that holds 01 that long, before the supply model, and it reads 11.11 mA at the end of the way back in the CI run of 2026-12-23). settle_ns is the longest time over the four steps from the bo edge until the current stays within 5% of the step of the final current of the new code. When the current of a step is still outside its band at the next step, the script prints the figures and exits with status 3, so the bench fails. vce_max_v is the peak of every HBT's VCE (driver, array groups, the four output reference units, the driver's reference unit and both detector diodes) from 15 ns on, and iref_max_v the peak of both reference pins over the same time. The driver's current (Lc1) is recorded as well.
+The output-stage current is the current of the collector feed Lc2, read from the branch of its coil, which carries all of its DC. It is averaged over each 60 GHz period. Each step starts where the first bo pin crosses half of vddl, and each hold of a code ends with the mean of the current over its last nanosecond. The final current of a code is that of its last hold. For 01 that is the way back, where the current comes from below and settles within about 3 ns, whereas the way down carries a slow thermal tail (at fast_cold the current read 11.13 mA after 40 ns at 01 in a hand run of the bench that holds 01 that long, before the supply model, and it reads 11.11 mA at the end of the way back in the CI run of 2026-12-24). settle_ns is the longest time over the four steps from the bo edge until the current stays within 5% of the step of the final current of the new code. When the current of a step is still outside its band at the next step, the script prints the figures and exits with status 3, so the bench fails. vce_max_v is the peak of every HBT's VCE (driver, array groups, the four output reference units, the driver's reference unit and both detector diodes) from 15 ns on, and iref_max_v the peak of both reference pins over the same time. The driver's current (Lc1) is recorded as well.
 
-These figures come from the CI run of 2026-12-23 (`signoff run signoff/comla.toml`, which runs backoff_step at every corner) on the extracted layout with the snubbers and the supply model:
+These figures come from the CI run of 2026-12-24 (`signoff run signoff/comla.toml`, which runs backoff_step at every corner) on the extracted layout with the snubbers and the supply model:
 
 | Corner | S21 | Available input | settle_ns | vce_max_v | iref_max_v | Output stage at 00, 01, 10 | Transient run time |
 |---|---|---|---|---|---|---|---|
-| tt | 15.65 dB | −17.65 dBm | 7.45 | 1.265 V | 1.458 V | 16.11, 11.01, 8.55 mA | 750 s |
-| slow_cold | 14.15 dB | −16.15 dBm | 5.92 | 1.212 V | 1.585 V | 15.95, 10.87, 8.43 mA | 767 s |
-| slow_hot | 12.80 dB | −14.80 dBm | 5.25 | 1.206 V | 1.474 V | 16.04, 10.96, 8.49 mA | 780 s |
-| fast_cold | 17.51 dB | −19.51 dBm | 11.52 | 1.321 V | 1.416 V | 16.26, 11.11, 8.66 mA | 761 s |
-| fast_hot | 16.35 dB | −18.35 dBm | 9.54 | 1.315 V | 1.276 V | 16.41, 11.22, 8.72 mA | 767 s |
+| tt | 15.66 dB | −17.66 dBm | 7.45 | 1.265 V | 1.458 V | 16.11, 11.01, 8.55 mA | 683 s |
+| slow_cold | 14.15 dB | −16.15 dBm | 5.86 | 1.212 V | 1.585 V | 15.95, 10.87, 8.43 mA | 739 s |
+| slow_hot | 12.80 dB | −14.80 dBm | 5.25 | 1.205 V | 1.474 V | 16.04, 10.96, 8.49 mA | 714 s |
+| fast_cold | 17.51 dB | −19.51 dBm | 11.50 | 1.321 V | 1.416 V | 16.26, 11.11, 8.66 mA | 681 s |
+| fast_hot | 16.36 dB | −18.36 dBm | 9.55 | 1.315 V | 1.276 V | 16.41, 11.22, 8.72 mA | 691 s |
 
 The settling of each step, in ns:
 
 | Corner | 00 to 01 | 01 to 10 | 10 to 01 | 01 to 00 |
 |---|---|---|---|---|
-| tt | 7.45 | 7.01 | 2.06 | 2.68 |
-| slow_cold | 5.53 | 5.92 | 2.54 | 3.33 |
-| slow_hot | 5.16 | 5.25 | 3.11 | 4.01 |
-| fast_cold | 11.52 | 9.04 | 1.58 | 2.01 |
-| fast_hot | 9.54 | 7.75 | 1.85 | 2.34 |
+| tt | 7.45 | 7.00 | 2.06 | 2.69 |
+| slow_cold | 5.55 | 5.86 | 2.54 | 3.33 |
+| slow_hot | 5.17 | 5.25 | 3.11 | 4.01 |
+| fast_cold | 11.50 | 9.04 | 1.58 | 2.01 |
+| fast_hot | 9.55 | 7.75 | 1.85 | 2.34 |
 
-The settling figures in both tables are measured against the current at the end of the new code's last hold. For code 10 that is the mean from 19 to 20 ns after the step down, while the thermal tail still moves the current. Against the settled current of each code, the second step of a two-level move (01 to 10) takes longer than the 14 ns wait at fast_cold, fast_hot and tt, and a step from a settled full bias to 01 at fast_cold takes longer than 11.52 ns. The specification sets no limit on this settling, and the backoff_settle row with its 14 ns is the project's own.
+The settling figures in both tables are measured against the current at the end of the new code's last hold. For code 10 that is the mean from 19 to 20 ns after the step down, while the thermal tail still moves the current. Against the settled current of each code, the second step of a two-level move (01 to 10) takes longer than the 14 ns wait at fast_cold, fast_hot and tt, and a step from a settled full bias to 01 at fast_cold takes longer than 11.50 ns. The specification sets no limit on this settling, and the backoff_settle row with its 14 ns is the project's own.
 
-The steps down are the slow ones, and the slowest is 00 to 01 at fast_cold, 11.52 ns against the wait of 14 ns. When that step is left, the current is still 0.22 mA (4.3% of the step) above its final value, inside the band. With a wait of 12 cycles the same step was still outside its band when the next step came (the record of this bench at fast_cold with SETTLE_CYCLES = 12, read by the script as it is now, which exits with status 3), so SETTLE_CYCLES is now 14. Every step is exactly 14.0 ns after the one before it (wait_ns). The peak VCE stays 0.28 V under the 1.6 V limit, because the tone is small. The iref2 pin comes within 15 mV of the 1.6 V limit at slow_cold, where it already rests at 1.535 V.
+The steps down are the slow ones, and the slowest is 00 to 01 at fast_cold, 11.50 ns against the wait of 14 ns. When that step is left, the current is still 0.22 mA (4.3% of the step) above its final value, inside the band. With a wait of 12 cycles the same step was still outside its band when the next step came (the record of this bench at fast_cold with SETTLE_CYCLES = 12, read by the script as it is now, which exits with status 3), so SETTLE_CYCLES is now 14. Every step is exactly 14.0 ns after the one before it (wait_ns). The peak VCE stays 0.28 V under the 1.6 V limit, because the tone is small. The iref2 pin comes within 15 mV of the 1.6 V limit at slow_cold, where it already rests at 1.535 V.
 
-The waveforms of the CI run of 2026-12-23 were plotted and read at fast_cold (bo pins, both bias lines, the reference bases, both iref pins, the collectors, the stage currents and the vcc current), and the figures below were measured from the records of every corner. A step down connects a reference base to the bias line through its switch, and the base charge pulls the bias line down by 33 to 64 mV for about 0.2 ns. The output-stage current follows it down, by up to 2.0 mA below its new value (fast_cold, 01 to 10), rises once above its new value by 1.5 to 3.2 mA about 0.9 ns after the edge, the most at fast_cold from 00 to 01, where it is 64% of the step, and then settles within about 2 ns with one small further swing, followed by the slow thermal tail. Before the supply model and the snubbers the same overshoot was 1.3 to 2.6 mA, about 0.5 ns after the edge. No row measures it, and it stays below the current of the code that the step leaves. iref2 rises by 37 to 67 mV with it and decays in about 1 ns. As the current dips, the output collectors peak up to 34 mV above the swing of the tone before the step (1.321 V at fast_cold), which sets vce_max_v. A step up lifts the bias line by 15 to 31 mV for under 0.1 ns, and the current then rises to its new value without passing it. After the first settling the averaged vcc current never rises more than 0.1 mA above its value at full bias before the first step (21.9 to 22.7 mA), and the driver's current stays between 5.96 and 6.42 mA through every step. The bo1 pin moves by 18 to 24 mV while bo0 switches, through the gate capacitance of the decoder. The controller changes bo only between bursts, so the current dip on a step down, which lowers the gain for a fraction of a nanosecond, falls outside a burst.
+The waveforms of the CI run of 2026-12-24 were plotted and read at fast_cold (bo pins, both bias lines, the reference bases, both iref pins, the collectors, the stage currents and the vcc current), and the figures below were measured from the records of every corner. A step down connects a reference base to the bias line through its switch, and the base charge pulls the bias line down by 33 to 64 mV for about 0.2 ns. The output-stage current follows it down, by up to 2.0 mA below its new value (fast_cold, 01 to 10), rises once above its new value by 1.5 to 3.2 mA about 0.9 ns after the edge, the most at fast_cold from 00 to 01, where it is 64% of the step, and then settles within about 2 ns with one small further swing, followed by the slow thermal tail. Before the supply model and the snubbers the same overshoot was 1.3 to 2.6 mA, about 0.5 ns after the edge. No row measures it, and it stays below the current of the code that the step leaves. iref2 rises by 37 to 67 mV with it and decays in about 1 ns. As the current dips, the output collectors peak up to 34 mV above the swing of the tone before the step (1.321 V at fast_cold), which sets vce_max_v. A step up lifts the bias line by 15 to 31 mV for under 0.1 ns, and the current then rises to its new value without passing it. After the first settling the averaged vcc current never rises more than 0.1 mA above its value at full bias before the first step (21.9 to 22.7 mA), and the driver's current stays between 5.96 and 6.42 mA through every step. The bo1 pin moves by 18 to 24 mV while bo0 switches, through the gate capacitance of the decoder. The controller changes bo only between bursts, so the current dip on a step down, which lowers the gain for a fraction of a nanosecond, falls outside a burst.
 
 measure/backoff_step.py has its tests in tests/test_backoff_step.py. They build records with known exponential steps under a 6 GHz ripple and check the settling time, the worst step in either place, falling and rising currents, a current that lags the bo edge, the peak VCE and reference pin in either column, that the final current of a code is that of its last hold, and that a step left outside its band, a truncated, missing or garbled record, a two-level jump of bo, a step that moves no current and a run with no step all fail.

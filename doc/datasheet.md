@@ -53,7 +53,7 @@ The controller comla_ctrl has its own ports, listed in doc/controller.md: clk (1
 | Compliance of the reference sources | 1.6 V | | |
 | Source and load impedance | | 50 ohm | |
 
-The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle bench, CI run of 2026-12-23, extracted), and iref2 rises for about 1 ns to at most 1.585 V when the back-off code steps down (backoff_step bench, same run), so a reference source must keep its current up to 1.6 V. The five sign-off corners are tt (1.0 V, 27 C), slow_cold and slow_hot (ss transistors, worst-case passives and HBTs, 0.95 V, vddl 1.08 V, 0 C and 85 C) and fast_cold and fast_hot (ff, best-case, 1.05 V, vddl 1.32 V).
+The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle bench, CI run of 2026-12-24, extracted), and iref2 rises for about 1 ns to at most 1.585 V when the back-off code steps down (backoff_step bench, same run), so a reference source must keep its current up to 1.6 V. The five sign-off corners are tt (1.0 V, 27 C), slow_cold and slow_hot (ss transistors, worst-case passives and HBTs, 0.95 V, vddl 1.08 V, 0 C and 85 C) and fast_cold and fast_hot (ff, best-case, 1.05 V, vddl 1.32 V).
 
 ## Absolute maximum ratings
 
@@ -63,11 +63,11 @@ The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle ben
 | VCE of any HBT | 1.6 V | BVCEO target of the npn13G2 ("SG13G2 Process Specification", section 3.1) |
 | Voltage of an iref pin | 1.6 V | Gate-bulk and drain-bulk limit of the thin-oxide follower and clamp switches on the pin |
 
-The rating follows each corner's compression drive, the drive for 4 dBm linear that the Pout, VCE and PAE rows use, because that drive moves with the corner's gain. `make overdrive` steps up from it in 1 dB steps at tt and fast_cold on the extracted cells. In the run of 2026-12-23 the output array first reaches 1.6 V 1.4 dB above the drive at fast_cold (−12.1 dBm available, interpolated) and 2.3 dB above it at tt (−9.4 dBm), and the driver stays under 1.6 V up to 6 dB above it at both corners. slow_cold, slow_hot and fast_hot were not stepped. At the drive itself their peak VCE is 1.42 V, 1.41 V and 1.52 V, against 1.52 V at fast_cold (drive bench, extracted, doc/design.md, Drive), and fast_hot has the same supply as fast_cold and slightly less gain. At the crossing of fast HBTs with slow passives (fast_cold_slow_passives in doc/crossings.md, vddl 1.32 V) the drive itself gave 1.54 V, in a run before the supply model and the snubbers.
+The rating follows each corner's compression drive, the drive for 4 dBm linear that the Pout, VCE and PAE rows use, because that drive moves with the corner's gain. `make overdrive` steps up from it in 1 dB steps at tt and fast_cold on the extracted cells. In the run of 2026-12-24 the output array first reaches 1.6 V 1.4 dB above the drive at fast_cold (−12.1 dBm available, interpolated) and 2.3 dB above it at tt (−9.4 dBm), and the driver stays under 1.6 V up to 6 dB above it at both corners. slow_cold, slow_hot and fast_hot were not stepped. At the drive itself their peak VCE is 1.42 V, 1.41 V and 1.52 V, against 1.52 V at fast_cold (drive bench, extracted, doc/design.md, Drive), and fast_hot has the same supply as fast_cold and slightly less gain. At the crossing of fast HBTs with slow passives (fast_cold_slow_passives in doc/crossings.md, vddl 1.32 V) the drive itself gave 1.54 V, in a run before the supply model and the snubbers.
 
 ## Normal operation
 
-Power up vcc, vddl and the references in any order. With a 1 nH bond wire and a 1 ns ramp, vddl rings at about 7 GHz to 2% above its value for about 2.5 ns, since nothing on the die damps it yet (a hand run of the func deck at tt on 2026-12-23, extracted). Turn the references off before vddl falls. With vcc and the references on, a fall of vddl takes the iref pins above their 1.6 V rating. While vddl is too low to carry the followers, the clamps sink the reference currents to ground and the stages stay off. Once the vddl-good detector trips, the pins charge into the bias loops from below, and the vcc current rises once to its settled value with no overshoot (func bench, both orders and a vddl paused at 0.7 V, CI run of 2026-12-23, extracted). At slow_cold with vddl at 1.08 V the stages reach their current about 15 ns after vddl, because the detector has little overdrive there (a hand run on the extracted cells before the supply model). With mismatch, the detector of a part with slow transistors and fast passives can stay below its trip at 0 C and vddl 1.08 V, and that part's output stage then stays off.
+Power up vcc, vddl and the references in any order. With a 1 nH bond wire and a 1 ns ramp, vddl rings at about 7 GHz to 2% above its value for about 2.5 ns, since nothing on the die damps it yet (a hand run of the func deck at tt on 2026-12-24, extracted). Turn the references off before vddl falls. With vcc and the references on, a fall of vddl takes the iref pins above their 1.6 V rating. While vddl is too low to carry the followers, the clamps sink the reference currents to ground and the stages stay off. Once the vddl-good detector trips, the pins charge into the bias loops from below, and the vcc current rises once to its settled value with no overshoot (func bench, both orders and a vddl paused at 0.7 V, CI run of 2026-12-24, extracted). At slow_cold with vddl at 1.08 V the stages reach their current about 15 ns after vddl, because the detector has little overdrive there (a hand run on the extracted cells before the supply model). With mismatch, the detector of a part with slow transistors and fast passives can stay below its trip at 0 C and vddl 1.08 V, and that part's output stage then stays off.
 
 Hold bo at 00 (full bias) for the highest output power. To save power at reduced output, request level 1 or 2 from comla_ctrl between bursts. The controller moves bo one step at a time and waits SETTLE_CYCLES clock cycles after each step, so the output-stage current settles before the next one, and it holds bo while burst is high. Raise burst at least one clock cycle before the burst starts. Its timing is in doc/controller.md.
 
@@ -78,11 +78,11 @@ Hold bo at 00 (full bias) for the highest output power. To save power at reduced
 | 10 | 4 | 8.05 mA | Second back-off step, for about 6 dB of back-off |
 | 11 | 4 | as 10 | Never driven by the controller, and not simulated |
 
-The currents are from the idle bench at tt on the extracted cells on 2026-12-23, 00 from the CI run and 01 and 10 from one run a code (`signoff sim signoff/comla.toml idle --corner tt --samples 0 --at bit0=1` for 01, `--at bit1=1` for 10). The driver keeps its 6.00 mA in every code.
+The currents are from the idle bench at tt on the extracted cells on 2026-12-24, 00 from the CI run and 01 and 10 from one run a code (`signoff sim signoff/comla.toml idle --corner tt --samples 0 --at bit0=1` for 01, `--at bit1=1` for 10). The driver keeps its 6.00 mA in every code.
 
 ## Performance
 
-Every figure below comes from one clean-clone run of .ci/run on 2026-12-23, which runs `signoff run signoff/comla.toml` for the amplifier and `signoff run signoff/comla_core.toml` for each drawn stage alone, over the five corners. Both end in SIGNOFF PASS. signoff/pending holds only parts that are not built yet (the ground return, the vcc rail, the detector's hysteresis, a damped vddl decoupling, the mirror wires' resistance, the load-mismatch and overdrive ratings, a power-up with vcc last and the timing of a bo step against a burst), and no row fails. Source names the netlist: the extracted layout of both stage cells with the coils of netlist/comla.spice, the model comla_pa, or the controller's RTL and its routed layout. Worst is the worst figure over the corners that the row names, and Bench names the bench that prints it.
+Every figure below comes from one clean-clone run of .ci/run on 2026-12-24, which runs `signoff run signoff/comla.toml` for the amplifier and `signoff run signoff/comla_core.toml` for each drawn stage alone, over the five corners. Both end in SIGNOFF PASS. signoff/pending holds only parts that are not built yet (the ground return, the vcc rail, the detector's hysteresis, a damped vddl decoupling, the mirror wires' resistance, the load-mismatch and overdrive ratings, a power-up with vcc last and the timing of a bo step against a burst), and no row fails. Source names the netlist: the extracted layout of both stage cells with the coils of netlist/comla.spice, the model comla_pa, or the controller's RTL and its routed layout. Worst is the worst figure over the corners that the row names, and Bench names the bench that prints it.
 
 ### Specification rows
 
@@ -96,10 +96,10 @@ Every figure below comes from one clean-clone run of .ci/run on 2026-12-23, whic
 | Largest \|Δ\|, 1 to 150 GHz | below 1 | 0.986 (every corner) | extracted layout | sparam |
 | PAE at that drive | at least 6% | 7.92% (slow_hot) | extracted layout | drive |
 | DC power without drive | at most 45 mW | 26.43 mW (tt only) | extracted layout | idle |
-| Tone gain after power-up, typical corner | at least 10 dB | 15.59 dB (tt) | extracted layout | func |
+| Tone gain after power-up, typical corner | at least 10 dB | 15.60 dB (tt) | extracted layout | func |
 | Tone gain after power-up | at least 10 dB | 12.73 dB (slow_hot) | extracted layout | func |
 | Stage current overshoot after a 10% reference step, both stages | at most 20% | 7.77% (fast_cold) | extracted layout | bias_step |
-| Swept-load optimum against the hand value | within 25% | 5.4% (tt only, 27.7 against 29.2 ohm) | extracted layout | loadpull |
+| Swept-load optimum against the hand value | within 25% | 5.3% (tt only, 27.7 against 29.2 ohm) | extracted layout | loadpull |
 | Model Pout at the compression drive against the transistors | at most 0.5 dB | 0.119 dB (slow_cold) | model and extracted layout | model |
 | Failures of the controller bench around the model | 0 | 0 | RTL and model | logic |
 | Unknown outputs after reset | 0 | 0 | RTL | reset |
@@ -107,7 +107,7 @@ Every figure below comes from one clean-clone run of .ci/run on 2026-12-23, whic
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.029 ns | routed layout | flow |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.040 ns | routed layout | flow |
 | Driver bias overshoot, comla_drv alone (comla_core) | at most 20% | 7.87% (fast_cold) | extracted comla_drv | driver_bias_step |
-| Swept-load optimum, comla_out alone (comla_core) | within 25% | 5.4% (tt only) | extracted comla_out | loadpull |
+| Swept-load optimum, comla_out alone (comla_core) | within 25% | 5.3% (tt only) | extracted comla_out | loadpull |
 
 ### Stretch and reported rows
 
@@ -115,7 +115,7 @@ These are printed and gate nothing.
 
 | Row | Aim | Figure | Source | Bench |
 |---|---|---|---|---|
-| S21 at 60 GHz, stretch | at least 13 dB | 15.65 dB (tt) | extracted layout | sparam |
+| S21 at 60 GHz, stretch | at least 13 dB | 15.66 dB (tt) | extracted layout | sparam |
 | Pout at the drive for 6 dBm linear, stretch | at least 5 dBm | 5.53 dBm (tt) | extracted layout | drive |
 | Output-stage current under mismatch, sigma over mean | reported | 6.0% (tt, 16 fixed-seed samples) | extracted layout | idle |
 | EVM of a pi/2-16QAM carrier, 6 dB below the compression drive | reported | 0.33% to 0.88% (worst slow_hot) | model | model |
@@ -128,7 +128,7 @@ These are printed and gate nothing.
 |---|---|---|---|---|
 | Least Rollett K and largest \|Δ\|, coil loss in series | above 1, below 1 | 2.49 and 0.784 (fast_cold) | extracted layout | sparam_series |
 | Least real part of a group-difference pattern, inputs and collectors | at least 0 | 0.082 ohm and 0.063 ohm | extracted layout | group_modes |
-| Group spread 350 ps after a kick, inputs and collectors | at most 0.01 | 3.3e-6 and 9.0e-6 | extracted layout | group_modes |
+| Group spread 350 ps after a kick, inputs and collectors | at most 0.01 | 3.3e-6 and 8.9e-6 | extracted layout | group_modes |
 | OP1dB of the driver times G2 over OP1dB of the output stage | at least 2 | 2.31 (slow_hot only) | extracted layout | interstage |
 | Electro-thermal loop gain, driver emitter and output unit | at most 0.5 | 0.144 and 0.144 (fast_hot only) | extracted layout | thermal |
 | Peak vcc current during power-up over its settled value | at most 2 | 1.006 (slow_cold) | extracted layout | func |
@@ -136,11 +136,11 @@ These are printed and gate nothing.
 | Highest settled iref pin | at most 1.6 V | 1.535 V (slow_cold) | extracted layout | idle |
 | Least phase margin of the output bias loop over the codes 00, 01, 10 | at least 45° | 86.6° (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
 | Worst overshoot after a 10% iref2 step over the codes | at most 20% | 6.0% (fast_cold; fast_cold and slow_hot only) | extracted layout | backoff_loop |
-| Settling of the output-stage current after a bo step, to 5% of the step, against the current at the end of the code's last hold | at most 14 ns (the controller's wait) | 11.52 ns (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
+| Settling of the output-stage current after a bo step, to 5% of the step, against the current at the end of the code's last hold | at most 14 ns (the controller's wait) | 11.50 ns (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
 | Peak VCE of any HBT while the controller steps bo | at most 1.6 V | 1.321 V (fast_cold) | extracted layout with the controller in Icarus | backoff_step |
 | Peak iref pin while the controller steps bo | at most 1.6 V | 1.585 V (slow_cold) | extracted layout with the controller in Icarus | backoff_step |
 
-The last hold of code 10 in the mode-change run ends 20 ns after the step down, while the array's thermal tail still moves the current. Against the settled current of the code, the second step of a two-level move (01 to 10) takes longer than 14 ns at fast_cold, fast_hot and tt, and a step from a settled full bias to 01 at fast_cold takes longer than 11.52 ns. The specification sets no limit on this settling. Each step is in doc/controller.md (Mode change on transistors).
+The last hold of code 10 in the mode-change run ends 20 ns after the step down, while the array's thermal tail still moves the current. Against the settled current of the code, the second step of a two-level move (01 to 10) takes longer than 14 ns at fast_cold, fast_hot and tt, and a step from a settled full bias to 01 at fast_cold takes longer than 11.50 ns. The specification sets no limit on this settling. Each step is in doc/controller.md (Mode change on transistors).
 
 ### Planted faults
 
@@ -149,7 +149,7 @@ Each fault is a patch that the sign-off applies to a copy. The same CI run caugh
 | Fault | Caught by | Figure on the patched copy |
 |---|---|---|
 | Dropped digit in the output stage's iref capacitors | bias_stability | 35.1% overshoot at fast_cold |
-| Slipped decimal point in the output collector feed Lc2 | s21 | 3.51 dB at slow_hot, every corner under 10 dB |
+| Slipped decimal point in the output collector feed Lc2 | s21 | 3.52 dB at slow_hot, every corner under 10 dB |
 | Reference emitters of comla_out left open in the layout | LVS of comla_out | emit2 and emit3 each lack one emitter |
 | Settle timer of the controller left out of the reset | logic_reset | 543 unknown outputs |
 
@@ -157,15 +157,15 @@ Each fault is a patch that the sign-off applies to a copy. The same CI run caugh
 
 ![S-parameters and Rollett K at the five corners](sparam_corners.png)
 
-S21, S11 and Rollett K at the five corners, from the sparam bench on the extracted layout (`make plots`, 2026-12-23). K stays above 2.5 from 1 to 150 GHz at every corner.
+S21, S11 and Rollett K at the five corners, from the sparam bench on the extracted layout (`make plots`, 2026-12-24). K stays above 2.5 from 1 to 150 GHz at every corner.
 
 ![Pout, gain and PAE against input power](drive_curves.png)
 
-Pout, gain and PAE against the available input power at tt, slow_hot and fast_cold, from the sweep bench on the extracted layout (`make plots`, 2026-12-23; seven drive levels from 12 dB below to 4 dB above each corner's compression drive, one 15 ns transient each), with the model's curves over them. The model takes its vcc current from model/params and the rest of the DC power (vddl and the reference pins) from the lowest drive level. At the compression drive Pout is 3.70 dBm at tt, 3.44 dBm at slow_hot and 3.81 dBm at fast_cold, with 8.32%, 7.92% and 8.20% PAE. The levels 2 and 4 dB above the compression drive lie beyond the absolute maximum input power, 1.0 dB above that drive, so they show only where the stage saturates. At the top level the output collectors reach 1.70 V at tt and 1.77 V at fast_cold (the same sweep, and `make overdrive`).
+Pout, gain and PAE against the available input power at tt, slow_hot and fast_cold, from the sweep bench on the extracted layout (`make plots`, 2026-12-24; seven drive levels from 12 dB below to 4 dB above each corner's compression drive, one 15 ns transient each), with the model's curves over them. The model takes its vcc current from model/params and the rest of the DC power (vddl and the reference pins) from the lowest drive level. At the compression drive Pout is 3.70 dBm at tt, 3.44 dBm at slow_hot and 3.81 dBm at fast_cold, with 8.32%, 7.92% and 8.20% PAE. The levels 2 and 4 dB above the compression drive lie beyond the absolute maximum input power, 1.0 dB above that drive, so they show only where the stage saturates. At the top level the output collectors reach 1.70 V at tt and 1.77 V at fast_cold (the same sweep, and `make overdrive`).
 
 ![Output-stage load-pull](loadpull.png)
 
-OP1dB of the output stage alone against a swept resistive load at its collectors, at tt, from the loadpull bench on the extracted comla_out (`signoff sim signoff/comla.toml loadpull --corner tt`). The dashed curve is one emitter on 16 times each load, scaled up by 16, which is how the array was sized by hand. The swept optimum, 27.7 ohm, lies 5.4% from the hand value of 29.2 ohm (loadpull row, at most 25%), and the stage gives 8.35 dBm there. The output match presents 37.5 ohm at slow_hot (interstage bench), on the high side of the optimum, where the curve is flat and the gain is higher.
+OP1dB of the output stage alone against a swept resistive load at its collectors, at tt, from the loadpull bench on the extracted comla_out (`signoff sim signoff/comla.toml loadpull --corner tt`). The dashed curve is one emitter on 16 times each load, scaled up by 16, which is how the array was sized by hand. The swept optimum, 27.7 ohm, lies 5.3% from the hand value of 29.2 ohm (loadpull row, at most 25%), and the stage gives 8.35 dBm there. The output match presents 37.4 ohm at slow_hot (interstage bench), on the high side of the optimum, where the curve is flat and the gain is higher.
 
 ![PAE in back-off mode](backoff_pae.png)
 
@@ -179,7 +179,7 @@ The drawn cells, from `make layout-png`:
 
 ## Real-number model
 
-comla_pa (model/comla_pa.sv, doc/model.md) stands in for the amplifier in link simulations. It maps the complex envelope at rfin to the envelope at rfout with a small-signal gain, Rapp AM-AM compression, an AM-PM term and the vcc current, with one parameter set for each corner and bo code in model/params. Each set is fitted by the model bench from an AC run and two transient drives of the extracted amplifier, 4 dB below and 4 dB above the compression drive, and then compared with a third transient at the compression drive, which the fit never sees. At that drive the model agrees with the transistors within 0.119 dB (slow_cold, bo 00) at every corner and code, against the 0.5 dB of the model_agreement row (`make model-params` on 2026-12-23, extracted layout). A single-carrier pi/2-16QAM signal at 1.76 Gsym/s (IEEE 802.11ad single-carrier PHY), 6 dB below the compression drive, comes out of the model with 0.33% to 0.88% EVM and −46.2 to −54.5 dBc adjacent-channel power at bo 00, and up to 1.04% and −44.8 dBc at bo 10 (slow_hot). These are model figures, reported and not held to a limit.
+comla_pa (model/comla_pa.sv, doc/model.md) stands in for the amplifier in link simulations. It maps the complex envelope at rfin to the envelope at rfout with a small-signal gain, Rapp AM-AM compression, an AM-PM term and the vcc current, with one parameter set for each corner and bo code in model/params. Each set is fitted by the model bench from an AC run and two transient drives of the extracted amplifier, 4 dB below and 4 dB above the compression drive, and then compared with a third transient at the compression drive, which the fit never sees. At that drive the model agrees with the transistors within 0.119 dB (slow_cold, bo 00) at every corner and code, against the 0.5 dB of the model_agreement row (`make model-params` on 2026-12-24, extracted layout). A single-carrier pi/2-16QAM signal at 1.76 Gsym/s (IEEE 802.11ad single-carrier PHY), 6 dB below the compression drive, comes out of the model with 0.33% to 0.88% EVM and −46.2 to −54.5 dBc adjacent-channel power at bo 00, and up to 1.04% and −44.8 dBc at bo 10 (slow_hot). These are model figures, reported and not held to a limit.
 
 ## Changes from the 90 nm CMOS design
 

@@ -32,7 +32,7 @@ The peak-fT current is 2.6 mA per emitter, far above the 1.0 mA that the plan as
 
 ## Collector swing
 
-V1 is the supply less the DC drop of the collector and emitter coils less the knee. At slow_cold that is 0.95 V − 2 mV − 0.44 V = 0.51 V. The swing is centred on the supply, so the collector peaks at vdd + V1. At the compression drive the drive bench measures a peak of 1.52 V at fast_cold and fast_hot, under the 1.6 V breakdown with 0.08 V to spare (drive, CI run of 2026-12-23, extracted).
+V1 is the supply less the DC drop of the collector and emitter coils less the knee. At slow_cold that is 0.95 V − 2 mV − 0.44 V = 0.51 V. The swing is centred on the supply, so the collector peaks at vdd + V1. At the compression drive the drive bench measures a peak of 1.52 V at fast_cold and fast_hot, under the 1.6 V breakdown with 0.08 V to spare (drive, CI run of 2026-12-24, extracted).
 
 ## Output stage
 
@@ -40,7 +40,7 @@ The output collector must give OP1dB,2 = 4.3 mW at slow_cold, which leaves margi
 
 Each unit has a 3.12 kohm rppd ballast in its base feed, a 12 ohm rppd in series with its base and an 8.0 fF cap_cmim coupling capacitor. The coupling capacitors are the series arm of the interstage, so they stay small (see the cascade split below). The series resistor is 20 um wide, which adds about 1.7 fF to the substrate at each end. The thermal bench (bench/thermal.sp) adds a small power into the thermal node of one unit at its 1.0 mA bias and reads the collector current that the loop returns. At fast_hot the unit runs 11.9 K above ambient and its electro-thermal loop gain is 0.14, well below 0.5 (thermal, fast_hot, extracted).
 
-The output match is a 175 fF series DC block (CO) into a 137.8 pH shunt coil Lo at the 50 ohm port, with the 124.8 pH collector feed Lc2 resonating the collectors. The interstage bench drives the four group collectors together with the output stage biased off, so it sees the collector bus, the feed and the match into 50 ohm. It reads 37.5 − j3.0 ohm at slow_hot (37.7 ohm in parallel form, 603 ohm per emitter) and 1.12 dB of loss from the collectors to the load (interstage, slow_hot, extracted, CI run of 2026-12-23).
+The output match is a 175 fF series DC block (CO) into a 137.8 pH shunt coil Lo at the 50 ohm port, with the 124.8 pH collector feed Lc2 resonating the collectors. The interstage bench drives the four group collectors together with the output stage biased off, so it sees the collector bus, the feed and the match into 50 ohm. It reads 37.4 − j3.0 ohm at slow_hot (37.7 ohm in parallel form, 603 ohm per emitter) and 1.12 dB of loss from the collectors to the load (interstage, slow_hot, extracted, CI run of 2026-12-24).
 
 The emitter coil Le2 is 1 pH, the via stack at the root of the emitter bus. The bus itself degenerates the stage, as the next section describes.
 
@@ -60,13 +60,13 @@ The group_modes bench (bench/group_modes.sp) shows these modes in two ways, once
 | Least real part, inputs | 0.082 ohm | 0.082 ohm | 0.082 ohm | 0.082 ohm | 0.082 ohm |
 | Least real part, collectors | 0.063 ohm | 0.063 ohm | 0.063 ohm | 0.063 ohm | 0.063 ohm |
 | Kick decay, inputs | 3.3e-6 | 3.3e-6 | 3.3e-6 | 3.2e-6 | 3.2e-6 |
-| Kick decay, collectors | 1.1e-6 | 1.5e-7 | 2.1e-6 | 9.0e-6 | 7.7e-6 |
+| Kick decay, collectors | 1.1e-6 | 1.5e-7 | 2.1e-6 | 8.9e-6 | 7.7e-6 |
 
-The table is from the CI run of 2026-12-23, which runs the bench at every corner on the extracted cells. On the schematic with the floor-plan bus, the least real parts were 0.041 ohm and the kick decays at most 8.3e-6 at every corner.
+The table is from the CI run of 2026-12-24, which runs the bench at every corner on the extracted cells. On the schematic with the floor-plan bus, the least real parts were 0.041 ohm and the kick decays at most 8.3e-6 at every corner.
 
 ## Input match and degeneration
 
-The driver's input match is a shunt coil Lp1 of 103.7 pH at the input port, an 11.1 pH strap Lb1 to the driver cell, one 102 fF cap_cmim per emitter as the DC block, and the emitter coil Le1 = 23.5 pH. The real part of a degenerated stage's input is about ωT·Le, so Le1 sets the input level and also linearises the driver. Lp1 carries no DC, since each emitter has its own DC block, and it gives the input port a DC path to ground. At 1 GHz both ports reflect almost fully through Lp1 and Lo, so |Δ| reaches its largest value there (0.986, sparam, every corner, extracted, CI run of 2026-12-23), bounded by the loss of those coils.
+The driver's input match is a shunt coil Lp1 of 103.7 pH at the input port, an 11.1 pH strap Lb1 to the driver cell, one 102 fF cap_cmim per emitter as the DC block, and the emitter coil Le1 = 23.5 pH. The real part of a degenerated stage's input is about ωT·Le, so Le1 sets the input level and also linearises the driver. Lp1 carries no DC, since each emitter has its own DC block, and it gives the input port a DC path to ground. At 1 GHz both ports reflect almost fully through Lp1 and Lo, so |Δ| reaches its largest value there (0.986, sparam, every corner, extracted, CI run of 2026-12-24), bounded by the loss of those coils.
 
 ## Driver emitters
 
@@ -83,14 +83,14 @@ The interstage bench (bench/interstage.sp) measures each load with the stage tha
 | interstage, slow_hot | schematic | extracted |
 |---|---|---|
 | Driver load | 51.2 − j3.4 ohm | 45.1 + j2.7 ohm |
-| Output collector load | 24.4 + j8.9 ohm | 37.5 − j3.0 ohm |
-| G2, driver collector to load | 6.05 dB | 5.03 dB |
+| Output collector load | 24.4 + j8.9 ohm | 37.4 − j3.0 ohm |
+| G2, driver collector to load | 6.05 dB | 5.04 dB |
 | G2, driver collector to output collector | 7.15 dB | 6.16 dB |
 | OP1dB,1 (driver) | 1.95 mW | 1.91 mW |
 | OP1dB,2 (output stage) | 4.70 mW | 3.42 mW |
 | OP1dB,1·G2/OP1dB,2 | 2.15 | 2.31 |
 
-The schematic column is the tuning before the cells were drawn. The extracted column is from the CI run of 2026-12-23, with the snubbers and the supply model. The tuning on the extracted cells gives the array a higher load, 603 ohm per emitter, which costs OP1dB,2 but gains S21 and the ratio (interstage, slow_hot). The figures at tt use the slow_hot emitter curve, so only the slow_hot ratio is a row (cascade_split). The drive bench agrees with the split. At slow_hot, at the 4 dBm-linear drive, the gain from the driver input to the driver collector falls by 0.18 dB and the gain from the driver collector to the load by 0.29 dB (a hand run of the whole amplifier over 8 ns).
+The schematic column is the tuning before the cells were drawn. The extracted column is from the CI run of 2026-12-24, with the snubbers and the supply model. The tuning on the extracted cells gives the array a higher load, 603 ohm per emitter, which costs OP1dB,2 but gains S21 and the ratio (interstage, slow_hot). The figures at tt use the slow_hot emitter curve, so only the slow_hot ratio is a row (cascade_split). The drive bench agrees with the split. At slow_hot, at the 4 dBm-linear drive, the gain from the driver input to the driver collector falls by 0.18 dB and the gain from the driver collector to the load by 0.29 dB (a hand run of the whole amplifier over 8 ns).
 
 ## Band and gain
 
@@ -98,13 +98,13 @@ The passives were searched on a linear model of the amplifier built from the sma
 
 | sparam, extracted | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| S21 at 60 GHz | 15.65 dB | 14.15 dB | 12.80 dB | 17.51 dB | 16.35 dB |
-| Peak of S21 | 15.96 dB at 58 GHz | 15.11 dB at 56 GHz | 13.65 dB at 56 GHz | 17.51 dB at 60 GHz | 16.35 dB at 60 GHz |
+| S21 at 60 GHz | 15.66 dB | 14.15 dB | 12.80 dB | 17.51 dB | 16.36 dB |
+| Peak of S21 | 15.97 dB at 58 GHz | 15.11 dB at 56 GHz | 13.66 dB at 56 GHz | 17.51 dB at 60 GHz | 16.36 dB at 60 GHz |
 | Worst S11, 57 to 64 GHz | −16.1 dB | −20.1 dB | −19.1 dB | −11.7 dB | −12.4 dB |
-| Least K, 1 to 150 GHz | 2.91 | 3.02 | 3.69 | 2.57 | 2.93 |
+| Least K, 1 to 150 GHz | 2.91 | 3.02 | 3.69 | 2.57 | 2.92 |
 | Largest \|Δ\|, 1 to 150 GHz | 0.986 | 0.986 | 0.986 | 0.986 | 0.986 |
 
-The table is from the CI run of 2026-12-23 on the extracted cells with the snubbers and the supply model. The coils were tuned before both were added, and with them S21 at 60 GHz fell by 0.3 to 0.7 dB at every corner (16.12, 14.46, 13.11, 18.19 and 17.05 dB in the CI run of 2026-12-22). The coils were not tuned again, since every row holds.
+The table is from the CI run of 2026-12-24 on the extracted cells with the snubbers and the supply model. The coils were tuned before both were added, and with them S21 at 60 GHz fell by 0.3 to 0.7 dB at every corner (16.12, 14.46, 13.11, 18.19 and 17.05 dB in the CI run of 2026-12-22). The coils were not tuned again, since every row holds.
 
 ## Coil loss and stability
 
@@ -112,10 +112,10 @@ comla_coil puts the loss that brings its Q to 15 at 60 GHz in parallel, so Q fal
 
 | sparam_series, extracted | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Least K, 1 to 150 GHz | 2.93 | 3.16 | 3.82 | 2.49 | 2.83 |
+| Least K, 1 to 150 GHz | 2.93 | 3.15 | 3.82 | 2.49 | 2.83 |
 | Largest \|Δ\|, 1 to 150 GHz | 0.784 | 0.784 | 0.784 | 0.784 | 0.784 |
 
-The table is from the CI run of 2026-12-23. At slow_cold the operating points of sparam_series and group_modes converged only through ngspice's transient fallback, after gmin and source stepping failed, and the sign-off prints a note that a node may float or be unsettled. At most corners the run logs of sparam, sparam_series and group_modes warn of a singular matrix at an inner node of a folded rppd resistor to ground in the driver's bias section on a first attempt, and gmin stepping then converges. The fallback found the biased point: sparam_series at slow_cold reads 14.11 dB of S21 against 14.15 dB in the sparam bench, whose operating point converged directly, and the group inputs and collectors of group_modes rest at the levels of slow_hot, which has the same supply. At slow_cold vddl sits only 20 to 40 mV above the trip of the vddl-good detector (see Bias loop), the likely reason that Newton's method needs help there. The cause was not isolated further.
+The table is from the CI run of 2026-12-24. At slow_cold the operating points of sparam_series and group_modes converged only through ngspice's transient fallback, after gmin and source stepping failed, and the sign-off prints a note that a node may float or be unsettled. At most corners the run logs of sparam, sparam_series and group_modes warn of a singular matrix at an inner node of a folded rppd resistor to ground in the driver's bias section on a first attempt, and gmin stepping then converges. The fallback found the biased point: sparam_series at slow_cold reads 14.12 dB of S21 against 14.15 dB in the sparam bench, whose operating point converged directly, and the group inputs and collectors of group_modes rest at the levels of slow_hot, which has the same supply. At slow_cold vddl sits only 20 to 40 mV above the trip of the vddl-good detector (see Bias loop), the likely reason that Newton's method needs help there. The cause was not isolated further.
 
 ## Supply and decoupling
 
@@ -128,7 +128,7 @@ Each cell decouples vcc with CD (cap_cmim 40 x 40 um, about 2.4 pF) at the right
 | Stages biased | 13.6 ohm at 1.45 GHz | 10.9 ohm |
 | References off, stages unbiased | 1087 ohm at 2.19 GHz | 19.9 ohm at 1.51 GHz |
 
-The figures come from AC hand runs of the whole amplifier on the extracted cells with a 1 A AC current into the vcc pin, the references at their full value or at 1 nA. With the snubbers, a power-up at tt (vddl with vcc, the references 8 ns later, 1 ns ramps) takes the vcc pin once to 1.088 V, and it settles within about 2 ns (a hand run of the power-up on the extracted cells). A 10% step of either reference at fast_cold moves the vcc pin by at most 4 mV, with one damped swing (bias_step deck with the supplies saved, hand run). The same decks were run by hand again on 2026-12-23 from the CI run folders with the supply pins, the reference pins, the bias lines and the collectors saved, and read by eye. In the power-up at tt (func) vcc peaks at 1.088 V and settles within about 2 ns, the reference pins and the bias lines rise once to their settled values, and the vcc power rises once after the references without overshoot. vddl, though, rings at about 7 GHz after its ramp, to 1.225 V, and settles within about 2.5 ns, since nothing damps its bond wire (doc/failures.md, signoff/pending). In the bias step at fast_cold each pin and bias line rises once, and vcc and the collectors dip by at most 4 mV with one damped swing. At the compression drive at tt (drive), the vcc power overshoots its settled 23.0 mW by 0.6 mW about 0.5 ns after the tone starts and settles within about 2.5 ns, through the bond wire, and the output collectors swing steadily between 0.52 V and 1.47 V from the first nanosecond.
+The figures come from AC hand runs of the whole amplifier on the extracted cells with a 1 A AC current into the vcc pin, the references at their full value or at 1 nA. With the snubbers, a power-up at tt (vddl with vcc, the references 8 ns later, 1 ns ramps) takes the vcc pin once to 1.088 V, and it settles within about 2 ns (a hand run of the power-up on the extracted cells). A 10% step of either reference at fast_cold moves the vcc pin by at most 4 mV, with one damped swing (bias_step deck with the supplies saved, hand run). The same decks were run by hand again on 2026-12-24 from the CI run folders with the supply pins, the reference pins, the bias lines and the collectors saved, and read by eye. In the power-up at tt (func) vcc peaks at 1.088 V and settles within about 2 ns, the reference pins and the bias lines rise once to their settled values, and the vcc power rises once after the references without overshoot. vddl, though, rings at about 7 GHz after its ramp, to 1.225 V, and settles within about 2.5 ns, since nothing damps its bond wire (doc/failures.md, signoff/pending). In the bias step at fast_cold each pin and bias line rises once, vcc dips by 3.9 mV, the output collectors by 4.5 mV and the driver's collector by 4.0 mV, each with one damped swing, and vddl rings by 0.3 mV at about 7 GHz after each step. At the compression drive at tt (drive), the vcc power overshoots its settled 23.0 mW by 0.6 mW about 0.5 ns after the tone starts and settles within about 2.5 ns, through the bond wire, and the output collectors swing steadily between 0.52 V and 1.47 V from the first nanosecond.
 
 CD's bottom plate and RSN's lower head reach the gnd rail of the bias section by metal: a 6 um Metal1 strap runs under the whole rail to the right end of the row, with Metal2 to Metal5 stacked on it. Before, CD's plate reached ground only through a substrate tie beside it, which LVS and the extraction read as gnd. layout/ground_check.py traces every metal net that touches a substrate tie over the contacts, vias and metals alone, and fails unless that net also holds the gnd label (`make layout-check`, and tests/test_ground_check.py with a planted copy of the old plate).
 
@@ -142,7 +142,7 @@ CD's bottom plate and RSN's lower head reach the gnd rail of the bias section by
 | DC power at that drive | 27.4 mW | 26.2 mW | 26.2 mW | 28.7 mW | 28.8 mW |
 | Pout at the 6 dBm-linear drive | 5.53 dBm | 5.37 dBm | 5.11 dBm | 5.69 dBm | 5.61 dBm |
 
-The table is from the CI run of 2026-12-23 (`signoff run signoff/comla.toml`) on the extracted cells with the snubbers and the supply model. Against the run before both, Pout moved by at most 0.01 dB and PAE fell by 0.03 to 0.06 points.
+The table is from the CI run of 2026-12-24 (`signoff run signoff/comla.toml`) on the extracted cells with the snubbers and the supply model. Against the run before both, Pout moved by at most 0.01 dB and PAE fell by 0.03 to 0.06 points.
 
 At slow_hot the output falls 0.56 dB short of the linear 4 dBm and stays 0.44 dB above the 3 dBm row, and the 15 ns record is steady from its first nanosecond (drive, slow_hot, extracted). The peak VCE is highest at fast_cold, 78 mV under the 1.6 V limit, because the tuning on the extracted cells raised the output load and with it the collector swing.
 
@@ -152,7 +152,7 @@ At slow_hot the output falls 0.56 dB short of the linear 4 dBm and stays 0.44 dB
 
 | Step above the compression drive | 0 dB | 1 dB | 2 dB | 3 dB | 4 dB | 5 dB | 6 dB |
 |---|---|---|---|---|---|---|---|
-| tt, available input power | −11.65 dBm | −10.65 dBm | −9.65 dBm | −8.65 dBm | −7.65 dBm | −6.65 dBm | −5.65 dBm |
+| tt, available input power | −11.66 dBm | −10.66 dBm | −9.66 dBm | −8.66 dBm | −7.66 dBm | −6.66 dBm | −5.66 dBm |
 | tt, Pout | 3.70 dBm | 4.63 dBm | 5.53 dBm | 6.39 dBm | 7.12 dBm | 7.72 dBm | 8.19 dBm |
 | tt, peak VCE of the output array | 1.47 V | 1.52 V | 1.58 V | 1.64 V | 1.70 V | 1.75 V | 1.79 V |
 | tt, peak VCE of the driver | 1.26 V | 1.29 V | 1.32 V | 1.36 V | 1.39 V | 1.44 V | 1.48 V |
@@ -161,7 +161,7 @@ At slow_hot the output falls 0.56 dB short of the linear 4 dBm and stays 0.44 dB
 | fast_cold, peak VCE of the output array | 1.52 V | 1.58 V | 1.64 V | 1.70 V | 1.77 V | 1.83 V | 1.89 V |
 | fast_cold, peak VCE of the driver | 1.32 V | 1.36 V | 1.39 V | 1.43 V | 1.48 V | 1.53 V | 1.58 V |
 
-The table is from `make overdrive` on 2026-12-23 on the extracted cells with the vcc snubbers and the supply model. The reference units stay between 1.04 V and 1.11 V. The output array reaches 1.6 V first, at about 2.3 dB above the compression drive at tt (−9.4 dBm available) and 1.4 dB above it at fast_cold (−12.1 dBm), interpolated between steps. The driver stays under 1.6 V at every step. The largest step that kept every HBT at or under 1.6 V was −9.65 dBm at tt and −12.51 dBm at fast_cold. The datasheet therefore rates the available input power at 1.0 dB above each corner's 4 dBm-linear drive, the fast_cold step. The record at 6 dB above compression at fast_cold settles within its first nanosecond, where the output array peaks at 1.91 V against 1.89 V over the last 2 ns, and the mean vcc power then stays within 0.3 mW, with no ringing on the collectors or the reference units. The rating was measured at tt and fast_cold only, and fast_hot, with the same supply and slightly less gain, was not run. On the schematic the largest such step at fast_cold was −13.8 dBm. The output load rose when the coils were tuned again on the extracted cells, and with it the collector swing.
+The table is from `make overdrive` on 2026-12-24 on the extracted cells with the vcc snubbers and the supply model. At tt ngspice gave up the transient of the 5 dB step 0.1 fs before its 15 ns end (timestep too small), so `signoff sim` failed the corner and `make overdrive` stopped before fast_cold. The tt figures were read from that run's records with measure/drive.py by hand, and fast_cold was run alone (`signoff sim signoff/comla.toml overdrive --corner fast_cold`). The reference units stay between 1.05 V and 1.11 V. The output array reaches 1.6 V first, at about 2.3 dB above the compression drive at tt (−9.4 dBm available) and 1.4 dB above it at fast_cold (−12.1 dBm), interpolated between steps. The driver stays under 1.6 V at every step. The largest step that kept every HBT at or under 1.6 V was −9.66 dBm at tt and −12.51 dBm at fast_cold. The datasheet therefore rates the available input power at 1.0 dB above each corner's 4 dBm-linear drive, the fast_cold step. The record at 6 dB above compression at fast_cold settles within its first nanosecond, where the output array peaks at 1.91 V against 1.89 V over the last 2 ns, and the mean vcc power then stays within 0.4 mW of its value at the end, with no ringing on the collectors or the reference units. The rating was measured at tt and fast_cold only, and fast_hot, with the same supply and slightly less gain, was not run. On the schematic the largest such step at fast_cold was −13.8 dBm. The output load rose when the coils were tuned again on the extracted cells, and with it the collector swing.
 
 ## Bias loop
 
@@ -173,7 +173,7 @@ Each unit also brings a 5.4 pF cap_cmim CI on the iref node in series with an 89
 
 A power-down clamp holds the iref pin low until vddl can carry the followers. While vddl is down, the thick-oxide PMOS MPC (gate on vddl, source and body on the pin) pulls the clamp node up to the pin, and one 20 um sg13_lv_nmos MC per reference unit sinks the whole reference from the pin to ground. As vddl rises, MPC lets go and RPU (49.5 kohm to vddl) holds the clamp node up until the vddl-good detector raises ready, whose MNC then pulls the clamp node down. The detector compares 0.73 vddl (the RT1 and RT2 divider) with one VBE (QD fed through RD from vddl) in the matched NMOS pair MNA and MNB, which cancels their thresholds, with the PMOS mirror MPA and MPB as load. It trips between the level at which vddl carries the followers and about 1.05 V at every corner. The pin then charges into the loop from below, so the vcc current settles without a peak. The follower conducts in reverse into a low vddl and holds the bias line near vddl, so a resistive bleed from the pin to the bias line cannot do this job.
 
-The figures below are from the extracted cells with the snubbers and the supply model: from the CI run of 2026-12-23 (`signoff run signoff/comla.toml` for idle, func and bias_step, `signoff run signoff/comla_core.toml` for driver_bias_step), and from `signoff sim signoff/comla.toml loopgain --corner tt,slow_cold,slow_hot,fast_cold,fast_hot` on the same day.
+The figures below are from the extracted cells with the snubbers and the supply model: from the CI run of 2026-12-24 (`signoff run signoff/comla.toml` for idle, func and bias_step, `signoff run signoff/comla_core.toml` for driver_bias_step), and from `signoff sim signoff/comla.toml loopgain --corner tt,slow_cold,slow_hot,fast_cold,fast_hot` on the same day.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -209,7 +209,7 @@ In back-off mode the output stage runs at a lower current, which holds PAE up at
 | 01 | QR1, QR2, QR3 | 0.67 mA | 10.70 mA | 21.1 mW | 1.367 V |
 | 10 | QR1 to QR4 | 0.5 mA | 8.05 mA | 18.4 mW | 1.347 V |
 
-The currents are from the idle bench on the extracted cells, 00 from the CI run of 2026-12-23 and 01 and 10 from one run a setting on the same day (`signoff sim signoff/comla.toml idle --corner tt,slow_cold,fast_hot --samples 0 --at bit0=1` for 01 and `--at bit1=1` for 10). The output stage stays within 0.7% of 16 times iref2 over the number of conducting units. The same runs at slow_cold read 15.80, 10.61 and 7.98 mA, and at fast_hot 16.25, 10.87 and 8.15 mA, with the iref2 pin at most 1.535 V (slow_cold, 00). By the decoder's logic, code 11 turns both switched units on, as 10 does. It was not simulated.
+The currents are from the idle bench on the extracted cells, 00 from the CI run of 2026-12-24 and 01 and 10 from one run a setting on the same day (`signoff sim signoff/comla.toml idle --corner tt,slow_cold,fast_hot --samples 0 --at bit0=1` for 01 and `--at bit1=1` for 10). The output stage stays within 0.7% of 16 times iref2 over the number of conducting units. The same runs at slow_cold read 15.80, 10.61 and 7.98 mA, and at fast_hot 16.25, 10.87 and 8.15 mA, with the iref2 pin at most 1.535 V (slow_cold, 00). By the decoder's logic, code 11 turns both switched units on, as 10 does. It was not simulated.
 
 ### Circuit
 
@@ -233,8 +233,8 @@ The backoff bench (bench/backoff.sp with measure/backoff.py) first drives the am
 |---|---|---|---|
 | Output power at the compression drive | 3.70 dBm | 3.81 dBm | 3.44 dBm |
 | Target output power | −2.30 dBm | −2.19 dBm | −2.56 dBm |
-| Output power, 00, 01 and 10 | −2.302, −2.302, −2.302 dBm | −2.196, −2.196, −2.195 dBm | −2.563, −2.564, −2.563 dBm |
-| Available input power, 00, 01 and 10 | −17.84, −17.49, −17.13 dBm | −19.64, −19.25, −18.86 dBm | −15.18, −14.83, −14.47 dBm |
+| Output power, 00, 01 and 10 | −2.302, −2.302, −2.302 dBm | −2.196, −2.196, −2.195 dBm | −2.563, −2.563, −2.563 dBm |
+| Available input power, 00, 01 and 10 | −17.84, −17.49, −17.14 dBm | −19.64, −19.26, −18.87 dBm | −15.18, −14.84, −14.47 dBm |
 | DC power, 00, 01 and 10 | 26.6, 21.5, 19.0 mW | 27.9, 22.5, 19.9 mW | 25.5, 20.6, 18.2 mW |
 | PAE, 00 (pae_full_pct) | 2.15% | 2.12% | 2.06% |
 | PAE, 01 | 2.66% | 2.63% | 2.53% |
@@ -242,7 +242,7 @@ The backoff bench (bench/backoff.sp with measure/backoff.py) first drives the am
 | Peak VCE of any HBT in the three runs | 1.23 V | 1.28 V | 1.18 V |
 | Peak VCE of any HBT at the compression drive | 1.47 V | 1.52 V | 1.41 V |
 
-The figures are from the CI run of 2026-12-23, which runs the backoff bench at every corner on the extracted cells with the snubbers and the supply model. slow_cold and fast_hot read 2.99% and 2.96% at 10 against 2.16% and 2.10% at full bias. The records were read at tt and fast_cold in the first runs of this bench, before the supply model: every record was steady from its first nanosecond, with no drift on the bias lines, the iref2 pin or the collectors, and the switched feeds sat at ground or at the bias line. At 10 the amplifier gives 1.38 to 1.41 times the full-bias PAE over the five corners, short of twice the full-bias figure. The driver (6 mA), iref1 and iref2 (about 4.1 mW at their pins) and vddl stay as they are, about 10.4 mW, and at −2.3 dBm out they cap the gain in PAE whatever the output stage draws. By hand, even an output stage that drew nothing would give only 2.6 times. The back-off PAE row (backoff_pae) is a stretch row and gates nothing.
+The figures are from the CI run of 2026-12-24, which runs the backoff bench at every corner on the extracted cells with the snubbers and the supply model. slow_cold and fast_hot read 2.99% and 2.96% at 10 against 2.16% and 2.10% at full bias. The records were read at tt and fast_cold in the first runs of this bench, before the supply model: every record was steady from its first nanosecond, with no drift on the bias lines, the iref2 pin or the collectors, and the switched feeds sat at ground or at the bias line. At 10 the amplifier gives 1.38 to 1.41 times the full-bias PAE over the five corners, short of twice the full-bias figure. The driver (6 mA), iref1 and iref2 (about 4.1 mW at their pins) and vddl stay as they are, about 10.4 mW, and at −2.3 dBm out they cap the gain in PAE whatever the output stage draws. By hand, even an output stage that drew nothing would give only 2.6 times. The back-off PAE row (backoff_pae) is a stretch row and gates nothing.
 
 ### Bias loop
 
@@ -254,7 +254,7 @@ The backoff_loop bench (measure/backoff_loop.py) opens the output loop at the fo
 | Phase margin, 00, 01 and 10 (degrees) | 108.2, 101.0, 97.2 | 93.6, 88.2, 86.6 | 114.2, 114.1, 111.1 |
 | Overshoot after a 10% iref2 step, 00, 01 and 10 | 3.3%, 3.3%, 3.1% | 6.0%, 5.6%, 5.2% | 0.9%, 1.2%, 1.3% |
 
-fast_cold and slow_hot are from the CI run of 2026-12-23 and tt from `signoff sim signoff/comla.toml backoff_loop --corner tt` on the same day, on the extracted cells with the snubbers and the supply model. Before both, the least margin was 97.5 degrees (fast_cold, 10). The rows backoff_loop_margin (at least 45 degrees) and backoff_loop_overshoot (at most 20%) hold at fast_cold and slow_hot. The loop gain does not follow the number of conducting units. In the first runs of this bench, before the supply model, it rose below 1 GHz by up to 1.55 times from 00 to 10 and was the same in every setting above 3 GHz. The likely cause is the load on the bias line. The bases of the array and the reference units load the follower through their ballasts, and at a lower current their input resistance is higher, so more of the follower's swing reaches each reference base. The margin falls by at most 7 degrees from 00 to 10, so the loop needs no more CI and no other compensation. The step records at fast_cold showed each signal rising once, with the slow thermal settling of the bias line after it, in every setting (read before the supply model).
+fast_cold and slow_hot are from the CI run of 2026-12-24 and tt from `signoff sim signoff/comla.toml backoff_loop --corner tt` on the same day, on the extracted cells with the snubbers and the supply model. Before both, the least margin was 97.5 degrees (fast_cold, 10). The rows backoff_loop_margin (at least 45 degrees) and backoff_loop_overshoot (at most 20%) hold at fast_cold and slow_hot. The loop gain does not follow the number of conducting units. In the first runs of this bench, before the supply model, it rose below 1 GHz by up to 1.55 times from 00 to 10 and was the same in every setting above 3 GHz. The likely cause is the load on the bias line. The bases of the array and the reference units load the follower through their ballasts, and at a lower current their input resistance is higher, so more of the follower's swing reaches each reference base. The margin falls by at most 7 degrees from 00 to 10, so the loop needs no more CI and no other compensation. The step records at fast_cold showed each signal rising once, with the slow thermal settling of the bias line after it, in every setting (read before the supply model).
 
 ### Full bias with the back-off devices
 
@@ -278,7 +278,7 @@ Each run was `signoff sim signoff/comla.toml BENCH --corner C --samples 0`. The 
 
 ## Mismatch
 
-`make mismatch` runs 16 fixed-seed mismatch samples of the drive bench at slow_hot, where gain and PAE are lowest, and of the bias_step bench at fast_cold, where the bias loops are fastest, outside CI (scripts/mismatch.py). The figures below are from one such run on 2026-12-23 on the extracted cells with the snubbers and the supply model.
+`make mismatch` runs 16 fixed-seed mismatch samples of the drive bench at slow_hot, where gain and PAE are lowest, and of the bias_step bench at fast_cold, where the bias loops are fastest, outside CI (scripts/mismatch.py). The figures below are from one such run on 2026-12-24 on the extracted cells with the snubbers and the supply model.
 
 | Figure, 16 samples | Nominal | Worst sample | Spread | Limit |
 |---|---|---|---|---|
@@ -286,16 +286,16 @@ Each run was `signoff sim signoff/comla.toml BENCH --corner C --samples 0`. The 
 | PAE at that drive, slow_hot | 7.92% | 7.52% | 7.52 to 8.39% | at least 6% |
 | Worst overshoot after a 10% reference step, fast_cold | 7.77% | 8.00% | 7.43 to 8.00% | at most 20% |
 
-The output power hardly moves, because the output array sets the compression and its current is mirrored from two reference units. PAE moves more, mostly with the driver's current, which follows its single reference unit. The output-stage current varies by 6.0% (sigma over mean, the iout_mismatch row of the idle bench at tt, 16 samples, CI run of 2026-12-23). The same row read 7.6% in the CI runs of the layout with the switched reference units before the snubbers and 6.1% before those units. A sigma from 16 samples has a standard error of about 18% of itself, so the readings do not differ by more than their spread.
+The output power hardly moves, because the output array sets the compression and its current is mirrored from two reference units. PAE moves more, mostly with the driver's current, which follows its single reference unit. The output-stage current varies by 6.0% (sigma over mean, the iout_mismatch row of the idle bench at tt, 16 samples, CI run of 2026-12-24). The same row read 7.6% in the CI runs of the layout with the switched reference units before the snubbers and 6.1% before those units. A sigma from 16 samples has a standard error of about 18% of itself, so the readings do not differ by more than their spread.
 
 ## Budgets on the measured figures
 
-| Budget | Plan | Extracted, CI run of 2026-12-23 | Bench and corner |
+| Budget | Plan | Extracted, CI run of 2026-12-24 | Bench and corner |
 |---|---|---|---|
-| S21 at 60 GHz, tt | 18.3 dB | 15.65 dB | sparam, tt |
+| S21 at 60 GHz, tt | 18.3 dB | 15.66 dB | sparam, tt |
 | S21 at 60 GHz, slow_hot | about 15 dB | 12.80 dB | sparam, slow_hot |
 | Pout at 4 dBm linear drive, slow_hot | | 3.44 dBm | drive, slow_hot |
-| Load-pull optimum against the hand value, tt | within 25% | 5.4% (27.7 against 29.2 ohm) | loadpull, tt (signoff/comla_core.toml) |
+| Load-pull optimum against the hand value, tt | within 25% | 5.3% (27.7 against 29.2 ohm) | loadpull, tt (signoff/comla_core.toml) |
 | Peak VCE at that drive, fast corners | 1.46 V | 1.52 V | drive, fast_cold |
 | DC power, tt | 36.8 mW | 26.4 mW | idle, tt |
 | PAE at the compression drive, slow_hot | | 7.92% | drive, slow_hot |
@@ -307,8 +307,8 @@ The DC power is lower than planned because the array runs 16 mA instead of 23 mA
 The items below are known and not yet mended.
 
 - The vddl-good detector has 20 to 40 mV of overdrive at slow_cold with vddl at the bottom of its range, so the bias there comes up about 15 ns after vddl. A detector whose trip follows the follower's own headroom, rather than one VBE, would widen both ends of its window. With mismatch, a part with slow transistors and fast passives at 0 C and vddl 1.08 V can stay below the trip, and its output stage then stays off.
-- Under mismatch the output-stage current varies by 6.0% (sigma over mean, 16 samples at tt, idle, extracted, CI run of 2026-12-23). The driver, with one reference unit, varies more (see Mismatch).
-- In back-off the PAE at 6 dB below the compression output is 1.38 to 1.41 times its full-bias value (backoff, every corner, extracted, CI run of 2026-12-23), against an aim of twice. The driver, the reference pins and vddl draw about 10.4 mW that back-off leaves alone. Switching a second reference unit onto iref1 at bo = 10 would halve the driver's 6 mW, and by hand a deeper output step (six units at 10) with it would bring the ratio near 2.
+- Under mismatch the output-stage current varies by 6.0% (sigma over mean, 16 samples at tt, idle, extracted, CI run of 2026-12-24). The driver, with one reference unit, varies more (see Mismatch).
+- In back-off the PAE at 6 dB below the compression output is 1.38 to 1.41 times its full-bias value (backoff, every corner, extracted, CI run of 2026-12-24), against an aim of twice. The driver, the reference pins and vddl draw about 10.4 mW that back-off leaves alone. Switching a second reference unit onto iref1 at bo = 10 would halve the driver's 6 mW, and by hand a deeper output step (six units at 10) with it would bring the ratio near 2.
 - The iref2 pin rises by up to 67 mV for about 1 ns on a step down of the back-off code and peaks at 1.585 V at slow_cold, 15 mV under the thin-oxide limit (backoff_step, slow_cold, extracted). On the same step the output-stage current overshoots its new value by up to 3.2 mA, 64% of the step, at fast_cold (doc/controller.md, Mode change on transistors). Slowing the switches' turn-on, so that the switched base draws its charge from the bias line over a longer time, is the first thing to try for both. It was not simulated.
 
 ## Layout
@@ -382,15 +382,15 @@ A trunk carries at most 8 mA of DC, and the kit's DC limits are 15 mA/um on TopM
 | Size | 306.5 × 130.4 um | 454.7 × 137.4 um |
 | DRC, kit's KLayout decks | 0 violations | 0 violations |
 | LVS | 41 devices, 7 ports match | 111 devices, 20 ports match |
-| Wiring capacitance (pex) | 659 fF | 1395 fF |
+| Wiring capacitance (pex) | 659 fF | 1394 fF |
 
-The table is from the CI run of 2026-12-23 (`signoff run signoff/comla_core.toml`), with the snubbers drawn.
+The table is from the CI run of 2026-12-24 (`signoff run signoff/comla_core.toml`), with the snubbers drawn.
 
-`make layout-check` runs `signoff run signoff/comla_core.toml --only drc,lvs,pex` (40 s of checks in the CI run of 2026-12-23) and then layout/ground_check.py (see Supply and decoupling). Antenna and density rules are not run. Most of the wiring capacitance sits on iref and cref (the MD row over its own wiring), in parallel with CI and with the diodes' own gate capacitance. The RF nets carry a few femtofarads each.
+`make layout-check` runs `signoff run signoff/comla_core.toml --only drc,lvs,pex` (27 s of checks in the CI run of 2026-12-24) and then layout/ground_check.py (see Supply and decoupling). Antenna and density rules are not run. The kit's decks, as `signoff` runs them, do not report two rules that layout/core.py therefore keeps by construction: TV2.d, for a TopVia2 with no TopMetal2 over it (a reference unit, which has no emitter bar over it, takes no TopVia2), and Mn.e, where a channel wire passes the emitter stack of a unit that it crosses (the channel starts 0.24 um above the stacks). Most of the wiring capacitance sits on iref and cref (the MD row over its own wiring), in parallel with CI and with the diodes' own gate capacitance. The RF nets carry a few femtofarads each.
 
 The benches simulate Magic's netlist of each cell with the parallel fingers of every MOS merged into one device with ng fingers, as the schematic draws them (scripts/fingers.py, run by `make layout` into build/fingers). Magic gives every finger of MD its own transistor, 724 PMOS for the three diodes, and one drive run at tt took about 24 minutes. Merged, it takes about 2.3 minutes, and the idle bench at tt reads the same currents on both netlists (15.961 mA in the array, 6.001 mA in the driver). signoff/comla_core.toml still runs LVS on Magic's own extraction, and checks the merged netlist against the schematic.
 
-The planted layout fault (tests/faults/reference_emitter_open.patch) drops the channel join of each fixed reference emitter, which leaves QR1 and QR2 open. LVS of comla_out catches it (`signoff run signoff/comla_core.toml --only faults`). Its build is `make gds`, the drawing alone, because the extraction step of `make layout` already refuses a layout that does not match its schematic. The planted bias fault of signoff/comla.toml (tests/faults/iref_capacitor_dropped_digit.patch) enters the iref capacitors of the output stage as 6 um squares in both the schematic and the layout table, and bias_step at fast_cold reads 35.1% against the 20% row (the fault run of `signoff run signoff/comla.toml` in the CI run of 2026-12-23, extracted).
+The planted layout fault (tests/faults/reference_emitter_open.patch) drops the channel join of each fixed reference emitter, which leaves QR1 and QR2 open. LVS of comla_out catches it (`signoff run signoff/comla_core.toml --only faults`). Its build is `make gds`, the drawing alone, because the extraction step of `make layout` already refuses a layout that does not match its schematic. The planted bias fault of signoff/comla.toml (tests/faults/iref_capacitor_dropped_digit.patch) enters the iref capacitors of the output stage as 6 um squares in both the schematic and the layout table, and bias_step at fast_cold reads 35.1% against the 20% row (the fault run of `signoff run signoff/comla.toml` in the CI run of 2026-12-24, extracted).
 
 ### Changing device values
 

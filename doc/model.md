@@ -59,17 +59,17 @@ Note that the transient itself reads below the AC analysis. At tt, with a drive 
 
 ## Fitted sets at bo 00
 
-From one `make model-params MODEL_JOBS=2 MODEL_CODES="00 01 10"` run on 2026-12-23 on the extracted layout with the vcc snubbers, with vcc and vddl fed through the supply model of netlist/comla_supply.spice, so every set below comes from the same layout.
+From one `make model-params MODEL_JOBS=2 MODEL_CODES="00 01 10"` run on 2026-12-24 on the extracted layout with the vcc snubbers, with vcc and vddl fed through the supply model of netlist/comla_supply.spice, so every set below comes from the same layout.
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain_db | 15.653 | 14.150 | 12.795 | 17.508 | 16.354 |
-| asat_v (V) | 1.678 | 1.269 | 1.142 | 2.193 | 1.757 |
+| gain_db | 15.658 | 14.153 | 12.799 | 17.514 | 16.359 |
+| asat_v (V) | 1.678 | 1.268 | 1.142 | 2.193 | 1.757 |
 | smoothness_p | 0.999 | 1.074 | 1.068 | 0.998 | 1.069 |
-| ampm_deg | 2.42 | 0.75 | −1.59 | 13.14 | 2.20 |
+| ampm_deg | 2.41 | 0.75 | −1.60 | 13.13 | 2.19 |
 | icc_idle_ma | 21.960 | 21.740 | 21.859 | 22.186 | 22.366 |
-| icc_rise_ma | 16.27 | 6.39 | 5.26 | 35.60 | 23.02 |
-| icc_exponent | 2.291 | 2.193 | 2.084 | 2.350 | 2.253 |
+| icc_rise_ma | 16.25 | 6.37 | 5.26 | 35.58 | 23.01 |
+| icc_exponent | 2.290 | 2.192 | 2.083 | 2.350 | 2.252 |
 
 Asat, ampm_deg and icc_rise_ma describe where the curves go at saturation, far beyond the fitted drives, so they are extrapolations and vary a lot between corners. Inside the fitted span the model's phase moves by at most 1.3° (fast_cold) at bo 00 (`make model-sweep`).
 
@@ -81,51 +81,51 @@ bo 01:
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain_db | 15.319 | 13.871 | 12.461 | 17.137 | 15.888 |
+| gain_db | 15.323 | 13.875 | 12.464 | 17.143 | 15.893 |
 | asat_v (V) | 1.662 | 1.288 | 1.116 | 1.966 | 1.665 |
-| smoothness_p | 0.968 | 1.030 | 1.060 | 0.991 | 1.052 |
-| ampm_deg | 5.97 | 3.51 | −0.91 | 16.37 | 3.79 |
+| smoothness_p | 0.968 | 1.030 | 1.060 | 0.991 | 1.051 |
+| ampm_deg | 5.95 | 3.50 | −0.92 | 16.34 | 3.76 |
 | icc_idle_ma | 16.708 | 16.548 | 16.653 | 16.852 | 16.983 |
-| icc_rise_ma | 31.03 | 17.89 | 13.22 | 46.48 | 32.18 |
-| icc_exponent | 2.314 | 2.440 | 2.371 | 2.282 | 2.190 |
+| icc_rise_ma | 31.00 | 17.86 | 13.20 | 46.44 | 32.16 |
+| icc_exponent | 2.313 | 2.440 | 2.370 | 2.282 | 2.190 |
 
 bo 10:
 
 | Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain_db | 14.983 | 13.589 | 12.119 | 16.766 | 15.422 |
-| asat_v (V) | 1.697 | 1.315 | 1.104 | 2.013 | 1.685 |
+| gain_db | 14.987 | 13.592 | 12.122 | 16.772 | 15.427 |
+| asat_v (V) | 1.697 | 1.315 | 1.104 | 2.014 | 1.686 |
 | smoothness_p | 0.920 | 0.975 | 1.030 | 0.930 | 1.007 |
-| ampm_deg | 5.89 | 4.05 | −1.56 | 16.16 | 1.41 |
+| ampm_deg | 5.86 | 4.03 | −1.58 | 16.09 | 1.37 |
 | icc_idle_ma | 14.052 | 13.925 | 14.014 | 14.163 | 14.266 |
-| icc_rise_ma | 40.23 | 25.18 | 17.41 | 57.88 | 39.63 |
-| icc_exponent | 2.195 | 2.339 | 2.290 | 2.149 | 2.080 |
+| icc_rise_ma | 40.18 | 25.15 | 17.40 | 57.83 | 39.60 |
+| icc_exponent | 2.194 | 2.338 | 2.289 | 2.148 | 2.079 |
 
 ## Agreement with the transistors
 
-The same runs, at the compression drive of each setting (held out of the fit). The bench took 180 to 230 s at one corner in that run, with its three transients in parallel on a loaded 8-core host.
+The same runs, at the compression drive of each setting (held out of the fit). The bench took 87 to 131 s at one corner and code in that run, with its three transients in parallel on a loaded 8-core host.
 
 | Corner | bo | Available input | Pout, transistors | Pout, model | pout_error_db | Phase error | vcc current error |
 |---|---|---|---|---|---|---|---|
-| tt | 00 | −11.65 dBm | 3.699 dBm | 3.628 dBm | 0.071 | 0.05° | 0.02% |
+| tt | 00 | −11.66 dBm | 3.699 dBm | 3.628 dBm | 0.071 | 0.05° | 0.02% |
 | slow_cold | 00 | −10.15 dBm | 3.603 dBm | 3.484 dBm | 0.119 | 0.02° | 0.29% |
 | slow_hot | 00 | −8.80 dBm | 3.436 dBm | 3.354 dBm | 0.082 | 0.12° | 0.48% |
 | fast_cold | 00 | −13.51 dBm | 3.806 dBm | 3.777 dBm | 0.029 | 0.02° | 0.21% |
-| fast_hot | 00 | −12.35 dBm | 3.762 dBm | 3.731 dBm | 0.031 | 0.12° | 0.13% |
-| tt | 01 | −11.32 dBm | 3.635 dBm | 3.579 dBm | 0.056 | 0.07° | 0.23% |
+| fast_hot | 00 | −12.36 dBm | 3.762 dBm | 3.731 dBm | 0.031 | 0.12° | 0.13% |
+| tt | 01 | −11.32 dBm | 3.636 dBm | 3.579 dBm | 0.056 | 0.07° | 0.23% |
 | slow_cold | 01 | −9.87 dBm | 3.533 dBm | 3.436 dBm | 0.097 | 0.01° | 0.22% |
 | slow_hot | 01 | −8.46 dBm | 3.383 dBm | 3.310 dBm | 0.072 | 0.03° | 0.11% |
-| fast_cold | 01 | −13.14 dBm | 3.735 dBm | 3.717 dBm | 0.018 | 0.04° | 0.31% |
+| fast_cold | 01 | −13.14 dBm | 3.736 dBm | 3.717 dBm | 0.018 | 0.04° | 0.31% |
 | fast_hot | 01 | −11.89 dBm | 3.706 dBm | 3.682 dBm | 0.024 | 0.20° | 0.19% |
-| tt | 10 | −10.98 dBm | 3.565 dBm | 3.524 dBm | 0.041 | 0.16° | 0.02% |
+| tt | 10 | −10.99 dBm | 3.565 dBm | 3.524 dBm | 0.041 | 0.16° | 0.02% |
 | slow_cold | 10 | −9.59 dBm | 3.444 dBm | 3.368 dBm | 0.076 | 0.09° | 0.04% |
 | slow_hot | 10 | −8.12 dBm | 3.307 dBm | 3.243 dBm | 0.064 | 0.07° | 0.07% |
-| fast_cold | 10 | −12.77 dBm | 3.665 dBm | 3.661 dBm | 0.004 | 0.11° | 0.00% |
-| fast_hot | 10 | −11.42 dBm | 3.656 dBm | 3.640 dBm | 0.016 | 0.28° | 0.05% |
+| fast_cold | 10 | −12.77 dBm | 3.666 dBm | 3.661 dBm | 0.004 | 0.11° | 0.00% |
+| fast_hot | 10 | −11.43 dBm | 3.657 dBm | 3.641 dBm | 0.016 | 0.28° | 0.05% |
 
 The model_agreement row is met at every corner and code, with 0.38 dB to spare at slow_cold, bo 00. The model reads low at the held-out drive at every corner, which is what its soft bend gives between the two fit drives.
 
-The overdrive table in the design notes (`make overdrive`, extracted layout) gives the transistors at 1 dB steps up to 6 dB above the compression drive. Against the run of 2026-12-23 the model stays within 0.11 dB up to 4 dB above the compression drive at tt and within 0.04 dB at fast_cold. Beyond the fitted span it reads high, by 0.20 and 0.49 dB at 5 and 6 dB above at tt and by 0.15 and 0.43 dB at fast_cold, because the transistors saturate harder than the fitted p. Note that the upper fit drive already takes the output collectors to 1.70 V at tt, above the absolute maximum input power of the datasheet, so use the model above the compression drive only for link margins, never for ratings.
+The overdrive table in the design notes (`make overdrive`, extracted layout) gives the transistors at 1 dB steps up to 6 dB above the compression drive. Against the run of 2026-12-24 the model stays within 0.11 dB up to 4 dB above the compression drive at tt and within 0.04 dB at fast_cold. Beyond the fitted span it reads high, by 0.20 and 0.49 dB at 5 and 6 dB above at tt and by 0.15 and 0.43 dB at fast_cold, because the transistors saturate harder than the fitted p. Note that the upper fit drive already takes the output collectors to 1.70 V at tt, above the absolute maximum input power of the datasheet, so use the model above the compression drive only for link margins, never for ratings.
 
 ## Modulated carrier
 
@@ -143,11 +143,11 @@ EVM is the RMS error vector over the RMS symbol after the matched filter, at the
 
 | Corner | Average input | EVM, bench | ACLR, bench | EVM, long record | ACLR, long record |
 |---|---|---|---|---|---|
-| tt | −17.65 dBm | 0.51% | −50.9 dBc | 0.53% | −50.8 dBc |
+| tt | −17.66 dBm | 0.51% | −50.9 dBc | 0.53% | −50.7 dBc |
 | slow_cold | −16.15 dBm | 0.70% | −48.2 dBc | 0.73% | −48.0 dBc |
 | slow_hot | −14.80 dBm | 0.88% | −46.2 dBc | 0.92% | −46.0 dBc |
-| fast_cold | −19.51 dBm | 0.33% | −54.5 dBc | 0.34% | −54.3 dBc |
-| fast_hot | −18.35 dBm | 0.37% | −53.7 dBc | 0.38% | −53.5 dBc |
+| fast_cold | −19.51 dBm | 0.33% | −54.5 dBc | 0.35% | −54.3 dBc |
+| fast_hot | −18.36 dBm | 0.37% | −53.7 dBc | 0.38% | −53.5 dBc |
 
 The table is for bo 00. The bench at bo 01 and 10 reads 0.44% to 0.94% and 0.49% to 1.04% EVM, and −45.6 to −52.2 dBc and −44.8 to −51.2 dBc ACLR, worst at slow_hot.
 
@@ -164,10 +164,10 @@ The plot shows the output of the long record at tt against the input scaled by G
 | Corner | Pout at the compression drive | OP1dB | At 1 dB compression, available input | Pout 10 dB above | vcc current 10 dB above |
 |---|---|---|---|---|---|
 | tt | 3.63 dBm | 7.62 dBm | −7.04 dBm | 11.23 dBm | 28.8 mA |
-| slow_cold | 3.48 dBm | 5.93 dBm | −7.22 dBm | 10.12 dBm | 25.6 mA |
+| slow_cold | 3.48 dBm | 5.93 dBm | −7.23 dBm | 10.12 dBm | 25.6 mA |
 | slow_hot | 3.35 dBm | 4.96 dBm | −6.84 dBm | 9.51 dBm | 25.4 mA |
 | fast_cold | 3.78 dBm | 9.93 dBm | −6.58 dBm | 12.17 dBm | 32.3 mA |
-| fast_hot | 3.73 dBm | 8.71 dBm | −6.64 dBm | 11.61 dBm | 32.2 mA |
+| fast_hot | 3.73 dBm | 8.71 dBm | −6.65 dBm | 11.61 dBm | 32.2 mA |
 
 The 1 dB points lie 2.0 dB (slow_hot) to 6.9 dB (fast_cold) above the compression drive. At tt and the fast corners they lie outside the fitted span, so they are extrapolations of the soft curve and read high (see the overdrive comparison above). The specification's compression row is judged on the transistors (drive bench), never on these figures.
 
