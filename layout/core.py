@@ -262,11 +262,12 @@ def merge_implant(sheet, units):
 
 # Emitter unit
 
-def emitter_unit(sheet, x, collector=True, bar=True):
-    """npn13G2 at (x, 0) with its emitter raised to TopMetal1 and, where asked, its collector to TopMetal1.
+def emitter_unit(sheet, x, in_row=True):
+    """npn13G2 at (x, 0) with its emitter raised to TopMetal1.
 
-    bar: the row's TopMetal2 emitter bar lies over the unit, and a TopVia2 joins the emitter to it. A reference
-    unit has no bar over it and takes no TopVia2 (TV2.d: every TopVia2 lies 0.5 um inside TopMetal2).
+    in_row: the unit stands under the row's bars, so its emitter joins the TopMetal2 emitter bar through a TopVia2
+    and its collector rises into the TopMetal1 collector bar. A reference unit stands outside the bars and takes
+    neither (TV2.d: every TopVia2 lies 0.5 um inside TopMetal2).
     """
     q = sheet.npn(x, 0)
     metal1 = q.boxes("Metal1")
@@ -279,12 +280,12 @@ def emitter_unit(sheet, x, collector=True, bar=True):
     for side in (-1, 1):
         sheet.rect("TopVia1", x + side * 0.21, -0.21, x + side * 0.63, 0.21)
     pad = sheet.rect("TopMetal1", x - 1.05, -0.95, x + 1.05, 0.95)
-    if bar:
+    if in_row:
         sheet.rect("TopVia2", x - 0.45, -0.45, x + 0.45, 0.45)
     bar_bottom = pad.top + 1.64  # TM1.b
 
     # Raise the collector into the TopMetal1 bar above the emitter pad
-    if collector:
+    if in_row:
         stack = Box(top_pad.left, 2.6, top_pad.right, 4.0)
         sheet.rect("Metal1", top_pad.left, top_pad.bottom, top_pad.right, stack.top)
         sheet.stack(stack, "Metal1", "Metal5")
@@ -784,7 +785,7 @@ def reference_units(channel, sizes, x_first, bias_y):
     references = []
     for k in range(fixed + sizes["switched"]):
         x = x_first - (k + 1) * UNIT_PITCH
-        unit = emitter_unit(sheet, x, collector=False, bar=False)
+        unit = emitter_unit(sheet, x, in_row=False)
         base, collector = unit["base"], unit["collector"]
         implant = unit["q"].extent("pSD")
         suffix = str(k + 1)
