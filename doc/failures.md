@@ -133,3 +133,15 @@ On an 8-core host where CI took 66 minutes, the mode-change transient ran 1355 t
 ## vddl rings against its bond wire at power-up
 
 Not mended. Hand runs of the CI decks on 2026-12-23 with the supply pins saved (func at tt, extracted) showed vddl at its pin ringing at about 7 GHz after its 1 ns power-up ramp: it peaked at 1.225 V, 25 mV over its 1.2 V, and settled to within 2 mV about 2.5 ns after the ramp. The 1 nH bond wire of the supply model resonates with the capacitance on vddl in the two cells, mostly the two 10 x 10 um CDL (about 0.15 pF each, near 8 GHz with the 60 fF pad by hand), and nothing resistive damps it. No row measures it. A damped decoupling on vddl, as the snubber does on vcc, is the fix. It stands in signoff/pending as vddl_damping.
+
+## Reference units carried a TopVia2 with no metal over it
+
+Every reference unit (QR1 of the driver, QR1 to QR4 of the output stage) was drawn by the emitter-unit function of the RF row, which joins the emitter to the TopMetal2 emitter bar with a TopVia2. No bar lies over a reference unit, so five TopVia2 stood with no TopMetal2 over them, against TV2.d. The kit's decks, as `signoff` runs them, did not report them, and a run of the kit's rules outside this project did. The fix draws the TopVia2, and the collector riser, only for a unit under the row's bars (layout/core.py, emitter_unit).
+
+## Channel wires too close to the emitter stacks
+
+The reference emitters run on Metal3, Metal4 and Metal5 along the channel above the row's emitter stacks. The channel started at y = 1.0, 0.23 um above the stacks, which end at y = 0.77, and each wire runs 1.85 um beside the stack of every unit that it crosses. Both lines are wider than 0.39 um, where Mn.e asks 0.24 um: 15 places in comla_out. The kit's decks, as `signoff` runs them, did not report them either. The fix starts the channel at y = 1.01. The emitter nets lost up to 0.24 fF of wiring capacitance, and S21 rose by about 0.005 dB.
+
+## make overdrive stops at tt
+
+Not mended. Since the channel fix, ngspice gives up the transient of the 5 dB step of the overdrive bench at tt 0.1 fs before its 15 ns end, with "timestep too small" at an output-stage HBT, so `signoff sim` fails the corner and `make overdrive` never reaches fast_cold. The record up to that point is whole, and the figures of the design notes were read from it by hand. The bench is outside CI. It stands in signoff/pending under overdrive_rating.
