@@ -63,7 +63,7 @@ The iref pins settle between 1.22 V (fast_hot) and 1.535 V (slow_cold) (idle ben
 | VCE of any HBT | 1.6 V | BVCEO target of the npn13G2 ("SG13G2 Process Specification", section 3.1) |
 | Voltage of an iref pin | 1.6 V | Gate-bulk and drain-bulk limit of the thin-oxide follower and clamp switches on the pin |
 
-The rating follows each corner's compression drive, the drive for 4 dBm linear that the Pout, VCE and PAE rows use, because that drive moves with the corner's gain. `make overdrive` steps up from it in 1 dB steps at tt and fast_cold on the extracted cells. In the run of 2026-12-24 the output array first reaches 1.6 V 1.4 dB above the drive at fast_cold (−12.1 dBm available, interpolated) and 2.3 dB above it at tt (−9.4 dBm), and the driver stays under 1.6 V up to 6 dB above it at both corners. slow_cold, slow_hot and fast_hot were not stepped. At the drive itself their peak VCE is 1.42 V, 1.41 V and 1.52 V, against 1.52 V at fast_cold (drive bench, extracted, doc/design.md, Drive), and fast_hot has the same supply as fast_cold and slightly less gain. At the crossing of fast HBTs with slow passives (fast_cold_slow_passives in doc/crossings.md, vddl 1.32 V) the drive itself gave 1.54 V, in a run before the supply model and the snubbers.
+The rating follows each corner's compression drive, the drive for 4 dBm linear that the Pout, VCE and PAE rows use, because that drive moves with the corner's gain. `make overdrive` steps up from it in 1 dB steps at tt and fast_cold on the extracted cells. In the run of 2026-12-24 the output array first reaches 1.6 V 1.4 dB above the drive at fast_cold (−12.1 dBm available, interpolated) and 2.3 dB above it at tt (−9.4 dBm), and the driver stays under 1.6 V up to 6 dB above it at both corners. slow_cold, slow_hot and fast_hot were not stepped. At the drive itself their peak VCE is 1.42 V, 1.41 V and 1.52 V, against 1.52 V at fast_cold (drive bench, CI run of 2026-12-24, extracted, doc/design.md, Drive), and fast_hot has the same supply as fast_cold and slightly less gain. At the crossing of fast HBTs with slow passives (fast_cold_slow_passives in doc/crossings.md, vddl 1.32 V) the drive itself gave 1.54 V, in a run before the supply model and the snubbers.
 
 ## Normal operation
 
@@ -165,11 +165,11 @@ Pout, gain and PAE against the available input power at tt, slow_hot and fast_co
 
 ![Output-stage load-pull](loadpull.png)
 
-OP1dB of the output stage alone against a swept resistive load at its collectors, at tt, from the loadpull bench on the extracted comla_out (`signoff sim signoff/comla.toml loadpull --corner tt`). The dashed curve is one emitter on 16 times each load, scaled up by 16, which is how the array was sized by hand. The swept optimum, 27.7 ohm, lies 5.3% from the hand value of 29.2 ohm (loadpull row, at most 25%), and the stage gives 8.35 dBm there. The output match presents 37.4 ohm at slow_hot (interstage bench), on the high side of the optimum, where the curve is flat and the gain is higher.
+OP1dB of the output stage alone against a swept resistive load at its collectors, at tt, from the loadpull bench on the extracted comla_out (`signoff sim signoff/comla.toml loadpull --corner tt` in `make plots`, 2026-12-24). The dashed curve is one emitter on 16 times each load, scaled up by 16, which is how the array was sized by hand. The swept optimum, 27.7 ohm, lies 5.3% from the hand value of 29.2 ohm (loadpull row, at most 25%), and the stage gives 8.35 dBm there. The output match presents 37.4 ohm at slow_hot (interstage bench), on the high side of the optimum, where the curve is flat and the gain is higher.
 
 ![PAE in back-off mode](backoff_pae.png)
 
-PAE against output power at tt in each code, from the backoff bench on the extracted layout (dots, `signoff sim signoff/comla.toml backoff --corner tt`) and from the model (lines). The bench drives each code to 6 dB below the full-bias output power at the compression drive, −2.30 dBm, within 0.002 dB. There the PAE rises from 2.15% at full bias to 2.66% at 01 and 3.00% at 10, and the DC power falls from 26.6 mW to 21.5 mW and 19.0 mW. At slow_hot and fast_cold the back-off PAE is 2.85% and 2.97% against 2.06% and 2.12% at full bias. That is 1.39 to 1.40 times the full-bias figure, short of the aim of twice. The driver (6 mW), the two reference pins (about 4.1 mW) and vddl stay as they are in back-off, about 10.4 mW in all, so even an output stage that drew nothing would give only about 2.6 times. Backing off the driver's bias as well is the next step that would move this figure.
+PAE against output power at tt in each code, from the backoff bench on the extracted layout (dots, `signoff sim signoff/comla.toml backoff --corner tt` in `make plots`, 2026-12-24) and from the model (lines, model/params of `make model-params` on 2026-12-24). The bench drives each code to 6 dB below the full-bias output power at the compression drive, −2.30 dBm, within 0.002 dB. There the PAE rises from 2.15% at full bias to 2.66% at 01 and 3.00% at 10, and the DC power falls from 26.6 mW to 21.5 mW and 19.0 mW. At slow_hot and fast_cold the back-off PAE is 2.85% and 2.97% against 2.06% and 2.12% at full bias. That is 1.39 to 1.40 times the full-bias figure, short of the aim of twice. The driver (6 mW), the two reference pins (about 4.1 mW) and vddl stay as they are in back-off, about 10.4 mW in all, so even an output stage that drew nothing would give only about 2.6 times. Backing off the driver's bias as well is the next step that would move this figure.
 
 The drawn cells, from `make layout-png`:
 
@@ -193,6 +193,8 @@ Comla moves the two-stage 90 nm CMOS amplifier of "Power Amplifier Design Method
 | Each HBT has its own base ballast | An HBT's current rises with its temperature, so a bare array can run away thermally, which a MOS array does not. The 3.12 kohm rppd in each base feed holds the electro-thermal loop gain below 0.5. | Loop gain 0.144 for an output unit and a driver emitter at fast_hot (thermal bench, thermal_loop rows) |
 | An NMOS follower on vddl drives each bias line | A MOS gate draws no current, but a bipolar mirror loses its base currents. A bipolar helper would put the reference collector at two VBE, over 1.6 V at slow_cold. The thin-oxide follower has no beta error and keeps the pin at 1.535 V. | Delivered reference current 100.02%, highest iref pin 1.535 V at slow_cold (func and idle) |
 | A back-off mode steps the output-stage bias | A class-A stage draws its full current at any output power, so its efficiency falls with the back-off. Switching reference units lowers the current where less swing is needed. | PAE 6 dB below the compression output 3.00% at bo 10 against 2.15% at full bias, tt (backoff bench) |
+
+The figures in the last column are from the CI run of 2026-12-24 on the extracted layout, apart from the driver's peak VCE, which is from `make overdrive` on 2026-12-24 on the extracted layout, and fT, which is from `make device` on 2026-12-24 on the kit's model of one npn13G2 emitter, with no layout.
 
 ## Verification
 
