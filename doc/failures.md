@@ -136,7 +136,7 @@ Not mended. Hand runs of the CI decks on 2026-12-23 with the supply pins saved (
 
 ## Reference units carried a TopVia2 with no metal over it
 
-Every reference unit (QR1 of the driver, QR1 to QR4 of the output stage) was drawn by the emitter-unit function of the RF row, which joins the emitter to the TopMetal2 emitter bar with a TopVia2. No bar lies over a reference unit, so five TopVia2 stood with no TopMetal2 over them, against TV2.d. The kit's decks, as `signoff` runs them, did not report them, and a run of the kit's rules outside this project did. The fix draws the TopVia2, and the collector riser, only for a unit under the row's bars (layout/core.py, emitter_unit).
+Every reference unit (QR1 of the driver, QR1 to QR4 of the output stage) was drawn by the emitter-unit function of the RF row, which joins the emitter to the TopMetal2 emitter bar with a TopVia2. No bar lies over a reference unit, so five TopVia2 stood with no TopMetal2 over them, against TV2.d. The kit's decks, as `signoff` runs them, did not report them, and a run of the kit's rules outside this project did. The fix draws the TopVia2 only for a unit under the row's bars, as the collector riser already was (layout/core.py, emitter_unit).
 
 ## Channel wires too close to the emitter stacks
 
